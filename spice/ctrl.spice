@@ -1,0 +1,2 @@
+.subckt ctrl VDD VSS
+.ends ctrl

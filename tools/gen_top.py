@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Types out spice/ram16x16.spice and spice/wires.spice, the regular top-level netlists."""
+import pathlib
+
+BITS = 16
+WORDS = 16
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
+# is taken as 4.5 um along the wordline and 3.5 um along the bitline.
+WIRE_FF = {
+    "WL": 14,      # 16 cells of 4.5 um plus the driver strap
+    "BL": 10,      # 16 cells of 3.5 um plus precharge and sense
+    "WWLA": 10,
+    "WWLB": 10,
+    "SO": 8,       # column foot to the output register
+    "PRE_N": 14,   # across 16 columns
+    "WLEN": 30,    # to the decoder, 16 write drivers and the delay line
+    "WP": 15,      # delay line to 16 write drivers
+    "WEQ": 15,
+    "DQ": 8,
+    "AQ": 8,
+    "SHORT": 5,    # CEQ, WBOOST, WSTART
+}
+
+
+def words(names):
+    return " ".join(names)
+
+
+def top():
+    a = [f"A{i}" for i in range(4)]
+    d = [f"D{i}" for i in range(BITS)]
+    q = [f"Q{i}" for i in range(BITS)]
+    so = [f"SO{i}" for i in range(BITS)]
+    aq = [f"AQ{i}" for i in range(4)]
+    dq = [f"D{i}Q" for i in range(BITS)]
+    wl = [f"WL{i}" for i in range(WORDS)]
+    pins = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1", "VDD", "VSS"]
+    lines = [
+        "* ram16x16 top level, typed out by tools/gen_top.py",
+        f".subckt ram16x16 {words(pins)}",
+        "",
+        "* CONTROL",
+        f"XCTRL CLK CE WE {words(a)} {words(d)} {words(so)} {words(aq)} WEQ {words(dq)} "
+        f"CEQ PRE_N WLEN WBOOST WSTART {words(q)} VDD VSS ctrl",
+        "",
+        "* ROW DECODER",
+        f"XROW {words(aq)} WLEN WBOOST {words(wl)} VDD VSS rowdec",
+        "",
+        "* PULSE DELAY LINE",
+        "XDLINE WSTART WLEN PW0 PW1 PW2 CEQ WP VDD VSS dline",
+        "",
+        "* WRITE DRIVERS AND COLUMNS",
+    ]
+    for bit in range(BITS):
+        lines.append(f"XWD{bit} D{bit}Q WEQ WLEN WP AS0 AS1 BL{bit} WWLA{bit} WWLB{bit} VDD VSS wdrv")
+        lines.append(f"XCOL{bit} BL{bit} {words(wl)} WWLA{bit} WWLB{bit} PRE_N SO{bit} VDD VSS column")
+    lines += [
+        "",
+        "* WIRE LOADS",
+        f"XWIRES {words(wire_ports())} VSS wires",
+        ".ends ram16x16",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def wire_nets():
+    nets = []
+    for word in range(WORDS):
+        nets.append((f"WL{word}", WIRE_FF["WL"]))
+    for bit in range(BITS):
+        for name in ("BL", "WWLA", "WWLB", "SO"):
+            nets.append((f"{name}{bit}", WIRE_FF[name]))
+        nets.append((f"D{bit}Q", WIRE_FF["DQ"]))
+    for index in range(4):
+        nets.append((f"AQ{index}", WIRE_FF["AQ"]))
+    for name in ("PRE_N", "WLEN", "WP", "WEQ"):
+        nets.append((name, WIRE_FF[name]))
+    for name in ("CEQ", "WBOOST", "WSTART"):
+        nets.append((name, WIRE_FF["SHORT"]))
+    return nets
+
+
+def wire_ports():
+    return [net for net, _ in wire_nets()]
+
+
+def wires():
+    lines = [
+        "* estimated wire loads of the top level, typed out by tools/gen_top.py",
+        f".subckt wires {words(wire_ports())} VSS",
+    ]
+    for net, farad in wire_nets():
+        lines.append(f"CW_{net} {net} VSS {farad}f")
+    lines += [".ends wires", ""]
+    return "\n".join(lines)
+
+
+def main():
+    (ROOT / "spice" / "ram16x16.spice").write_text(top())
+    (ROOT / "spice" / "wires.spice").write_text(wires())
+
+
+if __name__ == "__main__":
+    main()
