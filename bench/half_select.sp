@@ -1,0 +1,82 @@
+half-selected cells of a written column at PW 7 and AS 3, typed out by tools/gen_write.py
+
+* SUPPLY
+VDD VDD 0 {vdd}
+
+* PHASE SIGNALS
+VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 7n {0*vdd} 9n {1*vdd} 113n {1*vdd} 115n {0*vdd} 207n {0*vdd} 209n {1*vdd} 313n {1*vdd} 315n {0*vdd})
+RPRE_N PRE_N_SRC PRE_N 1k
+VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWLEN WLEN_SRC WLEN 1k
+VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 25n {0*vdd} 27n {1*vdd} 110n {1*vdd} 112n {0*vdd} 225n {0*vdd} 227n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWBOOST WBOOST_SRC WBOOST 1k
+VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 28n {0*vdd} 30n {1*vdd} 110n {1*vdd} 112n {0*vdd} 228n {0*vdd} 230n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWSTART WSTART_SRC WSTART 1k
+VD D_SRC 0 pwl(0 {1*vdd} 160n {1*vdd} 162n {0*vdd})
+RD D_SRC D 1k
+VWE WE 0 {vdd}
+VCE CE 0 {vdd}
+
+* TRIM CODES
+VPW0 PW0 0 {1*vdd}
+VPW1 PW1 0 {1*vdd}
+VPW2 PW2 0 {1*vdd}
+VAS0 AS0 0 {1*vdd}
+VAS1 AS1 0 {1*vdd}
+
+* WRITE PATH
+XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
+XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline
+XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
+XCOL BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWLA WWLB PRE_N SO VDD 0 column
+
+* LOADS
+* the other 15 columns on word 0 are lumped as their pass-gate capacitance
+CWL0 WL0 0 44f
+CBL BL 0 10f
+CWWLA WWLA 0 10f
+CWWLB WWLB 0 10f
+CWP WP 0 40f
+CSO SO 0 10f
+
+* STORED DATA
+.ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
++ v(xcol.x1.q)={vdd} v(xcol.x1.qb)=0
++ v(xcol.x2.q)=0 v(xcol.x2.qb)={vdd}
++ v(xcol.x3.q)={vdd} v(xcol.x3.qb)=0
++ v(xcol.x4.q)=0 v(xcol.x4.qb)={vdd}
++ v(xcol.x5.q)={vdd} v(xcol.x5.qb)=0
++ v(xcol.x6.q)=0 v(xcol.x6.qb)={vdd}
++ v(xcol.x7.q)={vdd} v(xcol.x7.qb)=0
++ v(xcol.x8.q)=0 v(xcol.x8.qb)={vdd}
++ v(xcol.x9.q)={vdd} v(xcol.x9.qb)=0
++ v(xcol.x10.q)=0 v(xcol.x10.qb)={vdd}
++ v(xcol.x11.q)={vdd} v(xcol.x11.qb)=0
++ v(xcol.x12.q)=0 v(xcol.x12.qb)={vdd}
++ v(xcol.x13.q)={vdd} v(xcol.x13.qb)=0
++ v(xcol.x14.q)=0 v(xcol.x14.qb)={vdd}
++ v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0
+
+.option method=gear
+.save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
+.tran 0.5n 405n
+.meas tran q_one find v(xcol.x0.q) at=205n
+.meas tran q_zero find v(xcol.x0.q) at=405n
+.meas tran h1 find v(xcol.x1.q) at=405n
+.meas tran h2 find v(xcol.x2.q) at=405n
+.meas tran h3 find v(xcol.x3.q) at=405n
+.meas tran h4 find v(xcol.x4.q) at=405n
+.meas tran h5 find v(xcol.x5.q) at=405n
+.meas tran h6 find v(xcol.x6.q) at=405n
+.meas tran h7 find v(xcol.x7.q) at=405n
+.meas tran h8 find v(xcol.x8.q) at=405n
+.meas tran h9 find v(xcol.x9.q) at=405n
+.meas tran h10 find v(xcol.x10.q) at=405n
+.meas tran h11 find v(xcol.x11.q) at=405n
+.meas tran h12 find v(xcol.x12.q) at=405n
+.meas tran h13 find v(xcol.x13.q) at=405n
+.meas tran h14 find v(xcol.x14.q) at=405n
+.meas tran h15 find v(xcol.x15.q) at=405n
+.meas tran flips param='(h1 < vdd/2) + (h2 > vdd/2) + (h3 < vdd/2) + (h4 > vdd/2) + (h5 < vdd/2) + (h6 > vdd/2) + (h7 < vdd/2) + (h8 > vdd/2) + (h9 < vdd/2) + (h10 > vdd/2) + (h11 < vdd/2) + (h12 > vdd/2) + (h13 < vdd/2) + (h14 > vdd/2) + (h15 < vdd/2)'
+.meas tran hold_margin_mv param='(min(min(min(min(min(min(min(min(min(min(min(min(min(min(h1 - vdd/2, vdd/2 - h2), h3 - vdd/2), vdd/2 - h4), h5 - vdd/2), vdd/2 - h6), h7 - vdd/2), vdd/2 - h8), h9 - vdd/2), vdd/2 - h10), h11 - vdd/2), vdd/2 - h12), h13 - vdd/2), vdd/2 - h14), h15 - vdd/2))*1e3'
+.end

@@ -1,0 +1,67 @@
+column write of 1 then 0 at the default codes PW 4 and AS 2, typed out by tools/gen_write.py
+
+* SUPPLY
+VDD VDD 0 {vdd}
+
+* PHASE SIGNALS
+VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 7n {0*vdd} 9n {1*vdd} 113n {1*vdd} 115n {0*vdd} 207n {0*vdd} 209n {1*vdd} 313n {1*vdd} 315n {0*vdd})
+RPRE_N PRE_N_SRC PRE_N 1k
+VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWLEN WLEN_SRC WLEN 1k
+VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 25n {0*vdd} 27n {1*vdd} 110n {1*vdd} 112n {0*vdd} 225n {0*vdd} 227n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWBOOST WBOOST_SRC WBOOST 1k
+VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 28n {0*vdd} 30n {1*vdd} 110n {1*vdd} 112n {0*vdd} 228n {0*vdd} 230n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+RWSTART WSTART_SRC WSTART 1k
+VD D_SRC 0 pwl(0 {1*vdd} 160n {1*vdd} 162n {0*vdd})
+RD D_SRC D 1k
+VWE WE 0 {vdd}
+VCE CE 0 {vdd}
+
+* TRIM CODES
+VPW0 PW0 0 {0*vdd}
+VPW1 PW1 0 {0*vdd}
+VPW2 PW2 0 {1*vdd}
+VAS0 AS0 0 {0*vdd}
+VAS1 AS1 0 {1*vdd}
+
+* WRITE PATH
+XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
+XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline
+XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
+XCOL BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWLA WWLB PRE_N SO VDD 0 column
+
+* LOADS
+* the other 15 columns on word 0 are lumped as their pass-gate capacitance
+CWL0 WL0 0 44f
+CBL BL 0 10f
+CWWLA WWLA 0 10f
+CWWLB WWLB 0 10f
+CWP WP 0 40f
+CSO SO 0 10f
+
+* STORED DATA
+.ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
++ v(xcol.x1.q)=0 v(xcol.x1.qb)={vdd}
++ v(xcol.x2.q)=0 v(xcol.x2.qb)={vdd}
++ v(xcol.x3.q)=0 v(xcol.x3.qb)={vdd}
++ v(xcol.x4.q)=0 v(xcol.x4.qb)={vdd}
++ v(xcol.x5.q)=0 v(xcol.x5.qb)={vdd}
++ v(xcol.x6.q)=0 v(xcol.x6.qb)={vdd}
++ v(xcol.x7.q)=0 v(xcol.x7.qb)={vdd}
++ v(xcol.x8.q)=0 v(xcol.x8.qb)={vdd}
++ v(xcol.x9.q)=0 v(xcol.x9.qb)={vdd}
++ v(xcol.x10.q)=0 v(xcol.x10.qb)={vdd}
++ v(xcol.x11.q)=0 v(xcol.x11.qb)={vdd}
++ v(xcol.x12.q)=0 v(xcol.x12.qb)={vdd}
++ v(xcol.x13.q)=0 v(xcol.x13.qb)={vdd}
++ v(xcol.x14.q)=0 v(xcol.x14.qb)={vdd}
++ v(xcol.x15.q)=0 v(xcol.x15.qb)={vdd}
+
+.option method=gear
+.save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
+.tran 0.5n 405n
+.meas tran q_one find v(xcol.x0.q) at=205n
+.meas tran q_zero find v(xcol.x0.q) at=405n
+.meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'
+.meas tran margin_mv param='min(q_one - vdd/2, vdd/2 - q_zero)*1e3'
+.end

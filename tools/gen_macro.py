@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro testbenches in bench/ from their cycle programs."""
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BITS = 16
+PERIOD = 200e-9
+FIRST_RISE = 200e-9
+EDGE = 2e-9
+SETUP = 40e-9
+CHECKER = 0x5555
+
+
+class Program:
+    """A list of cycles, one per CLK rise after the first, and what each samples."""
+
+    def __init__(self):
+        self.cycles = []
+
+    def cycle(self, ce=1, we=0, address=0, data=0):
+        self.cycles.append({"ce": ce, "we": we, "address": address, "data": data})
+
+    def write(self, address, data):
+        self.cycle(we=1, address=address, data=data)
+
+    def read(self, address):
+        self.cycle(we=0, address=address, data=0)
+
+    def idle(self, count=1):
+        for _ in range(count):
+            self.cycle(ce=0)
+
+    def expected_reads(self):
+        """(check time, word) for every read: Q is taken at the rise that ends the read."""
+        memory = {}
+        checks = []
+        awake = False
+        previous_ce = 0
+        for index, cycle in enumerate(self.cycles):
+            active = cycle["ce"] and previous_ce
+            previous_ce = cycle["ce"]
+            if not active:
+                continue
+            if cycle["we"]:
+                memory[cycle["address"]] = cycle["data"]
+            else:
+                if cycle["address"] not in memory:
+                    raise ValueError(f"cycle {index} reads word {cycle['address']} before any write")
+                checks.append((rise(index + 1) + 0.6 * PERIOD, memory[cycle["address"]]))
+            awake = True
+        if not awake:
+            raise ValueError("the program never wakes the macro")
+        return checks
+
+
+def rise(index):
+    return FIRST_RISE + index * PERIOD
+
+
+def clock_source(end):
+    points = [(0.0, 1)]
+    time = FIRST_RISE - PERIOD / 2
+    level = 1
+    while time < end:
+        points.append((time, level))
+        level = 1 - level
+        points.append((time + EDGE, level))
+        time += PERIOD / 2
+    return points
+
+
+def pin_source(values, scheme):
+    """Edges of one input pin, one value per cycle.
+
+    In the scheme "limits" the pin takes the inverse of the coming value at exactly the
+    CLK rise and the coming value only SETUP before the rise that samples it, so both the
+    zero hold time and the setup time at the pins are exercised. In "early" the pin moves
+    5 ns after the rise before the one that samples it, and in "mid" half a period before.
+    """
+    points = [(0.0, values[0])]
+    level = values[0]
+    for index, value in enumerate(values):
+        if index == 0:
+            continue
+        sample = rise(index)
+        if scheme == "limits":
+            moves = [(sample - PERIOD, 1 - value), (sample - SETUP, value)]
+        elif scheme == "early":
+            moves = [(sample - PERIOD + 5e-9, value)]
+        else:
+            moves = [(sample - PERIOD / 2, value)]
+        for time, new in moves:
+            if new != level:
+                points.append((time, level))
+                points.append((time + EDGE, new))
+                level = new
+    return points
+
+
+def pwl(points):
+    return " ".join(f"{time * 1e9:.3f}n {{{level}*vdd}}" for time, level in points)
+
+
+def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
+    cycles = program.cycles
+    checks = program.expected_reads()
+    end = rise(len(cycles)) + PERIOD if checks else rise(len(cycles))
+    end = max([end] + [stop for _, _, stop in windows])
+    lines = [title, "", "* SUPPLY", "VDD VDD 0 {vdd}", "", "* MACRO"]
+    pins = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
+            + [f"Q{i}" for i in range(BITS)] + ["PW0", "PW1", "PW2", "AS0", "AS1", "VDD", "0"])
+    lines.append("XRAM " + " ".join(pins) + " ram16x16")
+    lines += ["", "* CLOCK AND INPUTS", "* 1 kOhm sources with 2 ns edges"]
+    sources = {"CLK": clock_source(end)}
+    sources["CE"] = pin_source([c["ce"] for c in cycles] + [cycles[-1]["ce"]], "early")
+    sources["WE"] = pin_source([c["we"] for c in cycles] + [0], scheme)
+    for bit in range(4):
+        sources[f"A{bit}"] = pin_source([(c["address"] >> bit) & 1 for c in cycles] + [0], scheme)
+    for bit in range(BITS):
+        sources[f"D{bit}"] = pin_source([(c["data"] >> bit) & 1 for c in cycles] + [0], scheme)
+    for name, points in sources.items():
+        lines.append(f"V{name} {name}_SRC 0 pwl({pwl(points)})")
+        lines.append(f"R{name} {name}_SRC {name} 1k")
+    lines += ["", "* TRIM PINS"]
+    for bit in range(3):
+        lines.append(f"VPW{bit} PW{bit} 0 {{{(pw >> bit) & 1}*vdd}}")
+    for bit in range(2):
+        lines.append(f"VAS{bit} AS{bit} 0 {{{(assist >> bit) & 1}*vdd}}")
+    lines += ["", "* OUTPUT LOAD"]
+    for bit in range(BITS):
+        lines.append(f"CQ{bit} Q{bit} 0 20f")
+    lines += ["", ".include spice/wires.spice", ".include spice/ram16x16.spice", ""]
+    lines += list(extra)
+    lines += [".option method=gear", ".csparam half={vdd/2}", ""]
+    saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
+    lines.append(f".save {saves} i(VDD)")
+    lines.append(f".tran 0.5n {end * 1e9:.1f}n")
+    for name, start, stop in windows:
+        lines.append(f".meas tran {name}_a avg i(VDD) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
+    lines += ["", ".control", "run", "let errors = 0"]
+    for number, (time, word) in enumerate(checks):
+        for bit in range(BITS):
+            lines.append(f"meas tran c{number}_{bit} find v(Q{bit}) at={time * 1e9:.1f}n")
+            lines.append(f"let errors = errors + abs((c{number}_{bit} gt $&half) - {(word >> bit) & 1})")
+    lines.append("echo \"bit_errors = $&errors\"")
+    lines.append(f"echo \"bits_read = {len(checks) * BITS}\"")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pattern():
+    program = Program()
+    program.idle()
+    program.cycle(ce=1)
+    for word in range(16):
+        program.write(word, CHECKER if word % 2 == 0 else CHECKER ^ 0xFFFF)
+    for word in range(16):
+        program.read(word)
+    inverted = (0, 5, 10, 15)
+    for word in inverted:
+        program.write(word, CHECKER ^ 0xFFFF if word % 2 == 0 else CHECKER)
+    for word in inverted:
+        program.read(word)
+    return program
+
+
+def corners():
+    program = Program()
+    program.idle()
+    program.cycle(ce=1)
+    program.write(12, 0xFFFF)
+    program.write(3, 0x0000)
+    program.read(12)
+    program.read(3)
+    program.write(3, CHECKER)
+    program.read(3)
+    program.write(12, CHECKER ^ 0xFFFF)
+    program.read(3)
+    program.read(12)
+    return program
+
+
+def standby():
+    program = Program()
+    program.idle()
+    program.cycle(ce=1)
+    program.write(5, 0x0000)
+    program.write(10, 0xFFFF)
+    program.idle(6)
+    program.cycle(ce=1)
+    program.read(5)
+    program.read(10)
+    return program
+
+
+def power():
+    program = Program()
+    program.idle()
+    program.cycle(ce=1)
+    windows = []
+    for name, data in (("ones", 0xFFFF), ("zeros", 0x0000), ("checker", CHECKER)):
+        program.write(1, data)
+        start = rise(len(program.cycles))
+        for _ in range(2):
+            program.read(1)
+            program.write(2, data)
+        windows.append((name, start, rise(len(program.cycles))))
+    program.read(2)
+    return program, windows
+
+
+def main():
+    bench = ROOT / "bench"
+    (bench / "macro_pattern.sp").write_text(deck(
+        "whole macro, checkerboard into 16 words, inverse into 4, typed out by tools/gen_macro.py",
+        pattern(), scheme="mid"))
+    (bench / "macro_corners.sp").write_text(deck(
+        "whole macro, both data values, reads right after writes of the opposite data, "
+        "inputs at the setup and hold limits, typed out by tools/gen_macro.py",
+        corners(), scheme="limits"))
+    program = standby()
+    start, stop = rise(5), rise(9)
+    (bench / "standby.sp").write_text(deck(
+        "whole macro in standby after writes of 0x0000 and 0xFFFF, typed out by tools/gen_macro.py",
+        program, scheme="mid", windows=[("standby", start, stop)],
+        extra=[f".meas tran i_standby_ua param='-standby_a*1e6'", ""]))
+    program, windows = power()
+    extra = [f".meas tran i_{name}_ua param='-{name}_a*1e6'" for name, _, _ in windows]
+    extra.append(".meas tran i_avg_ua param='max(max(i_ones_ua, i_zeros_ua), i_checker_ua)'")
+    extra.append("")
+    (bench / "power.sp").write_text(deck(
+        "whole macro at 5 MHz, alternating read and write of 0xFFFF, 0x0000 and a checkerboard, "
+        "deepest assist, typed out by tools/gen_macro.py",
+        program, scheme="mid", windows=windows, extra=extra))
+
+
+if __name__ == "__main__":
+    main()

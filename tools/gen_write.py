@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Types out the column write testbenches: write_default and half_select in bench/,
+and the body that tools/write_trimmed.py and trim/trim.py simulate at their own codes."""
+import pathlib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DEFAULT_PW = 4
+DEFAULT_AS = 2
+LONGEST_PW = 7
+DEEPEST_AS = 3
+
+# Access phases of 100 ns, each followed by a 100 ns precharge phase, as at 5 MHz.
+# The first writes 1 into cell 0 and the second writes 0.
+ACCESS = ((10, 110), (210, 310))
+CHECKS = (205, 405)
+BOOST_DELAY = 15
+START_DELAY = 18
+
+
+def ramp(events):
+    """PWL text for a signal given (time ns, level 0/1) steps with 2 ns edges."""
+    points = [f"0 {{{events[0][1]}*vdd}}"]
+    level = events[0][1]
+    for time, new in events[1:]:
+        points.append(f"{time}n {{{level}*vdd}}")
+        points.append(f"{time + 2}n {{{new}*vdd}}")
+        level = new
+    return " ".join(points)
+
+
+def body(pw, assist, others, figures):
+    """The deck between its title line and .end, at codes pw and assist.
+
+    others gives the stored value of cells 1 to 15. figures selects the measures:
+    "write" counts failed writes into cell 0, "half" counts flips of the other cells.
+    """
+    lines = ["* SUPPLY", "VDD VDD 0 {vdd}", ""]
+    lines.append("* PHASE SIGNALS")
+    (start1, stop1), (start2, stop2) = ACCESS
+    pre = [(0, 0), (start1 - 3, 1), (stop1 + 3, 0), (start2 - 3, 1), (stop2 + 3, 0)]
+    enable = [(0, 0), (start1, 1), (stop1, 0), (start2, 1), (stop2, 0)]
+    boost = [(0, 0), (start1 + BOOST_DELAY, 1), (stop1, 0), (start2 + BOOST_DELAY, 1), (stop2, 0)]
+    begin = [(0, 0), (start1 + START_DELAY, 1), (stop1, 0), (start2 + START_DELAY, 1), (stop2, 0)]
+    data = [(0, 1), (stop1 + 50, 0)]
+    for name, events in (("PRE_N", pre), ("WLEN", enable), ("WBOOST", boost),
+                         ("WSTART", begin), ("D", data)):
+        lines.append(f"V{name} {name}_SRC 0 pwl({ramp(events)})")
+        lines.append(f"R{name} {name}_SRC {name} 1k")
+    lines.append("VWE WE 0 {vdd}")
+    lines.append("VCE CE 0 {vdd}")
+    lines.append("")
+    lines.append("* TRIM CODES")
+    for bit in range(3):
+        lines.append(f"VPW{bit} PW{bit} 0 {{{(pw >> bit) & 1}*vdd}}")
+    for bit in range(2):
+        lines.append(f"VAS{bit} AS{bit} 0 {{{(assist >> bit) & 1}*vdd}}")
+    lines.append("")
+    wordlines = " ".join(f"WL{index}" for index in range(16))
+    lines += [
+        "* WRITE PATH",
+        f"XROW 0 0 0 0 WLEN WBOOST {wordlines} VDD 0 rowdec",
+        "XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline",
+        "XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv",
+        f"XCOL BL {wordlines} WWLA WWLB PRE_N SO VDD 0 column",
+        "",
+        "* LOADS",
+        "* the other 15 columns on word 0 are lumped as their pass-gate capacitance",
+        "CWL0 WL0 0 44f",
+        "CBL BL 0 10f",
+        "CWWLA WWLA 0 10f",
+        "CWWLB WWLB 0 10f",
+        "CWP WP 0 40f",
+        "CSO SO 0 10f",
+        "",
+        "* STORED DATA",
+    ]
+    states = ["v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}"]
+    for index, value in enumerate(others, start=1):
+        high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+        states.append(f"v(xcol.x{index}.q)={high} v(xcol.x{index}.qb)={low}")
+    lines.append(".ic " + states[0])
+    for state in states[1:]:
+        lines.append("+ " + state)
+    lines.append("")
+    lines.append(".option method=gear")
+    saves = ["v(xcol.x0.q)"] + [f"v(xcol.x{index}.q)" for index in range(1, 16)]
+    lines.append(".save " + " ".join(saves) + " v(wwlb)")
+    lines.append(f".tran 0.5n {CHECKS[1]}n")
+    lines.append(f".meas tran q_one find v(xcol.x0.q) at={CHECKS[0]}n")
+    lines.append(f".meas tran q_zero find v(xcol.x0.q) at={CHECKS[1]}n")
+    if figures == "write":
+        lines.append(".meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'")
+        lines.append(".meas tran margin_mv param='min(q_one - vdd/2, vdd/2 - q_zero)*1e3'")
+    else:
+        terms = []
+        for index, value in enumerate(others, start=1):
+            lines.append(f".meas tran h{index} find v(xcol.x{index}.q) at={CHECKS[1]}n")
+            terms.append(f"(h{index} < vdd/2)" if value else f"(h{index} > vdd/2)")
+        lines.append(".meas tran flips param='" + " + ".join(terms) + "'")
+        margins = []
+        for index, value in enumerate(others, start=1):
+            margins.append(f"h{index} - vdd/2" if value else f"vdd/2 - h{index}")
+        expression = margins[0]
+        for margin in margins[1:]:
+            expression = f"min({expression}, {margin})"
+        lines.append(f".meas tran hold_margin_mv param='({expression})*1e3'")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(pw, assist, title):
+    return title + "\n\n" + body(pw, assist, [0] * 15, "write") + ".end\n"
+
+
+def main():
+    (ROOT / "bench" / "write_default.sp").write_text(write_deck(
+        DEFAULT_PW, DEFAULT_AS,
+        f"column write of 1 then 0 at the default codes PW {DEFAULT_PW} and AS {DEFAULT_AS}, "
+        "typed out by tools/gen_write.py"))
+    (ROOT / "bench" / "half_select.sp").write_text(
+        f"half-selected cells of a written column at PW {LONGEST_PW} and AS {DEEPEST_AS}, "
+        "typed out by tools/gen_write.py\n\n"
+        + body(LONGEST_PW, DEEPEST_AS, [index % 2 for index in range(1, 16)], "half") + ".end\n")
+
+
+if __name__ == "__main__":
+    main()
