@@ -28,7 +28,8 @@ XPRE BL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.945 as=0.945 
 XKEEP BL SO VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * SENSE INVERTER
-* skewed high so that SO rises early in the bitline fall
-XSP SO BL VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=3 ad=0.54 as=0.54 pd=5.08 ps=5.08
+* skewed high so that SO rises early in the bitline fall, 6 um because the
+* sense PMOS has little overdrive at ss
+XSP SO BL VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.945 as=0.945 pd=9.27 ps=9.27
 XSN SO BL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends column

@@ -21,12 +21,13 @@ XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.
 XPP S P VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPQ S Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPE S EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XNP S P n1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
-XNQ n1 Q n2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
-XNE n2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06
-* 5 um pull-up for 50% of the wordline within 25 ns of WLEN at sf, 0 C.
+* wide stack, because it must discharge the driver gate through three devices
+XNP S P n1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
+XNQ n1 Q n2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
+XNE n2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
+* 10 um pull-up so that the wordline passes 50% within 20 ns of WLEN at ss, 0 C.
 * Fingers of 1 um, because a wide single PMOS finger carries less per um here.
-XDP WL S VBST VBST sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=5 ad=0.81 as=0.81 pd=7.62 ps=7.62
+XDP WL S VBST VBST sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.485 as=1.485 pd=13.97 ps=13.97
 XDN WL S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends rowdec_wl
 

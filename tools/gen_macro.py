@@ -209,29 +209,34 @@ def power():
     return program, windows
 
 
-def main():
-    bench = ROOT / "bench"
-    (bench / "macro_pattern.sp").write_text(deck(
+def outputs():
+    texts = {}
+    texts["bench/macro_pattern.sp"] = deck(
         "whole macro, checkerboard into 16 words, inverse into 4, typed out by tools/gen_macro.py",
-        pattern(), scheme="mid"))
-    (bench / "macro_corners.sp").write_text(deck(
+        pattern(), scheme="mid")
+    texts["bench/macro_corners.sp"] = deck(
         "whole macro, both data values, reads right after writes of the opposite data, "
         "inputs at the setup and hold limits, typed out by tools/gen_macro.py",
-        corners(), scheme="limits"))
+        corners(), scheme="limits")
     program = standby()
-    start, stop = rise(5), rise(9)
-    (bench / "standby.sp").write_text(deck(
+    texts["bench/standby.sp"] = deck(
         "whole macro in standby after writes of 0x0000 and 0xFFFF, typed out by tools/gen_macro.py",
-        program, scheme="mid", windows=[("standby", start, stop)],
-        extra=[f".meas tran i_standby_ua param='-standby_a*1e6'", ""]))
+        program, scheme="mid", windows=[("standby", rise(5), rise(9))],
+        extra=[".meas tran i_standby_ua param='-standby_a*1e6'", ""])
     program, windows = power()
     extra = [f".meas tran i_{name}_ua param='-{name}_a*1e6'" for name, _, _ in windows]
     extra.append(".meas tran i_avg_ua param='max(max(i_ones_ua, i_zeros_ua), i_checker_ua)'")
     extra.append("")
-    (bench / "power.sp").write_text(deck(
+    texts["bench/power.sp"] = deck(
         "whole macro at 5 MHz, alternating read and write of 0xFFFF, 0x0000 and a checkerboard, "
         "deepest assist, typed out by tools/gen_macro.py",
-        program, scheme="mid", windows=windows, extra=extra))
+        program, scheme="mid", windows=windows, extra=extra)
+    return texts
+
+
+def main():
+    for path, text in outputs().items():
+        (ROOT / path).write_text(text)
 
 
 if __name__ == "__main__":

@@ -98,9 +98,13 @@ def wires():
     return "\n".join(lines)
 
 
+def outputs():
+    return {"spice/ram16x16.spice": top(), "spice/wires.spice": wires()}
+
+
 def main():
-    (ROOT / "spice" / "ram16x16.spice").write_text(top())
-    (ROOT / "spice" / "wires.spice").write_text(wires())
+    for path, text in outputs().items():
+        (ROOT / path).write_text(text)
 
 
 if __name__ == "__main__":

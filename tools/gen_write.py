@@ -111,15 +111,20 @@ def write_deck(pw, assist, title):
     return title + "\n\n" + body(pw, assist, [0] * 15, "write") + ".end\n"
 
 
-def main():
-    (ROOT / "bench" / "write_default.sp").write_text(write_deck(
+def outputs():
+    return {"bench/write_default.sp": write_deck(
         DEFAULT_PW, DEFAULT_AS,
         f"column write of 1 then 0 at the default codes PW {DEFAULT_PW} and AS {DEFAULT_AS}, "
-        "typed out by tools/gen_write.py"))
-    (ROOT / "bench" / "half_select.sp").write_text(
+        "typed out by tools/gen_write.py"),
+        "bench/half_select.sp":
         f"half-selected cells of a written column at PW {LONGEST_PW} and AS {DEEPEST_AS}, "
         "typed out by tools/gen_write.py\n\n"
-        + body(LONGEST_PW, DEEPEST_AS, [index % 2 for index in range(1, 16)], "half") + ".end\n")
+        + body(LONGEST_PW, DEEPEST_AS, [index % 2 for index in range(1, 16)], "half") + ".end\n"}
+
+
+def main():
+    for path, text in outputs().items():
+        (ROOT / path).write_text(text)
 
 
 if __name__ == "__main__":
