@@ -50,10 +50,12 @@ class Programs(unittest.TestCase):
     def test_limits_scheme_moves_at_the_rise_and_at_setup(self):
         points = gen_macro.pin_source([0, 1, 1], "limits")
         times = [round(time * 1e9, 3) for time, _ in points]
-        self.assertIn(round(gen_macro.rise(0) * 1e9, 3), times)
-        self.assertIn(round((gen_macro.rise(1) - gen_macro.SETUP) * 1e9, 3), times)
+        # the pin holds 1 through the rise that samples it, then shows the inverse until setup
+        self.assertIn(round(gen_macro.rise(1) * 1e9, 3), times)
+        self.assertIn(round((gen_macro.rise(2) - gen_macro.SETUP) * 1e9, 3), times)
         levels = dict((round(time * 1e9, 3), level) for time, level in points)
-        self.assertEqual(levels[round(gen_macro.rise(0) * 1e9 + 2, 3)], 0)
+        self.assertEqual(levels[round(gen_macro.rise(1) * 1e9, 3)], 1)
+        self.assertEqual(levels[round(gen_macro.rise(1) * 1e9 + 2, 3)], 0)
 
 
 if __name__ == "__main__":
