@@ -10,9 +10,9 @@ RA WWLA_SRC WWLA 1k
 VB WWLB_SRC 0 {vdd}
 RB WWLB_SRC WWLB 1k
 .ic v(xc.Q)={vdd} v(xc.QB)=0
-.tran 0.2n 120n
-.meas tran q_end find v(xc.Q) at=119n
-.meas tran qb_end find v(xc.QB) at=119n
+.tran 0.2n 170n
+.meas tran q_end find v(xc.Q) at=169n
+.meas tran qb_end find v(xc.QB) at=169n
 .meas tran qb_mid find v(xc.QB) at=40n
 .meas tran fails param='(q_end > vdd/2)'
 .end

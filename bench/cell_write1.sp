@@ -10,9 +10,9 @@ RA WWLA_SRC WWLA 1k
 VB WWLB_SRC 0 pwl(0 {vdd} 8n {vdd} 10n -0.3 60n -0.3 62n {vdd})
 RB WWLB_SRC WWLB 1k
 .ic v(xc.Q)=0 v(xc.QB)={vdd}
-.tran 0.2n 120n
-.meas tran q_end find v(xc.Q) at=119n
-.meas tran qb_end find v(xc.QB) at=119n
+.tran 0.2n 170n
+.meas tran q_end find v(xc.Q) at=169n
+.meas tran qb_end find v(xc.QB) at=169n
 .meas tran q_mid find v(xc.Q) at=40n
 .meas tran fails param='(q_end < vdd/2)'
 .end

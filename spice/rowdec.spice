@@ -80,19 +80,26 @@ XW15 L3 H3 WLEN WL15 VBST VDD VSS rowdec_wl
 * BOOST RAIL SWITCH
 * The switch gate is driven from the boosted rail, so that it is fully off
 * while the rail sits above VDD.
-XBI WBOOST BN VDD VSS rowdec_inv
-XSWP G BN VBST VBST sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=3 ad=0.54 as=0.54 pd=5.08 ps=5.08
-XSWN G BN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* wide so that the rail recovers to VDD within the precharge phase at sf
-XSW VBST G VDD VBST sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+* strong both ways, because BN starts both the switch and the kick
+XBIP BN WBOOST VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XBIN BN WBOOST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XSWP G BN VBST VBST sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XSWN G BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* wide so that the rail recovers to VDD within the precharge phase at ss and sf
+XSW VBST G VDD VBST sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.835 as=2.835 pd=26.67 ps=26.67
 
 * BOOST KICK
 * Two extra stages put the plate edge after the switch has opened.
-XK1 BN K1 VDD VSS rowdec_inv
-XK2P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
-XK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XK1P K1 BN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XK1N K1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* K2 carries the 40 um plate driver, and a slow plate fall after the access
+* would pull the rail below VDD after the switch has closed
+XK2P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.755 as=1.755 pd=16.51 ps=16.51
+XK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=40 ad=5.535 as=5.535 pd=51.41 ps=51.41
 XKN K K2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-* 8 x 8 um, about 130 fF, against about 150 fF on the rail and the selected wordline
-XCB VBST K sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 14 x 14 um, about 400 fF, against about 240 fF on the rail and the selected
+* wordline, for a boost of 0.4 V at 0.75 V. A write-1 at ss, 0 C does not
+* resolve with 0.3 V.
+XCB VBST K sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends rowdec
