@@ -1,9 +1,9 @@
-write-0 into one cell, boosted wordline, WWLA pulse at the longest code
+write-0 into one cell, wordline boosted by 0.4 V, WWLA pulse at the longest code
 Xc BL WL WWLA WWLB VDD 0 bitcell
 VDD VDD 0 {vdd}
 VBL BL_SRC 0 0
 RBL BL_SRC BL 1k
-VWL WL_SRC 0 pwl(0 0 5n 0 7n {vdd+0.3} 67n {vdd+0.3} 69n 0)
+VWL WL_SRC 0 pwl(0 0 5n 0 7n {vdd+0.4} 67n {vdd+0.4} 69n 0)
 RWL WL_SRC WL 1k
 VA WWLA_SRC 0 pwl(0 0 8n 0 10n {vdd} 50n {vdd} 52n 0)
 RA WWLA_SRC WWLA 1k
