@@ -59,7 +59,7 @@ CSO SO 0 10f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 405n
+.tran 0.5n 405n 0 4n
 .meas tran q_one find v(xcol.x0.q) at=205n
 .meas tran q_zero find v(xcol.x0.q) at=405n
 .meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'

@@ -85,7 +85,7 @@ def body(pw, assist, others, figures):
     lines.append(".option method=gear")
     saves = ["v(xcol.x0.q)"] + [f"v(xcol.x{index}.q)" for index in range(1, 16)]
     lines.append(".save " + " ".join(saves) + " v(wwlb)")
-    lines.append(f".tran 0.5n {CHECKS[1]}n")
+    lines.append(f".tran 0.5n {CHECKS[1]}n 0 4n")
     lines.append(f".meas tran q_one find v(xcol.x0.q) at={CHECKS[0]}n")
     lines.append(f".meas tran q_zero find v(xcol.x0.q) at={CHECKS[1]}n")
     if figures == "write":
