@@ -87,7 +87,7 @@ CQ15 Q15 0 20f
 .csparam half={vdd/2}
 
 .save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
-.tran 0.5n 8800.0n
+.tran 0.5n 8800.0n 0 4n
 
 .control
 run

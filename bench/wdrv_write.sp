@@ -9,8 +9,11 @@ VA0 as0_src 0 {as0*vdd}
 VA1 as1_src 0 {as1*vdd}
 VPRE pre_src 0 pwl(0 0 100n 0 101n {vdd} 199n {vdd} 200n 0 300n 0 301n {vdd} 399n {vdd} 400n 0)
 VLEN len_src 0 pwl(0 0 102n 0 103n {vdd} 197n {vdd} 198n 0 302n 0 303n {vdd} 397n {vdd} 398n 0)
-VWL wl_src 0 pwl(0 0 104n 0 106n {vdd+0.3} 196n {vdd+0.3} 198n 0 304n 0 306n {vdd+0.3} 396n {vdd+0.3} 398n 0)
-VWP wp_src 0 pwl(0 0 120n 0 122n {vdd} 160n {vdd} 162n 0 320n 0 322n {vdd} 360n {vdd} 362n 0)
+* The boost arrives late, about 25 ns after WLEN at the slow corners.
+VWL wl_src 0 pwl(0 0 104n 0 106n {vdd} 122n {vdd} 127n {vdd+0.4} 196n {vdd+0.4} 198n 0
++ 304n 0 306n {vdd} 322n {vdd} 327n {vdd+0.4} 396n {vdd+0.4} 398n 0)
+* WP starts 25 ns after WLEN and is as long as the longest code at the slow corners
+VWP wp_src 0 pwl(0 0 127n 0 129n {vdd} 177n {vdd} 179n 0 327n 0 329n {vdd} 377n {vdd} 379n 0)
 RD d_src D 1k
 RWE we_src WE 1k
 RA0 as0_src AS0 1k
@@ -49,19 +52,37 @@ CSO SO 0 5f
 
 .control
 set num_threads=1
-save vdd wwlb bl wwla xc.x0.q xc.x1.q xc.x2.q xc.x3.q xc.x4.q xc.x5.q xc.x6.q xc.x7.q xc.x8.q xc.x9.q xc.x10.q xc.x11.q xc.x12.q xc.x13.q xc.x14.q xc.x15.q
-tran 0.2n 460n
-meas tran q_after_w1 find v(xc.x0.q) at=290n
-meas tran q_after_w0 find v(xc.x0.q) at=450n
-let wwlb_min_mv = 1000*vecmin(v(wwlb))
+save vdd wp wwlb xc.x0.q xc.x1.q xc.x2.q xc.x3.q xc.x4.q xc.x5.q xc.x6.q xc.x7.q xc.x8.q xc.x9.q xc.x10.q xc.x11.q xc.x12.q xc.x13.q xc.x14.q xc.x15.q
+tran 0.2n 500n
+
+* CELL STATE
+* Q is read at the end of the precharge phase that follows each write.
+meas tran q_after_w1 find v(xc.x0.q) at=298n
+meas tran q_after_w0 find v(xc.x0.q) at=498n
+let supply = vecmax(v(vdd))
+let half = 0.5*supply
 let flips = 0
-let half = 0.5*vecmax(v(vdd))
 foreach node xc.x1.q xc.x2.q xc.x3.q xc.x4.q xc.x5.q xc.x6.q xc.x7.q xc.x8.q xc.x9.q xc.x10.q xc.x11.q xc.x12.q xc.x13.q xc.x14.q xc.x15.q
   if vecmax(v($node)) > half
     let flips = flips + 1
   end
 end
+
+* WWLB KICK AND RETURN
+let wwlb_min_mv = 1000*vecmin(v(wwlb))
+let wwlb_max_mv = 1000*vecmax(v(wwlb))
+let deep = 0.8*vecmin(v(wwlb))
+let near = supply - 0.05
+meas tran wp_rise when v(wp)=half rise=1
+meas tran wp_fall when v(wp)=half fall=1
+meas tran kicked when v(wwlb)=deep fall=1
+meas tran restored when v(wwlb)=near rise=1
+let kick_ns = 1e9*(kicked - wp_rise)
+let return_ns = 1e9*(restored - wp_fall)
 echo "wwlb_min_mv = $&wwlb_min_mv"
+echo "wwlb_max_mv = $&wwlb_max_mv"
+echo "kick_ns = $&kick_ns"
+echo "return_ns = $&return_ns"
 echo "flips = $&flips"
 .endc
 .end

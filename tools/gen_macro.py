@@ -134,7 +134,7 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     lines += [".option method=gear", ".csparam half={vdd/2}", ""]
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     lines.append(f".save {saves} i(VDD)")
-    lines.append(f".tran 0.5n {end * 1e9:.1f}n")
+    lines.append(f".tran 0.5n {end * 1e9:.1f}n 0 4n")
     for name, start, stop in windows:
         lines.append(f".meas tran {name}_a avg i(VDD) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
     lines += ["", ".control", "run", "let errors = 0"]
