@@ -104,7 +104,7 @@ Second review
    * - S1
      - No row read a cell with mismatch, and at fs a weak cell could miss the access phase
      - blocks
-     - A row of our own reads a stored 0 in 200 mismatch samples at ss and fs, 0 C, from WLEN rise to SO. The wordline driver and the sense PMOS were widened for it.
+     - A row of our own reads a stored 0 in 200 mismatch samples at ss and fs, 0 C, from the wordline rise to SO, within what the phase leaves after the clock path, the wordline rise and the register setup. The wordline driver and the sense PMOS were widened for it.
      - read_mismatch
    * - S2
      - Lowering CE right after the CLK rise of the last write could cancel that write
