@@ -37,17 +37,12 @@ pending:
 
 # TRIM TABLE
 trim:
-	@set -e; for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --at vdd=0.75,temp=27; \
-	done
-	$(PYTHON) trim/trim.py collect $(foreach corner,$(CORNERS),$(SIM).trim/spec/trim/$(corner)_vdd_0.75_temp_27)
+	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.75 --at temp=27
+	$(PYTHON) trim/trim.py collect $(foreach corner,$(CORNERS),$(SIM).trim/spec/trim/$(corner)_temp_27.0_vdd_0.75)
 
 # ONE-CELL WRITE CASES
 cell-writes:
-	@for corner in tt ss sf fs; do \
-	  $(SIGNOFF) sim $(CONFIG) cell_write1 --corner $$corner --at vdd=0.75,temp=0; \
-	  $(SIGNOFF) sim $(CONFIG) cell_write0 --corner $$corner --at vdd=0.75,temp=0; \
-	done
+	$(SIGNOFF) sim $(CONFIG) cell_write1 cell_write0 --corner tt,ss,sf,fs --at vdd=0.75 --at temp=0
 
 clean:
 	rm -rf build

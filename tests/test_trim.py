@@ -65,6 +65,33 @@ class Table(unittest.TestCase):
             self.assertEqual(write_trimmed.trimmed_codes(path, "ss"), (5, 2))
             self.assertEqual(write_trimmed.trimmed_codes(path, "ff"), (1, 0))
 
+    def test_failed_corner_has_no_codes(self):
+        entries = {"tt": (3, 1), "ss": (5, 2), "ff": (1, 0), "sf": (6, 2)}
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "codes.toml"
+            path.write_text(trim.table_text(entries, failed=["fs"]))
+            self.assertEqual(write_trimmed.trimmed_codes(path, "sf"), (6, 2))
+            with self.assertRaises(columnsim.SimulationError):
+                write_trimmed.trimmed_codes(path, "fs")
+
+    def test_collect_marks_a_corner_without_result(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = pathlib.Path(folder)
+            for corner in trim.CORNERS:
+                (root / f"{corner}_temp_27.0_vdd_0.75").mkdir()
+                if corner != "ss":
+                    (root / f"{corner}_temp_27.0_vdd_0.75" / "codes.toml").write_text(
+                        f'corner = "{corner}"\npw = 2\nas = 1\n')
+            saved = trim.CODES
+            trim.CODES = root / "codes.toml"
+            try:
+                with self.assertRaisesRegex(trim.TrimError, "ss"):
+                    trim.collect(sorted(str(path) for path in root.iterdir() if path.is_dir()))
+                self.assertIn('failed = ["ss"]', trim.CODES.read_text())
+                self.assertEqual(write_trimmed.trimmed_codes(trim.CODES, "tt"), (2, 1))
+            finally:
+                trim.CODES = saved
+
     def test_missing_corner_fails(self):
         with self.assertRaises(trim.TrimError):
             trim.table_text({"tt": (3, 1)})

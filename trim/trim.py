@@ -48,18 +48,25 @@ def search(write_passes):
     return pw, assist
 
 
-def table_text(entries):
+def table_text(entries, failed=()):
+    """The committed table. A corner whose search failed is listed under failed, with no codes."""
     lines = ["# Write trim codes per corner, written by trim/trim.py collect from the trim testbench",
              "# at 0.75 V and 27 C on each corner's nominal die.", ""]
     for corner in CORNERS:
+        if corner in failed:
+            continue
         if corner not in entries:
             raise TrimError(f"no trim result for corner {corner}")
         pw, assist = entries[corner]
         lines += [f"[corner.{corner}]", f"pw = {pw}", f"as = {assist}", ""]
+    if failed:
+        names = ", ".join(f'"{corner}"' for corner in CORNERS if corner in failed)
+        lines += ["# The search found no passing code at these corners.", f"failed = [{names}]", ""]
     return "\n".join(lines)
 
 
 def committed(corner):
+    """The committed codes of a corner, or None where the table has none."""
     if not CODES.is_file():
         return None
     entry = tomllib.loads(CODES.read_text()).get("corner", {}).get(corner)
@@ -83,14 +90,25 @@ def run_corner():
 
 
 def collect(folders):
+    """Merges the corners' results. A corner without a result is written as failed, and the
+    command then exits non-zero."""
     entries = {}
+    failed = []
     for folder in folders:
+        corner = pathlib.Path(folder).name.split("_")[0]
+        if corner not in CORNERS:
+            raise TrimError(f"{folder}: no corner in its name")
         path = pathlib.Path(folder) / "codes.toml"
         if not path.is_file():
-            raise TrimError(f"{path} is missing")
+            failed.append(corner)
+            continue
         result = tomllib.loads(path.read_text())
-        entries[result["corner"]] = (int(result["pw"]), int(result["as"]))
-    CODES.write_text(table_text(entries))
+        if result.get("corner") != corner:
+            raise TrimError(f"{path} holds corner {result.get('corner')}, not {corner}")
+        entries[corner] = (int(result["pw"]), int(result["as"]))
+    CODES.write_text(table_text(entries, failed))
+    if failed:
+        raise TrimError("no passing code at " + ", ".join(failed))
 
 
 def main(argv):

@@ -1,0 +1,101 @@
+# ram16x16
+
+ram16x16 is a 256-bit SRAM hard macro, 16 words of 16 bits, for near-threshold operation on
+SKY130 (sky130A). It runs from one 0.8 V rail (0.75 to 0.85 V) over 0 to 70 C with a 5 MHz
+clock. The bit cell is the one-sided Schmitt-trigger 9T cell with a single bitline, a
+column-based WWLA power gate for writing 0 and a negative WWLB assist for writing 1. The
+selected wordline is bootstrapped about 0.4 V above VDD in write cycles. Every block is a
+hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1, simulated in ngspice.
+
+```
+A WE CE D PW AS --> ctrl --+--> rowdec (boost) --------------- WL[15:0] ---------------+
+CLK --------------> ctrl   |                                                           v
+                           +--> dline (PW) -- WP --> wdrv x16 (D, AS) -- BL WWLA WWLB --> column x16 -- SO --> ctrl --> Q
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Quick start
+
+Two commands do all of the set-up and the work on a fresh machine with ngspice and `signoff`
+installed (the first installs make and NumPy where they are missing, if run as root):
+
+| command | what it does |
+|---|---|
+| `make pattern` | the whole macro at tt, 0.75 V: checkerboard into 16 words, inverse into 4, 320 bits compared |
+| `make test` | the Python tests, `signoff run` on each configuration in signoff/, then the pending list |
+
+`.ci/run` installs the packages and runs `make test`. One whole CI run took CI_TIME.
+
+`signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).
+Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are listed in
+signoff/pending the verdict is SIGNOFF OPEN.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | 5 MHz clock. The high phase decodes and precharges, the low phase is the access |
+| CE | input | chip enable, sampled at CLK rise. An access needs CE high at this rise and at the one before, so the first rise that samples CE high only wakes the macro |
+| WE | input | write enable, sampled at CLK rise |
+| A[3:0] | input | word address, sampled at CLK rise |
+| D[15:0] | input | write data, sampled at CLK rise |
+| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends |
+| PW[2:0] | input | WWLA pulse-width trim code, 0 is the shortest |
+| AS[1:0] | input | WWLB assist-depth trim code, 3 is the deepest |
+| VDD, VSS | supply | rail and ground |
+
+Every input has a setup time of 40 ns and a hold time of 0 ns to the CLK rise at every corner.
+CE must be low at the first CLK rise after power-up, which clears the write state.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
+| column | spice/column.spice | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter |
+| rowdec | spice/rowdec.spice | predecoded 4-to-16 decoder, 10 um wordline drivers on a boosted rail, MIM bootstrap of 14 x 14 um |
+| wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units |
+| dline | spice/dline.spice | current-starved pulse generator, 3-bit code, cut by WLEN, bias off with CE |
+| ctrl | spice/ctrl.spice | input registers, wake flag, phase logic, output register |
+| ram16x16 | spice/ram16x16.spice | the top, typed out by tools/gen_top.py with spice/wires.spice (estimated wire loads) |
+
+## Testbenches
+
+The plain decks are in bench/. The whole-macro decks are typed out by tools/gen_macro.py and
+the column write decks by tools/gen_write.py, and `make generate` rewrites them; a test checks
+that the committed decks equal their generators' output.
+
+| testbench | what it runs |
+|---|---|
+| macro_pattern | whole macro, checkerboard into 16 words and back, inverse into 4 words and back |
+| macro_corners | whole macro, both data values in two words, reads right after writes of the opposite data, inputs moving exactly at the hold and setup limits |
+| standby | whole macro in standby right after writes of 0x0000 and 0xFFFF, CE lowered 5 ns after the last write's rise, data read back afterwards |
+| power | whole macro alternating read and write of 0xFFFF, 0x0000 and a checkerboard at AS 3, largest average current |
+| read_access | one column with the decoder and the other 15 cells of the wordline as load |
+| read_margin | one column reading a stored 0 with mismatch |
+| read_snm | read butterfly of one cell, measured by tools/snm.py |
+| write_trimmed | column write of 1 then 0 at the codes of trim/codes.toml, through tools/write_trimmed.py |
+| write_default, half_select | column write at the default codes, and the other cells of the written column at PW 7, AS 3 |
+| assist | lowest node at AS 3, column of ones and column of zeros |
+| startup | first write pulse after CE rises against a settled one |
+| cell_write1, cell_write0 | one-cell write cases at the cold corners |
+| rowdec_boost, dline_range, ctrl_timing, wdrv_write | block testbenches |
+| trim | the trim search through trim/trim.py |
+
+## Trim
+
+trim/trim.py steps the codes on the full column at 0.75 V and 27 C on each corner's nominal
+die. It finds the smallest passing AS at the longest pulse and takes one step more, then the
+shortest passing PW at that AS and takes one step more. It fails when no code passes or when
+that step would go past the last code. `make trim` runs it through signoff at every corner and
+writes trim/codes.toml, which write_trimmed reads. The row trim_table reruns the search and
+must agree with the committed table.
+
+## Not built yet
+
+The real-number model, the march self-test controller with its flow, the drawn and extracted
+column, and three of the four planted faults are not built yet. They are listed in
+signoff/pending with every row that is not met.
