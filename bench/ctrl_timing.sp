@@ -1,4 +1,4 @@
-ctrl timing: wake, write, read, zero-hold read, CE dropped after a write rise, standby
+ctrl timing: wake, write, read, setup and zero-hold cases, CE dropped after a write rise, standby
 
 * SUPPLY AND CLOCK
 VDD VDD 0 {vdd}
@@ -6,13 +6,14 @@ VCLK CLKS 0 pulse({vdd} 0 99n 2n 2n 98n 200n)
 RCLK CLKS CLK 1k
 
 * PINS
-* Rises at 200, 400 ... 1600 ns. CE wakes the macro at 400 ns. The inputs of
-* the read at 1000 ns and of the write at 1200 ns change exactly at the CLK
-* crossing, and CE falls exactly at the 1200 ns crossing.
+* Rises at 200, 400 ... 1600 ns. CE wakes the macro at 400 ns with WE high.
+* The inputs of the read at 800 ns change 40 ns before that rise, those of
+* the reads and writes at 1000 and 1200 ns exactly at the CLK crossing, and
+* CE falls exactly at the 1200 ns crossing.
 VCE CES 0 pwl(0 0 299n 0 301n {vdd} 1199n {vdd} 1201n 0)
-VWE WES 0 pwl(0 0 299n 0 301n {vdd} 699n {vdd} 701n 0 999n 0 1001n {vdd} 1199n {vdd} 1201n 0)
-VEV EVS 0 pwl(0 0 299n 0 301n {vdd} 499n {vdd} 501n 0 699n 0 701n {vdd} 999n {vdd} 1001n 0 1199n 0 1201n {vdd})
-VOD ODS 0 pwl(0 0 499n 0 501n {vdd} 899n {vdd} 901n 0 999n 0 1001n {vdd} 1199n {vdd} 1201n 0)
+VWE WES 0 pwl(0 0 299n 0 301n {vdd} 759n {vdd} 761n 0 999n 0 1001n {vdd} 1199n {vdd} 1201n 0)
+VEV EVS 0 pwl(0 0 299n 0 301n {vdd} 759n {vdd} 761n 0 899n 0 901n {vdd} 999n {vdd} 1001n 0 1199n 0 1201n {vdd})
+VOD ODS 0 pwl(0 0 759n 0 761n {vdd} 899n {vdd} 901n 0 999n 0 1001n {vdd} 1199n {vdd} 1201n 0)
 RCE CES CE 1k
 RWE WES WE 1k
 RA0 EVS A0 1k
@@ -37,32 +38,28 @@ RD14 EVS D14 1k
 RD15 ODS D15 1k
 
 * SENSE OUTPUTS
-* SO rises 30 ns into each low phase and drops 10 ns after the next rise.
-.param so_hold=10n
-VSE SES 0 pwl(0 0 529n 0 531n {vdd} {600n+so_hold-1n} {vdd} {600n+so_hold+1n} 0
-+ 729n 0 731n {vdd} {800n+so_hold-1n} {vdd} {800n+so_hold+1n} 0
-+ 929n 0 931n {vdd} {1000n+so_hold-1n} {vdd} {1000n+so_hold+1n} 0
-+ 1329n 0 1331n {vdd} {1400n+so_hold-1n} {vdd} {1400n+so_hold+1n} 0
-+ 1529n 0 1531n {vdd} {1600n+so_hold-1n} {vdd} {1600n+so_hold+1n} 0)
-VSD SDS 0 pwl(0 0 529n 0 531n {vdd} {600n+so_hold-1n} {vdd} {600n+so_hold+1n} 0
-+ 1129n 0 1131n {vdd} {1200n+so_hold-1n} {vdd} {1200n+so_hold+1n} 0
-+ 1529n 0 1531n {vdd} {1600n+so_hold-1n} {vdd} {1600n+so_hold+1n} 0)
-RS0 SES SO0 10k
-RS1 SDS SO1 10k
-RS2 SES SO2 10k
-RS3 SDS SO3 10k
-RS4 SES SO4 10k
-RS5 SDS SO5 10k
-RS6 SES SO6 10k
-RS7 SDS SO7 10k
-RS8 SES SO8 10k
-RS9 SDS SO9 10k
-RS10 SES SO10 10k
-RS11 SDS SO11 10k
-RS12 SES SO12 10k
-RS13 SDS SO13 10k
-RS14 SES SO14 10k
-RS15 SDS SO15 10k
+* SO rises 30 ns into the low phase and is forced low as soon as PRE_N
+* falls, which is the shortest hold a column can give.
+VSE SES 0 pwl(0 0 529n 0 531n {vdd} 1129n {vdd} 1131n 0 1329n 0 1331n {vdd})
+VSD SDS 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1129n 0 1131n {vdd})
+BSE SEG 0 v=v(ses)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BSD SDG 0 v=v(sds)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+RS0 SEG SO0 10k
+RS1 SDG SO1 10k
+RS2 SEG SO2 10k
+RS3 SDG SO3 10k
+RS4 SEG SO4 10k
+RS5 SDG SO5 10k
+RS6 SEG SO6 10k
+RS7 SDG SO7 10k
+RS8 SEG SO8 10k
+RS9 SDG SO9 10k
+RS10 SEG SO10 10k
+RS11 SDG SO11 10k
+RS12 SEG SO12 10k
+RS13 SDG SO13 10k
+RS14 SEG SO14 10k
+RS15 SDG SO15 10k
 
 * BLOCK
 XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -142,31 +139,36 @@ CQ15 Q15 0 20f
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 1660n
 
-* PHASE TIMING, WRITE CYCLE AT 600 NS
+* WRITE CYCLE FROM 600 NS
 .meas tran tcw trig v(clk) val={vdd/2} fall=1 td=650n targ v(wlen) val={vdd/2} rise=1 td=650n
 .meas tran tpw trig v(pre_n) val={vdd/2} rise=1 td=650n targ v(wlen) val={vdd/2} rise=1 td=650n
 .meas tran tpw_edge trig v(pre_n) val={0.9*vdd} rise=1 td=650n targ v(wlen) val={0.1*vdd} rise=1 td=650n
 .meas tran twb trig v(wlen) val={vdd/2} rise=1 td=650n targ v(wboost) val={vdd/2} rise=1 td=650n
-.meas tran tbs trig v(wboost) val={vdd/2} rise=1 td=650n targ v(wstart) val={vdd/2} rise=1 td=650n
-.meas tran tcq trig v(clk) val={vdd/2} rise=1 td=550n targ v(aq0) val={vdd/2} fall=1 td=550n
+.meas tran tws trig v(wlen) val={vdd/2} rise=1 td=650n targ v(wstart) val={vdd/2} rise=1 td=650n
 .meas tran tce trig v(clk) val={vdd/2} rise=1 td=550n targ v(weq) val={vdd/2} rise=1 td=550n
+.meas tran tclw trig v(clk) val={vdd/2} rise=1 td=750n targ v(wlen) val={vdd/2} fall=1 td=750n
+.meas tran twpw trig v(wlen) val={vdd/2} fall=1 td=750n targ v(pre_n) val={vdd/2} fall=1 td=750n
+.meas tran twsf trig v(wlen) val={vdd/2} fall=1 td=750n targ v(wstart) val={vdd/2} fall=1 td=750n
 
-* PHASE TIMING, END OF THE READ AT 1000 NS
+* READ CYCLE FROM 800 NS
+.meas tran tcq trig v(clk) val={vdd/2} rise=1 td=750n targ v(aq0) val={vdd/2} fall=1 td=750n
+.meas tran tcr trig v(clk) val={vdd/2} fall=1 td=850n targ v(wlen) val={vdd/2} rise=1 td=850n
+.meas tran tpr_edge trig v(pre_n) val={0.9*vdd} rise=1 td=850n targ v(wlen) val={0.1*vdd} rise=1 td=850n
 .meas tran tcl trig v(clk) val={vdd/2} rise=1 td=950n targ v(wlen) val={vdd/2} fall=1 td=950n
 .meas tran twp trig v(wlen) val={vdd/2} fall=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 .meas tran tcp trig v(clk) val={vdd/2} rise=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
-.meas tran tcr trig v(clk) val={vdd/2} fall=1 td=850n targ v(wlen) val={vdd/2} rise=1 td=850n
 
 .meas tran t_clkfall_wlen_ns param='tcw*1e9'
 .meas tran t_clkfall_wlen_read_ns param='tcr*1e9'
 .meas tran t_pre_wlen_ns param='tpw*1e9'
-.meas tran t_pre90_wlen10_ns param='tpw_edge*1e9'
+.meas tran t_pre90_wlen10_ns param='min(tpw_edge,tpr_edge)*1e9'
 .meas tran t_wlen_wboost_ns param='twb*1e9'
-.meas tran t_wboost_wstart_ns param='tbs*1e9'
+.meas tran t_wlen_wstart_ns param='tws*1e9'
+.meas tran t_wlen_wstart_fall_ns param='twsf*1e9'
 .meas tran t_clkrise_aq_ns param='tcq*1e9'
 .meas tran t_clkrise_weq_ns param='tce*1e9'
-.meas tran t_clkrise_wlen_ns param='tcl*1e9'
-.meas tran t_wlen_pre_ns param='twp*1e9'
+.meas tran t_clkrise_wlen_ns param='max(tcl,tclw)*1e9'
+.meas tran t_wlen_pre_ns param='min(twp,twpw)*1e9'
 .meas tran t_clkrise_pre_ns param='tcp*1e9'
 
 .csparam vh={vdd/2}
@@ -174,18 +176,31 @@ CQ15 Q15 0 20f
 set num_threads=1
 run
 linearize
+let setup_errors = 0
 let hold_errors = 0
 let wake_errors = 0
-let q_errors = 0
+let read_errors = 0
 let ce_errors = 0
+let q_errors = 0
 
-* wake cycle and the standby before it
+* power-up and wake cycle
 foreach n wlen pre_n wboost wstart weq
-  let m = vecmax(v($n)[100,600])
-  let wake_errors = wake_errors + (m gt vh)
+  let wake_errors = wake_errors + (vecmax(v($n)[10,600]) gt vh)
 end
 
-* registers through the zero-hold read and the write that follows
+* registers after the write rise at 600 ns and the setup case at 800 ns
+foreach n aq0 aq2 d0q d2q d4q d6q d8q d10q d12q d14q
+  let setup_errors = setup_errors + (v($n)[695] lt vh) + (v($n)[790] lt vh)
+  let setup_errors = setup_errors + (v($n)[895] gt vh) + (v($n)[990] gt vh)
+end
+foreach n aq1 aq3 d1q d3q d5q d7q d9q d11q d13q d15q
+  let setup_errors = setup_errors + (v($n)[695] gt vh) + (v($n)[790] gt vh)
+  let setup_errors = setup_errors + (v($n)[895] lt vh) + (v($n)[990] lt vh)
+end
+let setup_errors = setup_errors + (v(weq)[695] lt vh) + (v(weq)[790] lt vh)
+let setup_errors = setup_errors + (v(weq)[895] gt vh) + (v(weq)[990] gt vh)
+
+* registers after the zero-hold rises at 1000 and 1200 ns
 foreach n aq0 aq2 d0q d2q d4q d6q d8q d10q d12q d14q
   let hold_errors = hold_errors + (v($n)[1095] lt vh) + (v($n)[1190] lt vh)
   let hold_errors = hold_errors + (v($n)[1295] gt vh) + (v($n)[1390] gt vh)
@@ -197,23 +212,29 @@ end
 let hold_errors = hold_errors + (v(weq)[1095] gt vh) + (v(weq)[1190] gt vh)
 let hold_errors = hold_errors + (v(weq)[1295] lt vh) + (v(weq)[1390] lt vh)
 
+* no write state in the reads
+foreach n wboost wstart
+  let read_errors = read_errors + (vecmax(v($n)[850,1200]) gt vh)
+end
+let read_errors = read_errors + (vecmax(v(weq)[850,1190]) gt vh)
+
 * CE dropped at the 1200 ns rise: the write still runs, then standby
-let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh)
+let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh) + (vecmax(v(wstart)[1300,1400]) lt vh)
 foreach n wlen pre_n wboost wstart weq ceq
   let ce_errors = ce_errors + (vecmax(v($n)[1480,1650]) gt vh)
 end
 
 * Q after each rise: wake, write, read, read, write, standby
 foreach n q0 q2 q4 q6 q8 q10 q12 q14
-  let q_errors = q_errors + (v($n)[650] lt vh) + (v($n)[850] lt vh) + (v($n)[1050] gt vh)
-  let q_errors = q_errors + (v($n)[1250] lt vh) + (v($n)[1450] lt vh) + (v($n)[1650] lt vh)
+  let q_errors = q_errors + (v($n)[550] lt vh) + (v($n)[750] lt vh) + (v($n)[950] lt vh) + (v($n)[1150] gt vh)
+  let q_errors = q_errors + (v($n)[1350] lt vh) + (v($n)[1550] lt vh) + (v($n)[1650] lt vh)
 end
 foreach n q1 q3 q5 q7 q9 q11 q13 q15
-  let q_errors = q_errors + (v($n)[650] lt vh) + (v($n)[850] lt vh) + (v($n)[1050] lt vh)
-  let q_errors = q_errors + (v($n)[1250] gt vh) + (v($n)[1450] gt vh) + (v($n)[1650] gt vh)
+  let q_errors = q_errors + (v($n)[550] lt vh) + (v($n)[750] lt vh) + (v($n)[950] lt vh) + (v($n)[1150] lt vh)
+  let q_errors = q_errors + (v($n)[1350] gt vh) + (v($n)[1550] gt vh) + (v($n)[1650] gt vh)
 end
 
-print hold_errors wake_errors ce_errors q_errors
+print setup_errors hold_errors wake_errors read_errors ce_errors q_errors
 quit
 .endc
 .end

@@ -25,10 +25,12 @@ VAS0 AS0 0 {1*vdd}
 VAS1 AS1 0 {1*vdd}
 
 * WRITE PATH
-XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
+* the wordline group of word 0, whose rail the boost lifts, and the other
+* twelve wordlines held low
+XROW VDD 0 0 0 VDD WLEN WBOOST WL0 WL1 WL2 WL3 VDD 0 wlgroup
 XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline
 XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
-XCOL BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWLA WWLB PRE_N SO VDD 0 column
+XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 
 * LOADS
 * the other 15 columns on word 0 are lumped as their pass-gate capacitance
@@ -62,21 +64,38 @@ CSO SO 0 10f
 .tran 0.5n 405n 0 4n
 .meas tran q_one find v(xcol.x0.q) at=205n
 .meas tran q_zero find v(xcol.x0.q) at=405n
+.meas tran wwlb_low min v(wwlb) from=10n to=110n
+.meas tran wwlb_min_mv param='wwlb_low*1e3'
 .meas tran h1 find v(xcol.x1.q) at=405n
+.meas tran d1 min v(xcol.x1.q) from=10n to=405n
 .meas tran h2 find v(xcol.x2.q) at=405n
+.meas tran d2 max v(xcol.x2.q) from=10n to=405n
 .meas tran h3 find v(xcol.x3.q) at=405n
+.meas tran d3 min v(xcol.x3.q) from=10n to=405n
 .meas tran h4 find v(xcol.x4.q) at=405n
+.meas tran d4 max v(xcol.x4.q) from=10n to=405n
 .meas tran h5 find v(xcol.x5.q) at=405n
+.meas tran d5 min v(xcol.x5.q) from=10n to=405n
 .meas tran h6 find v(xcol.x6.q) at=405n
+.meas tran d6 max v(xcol.x6.q) from=10n to=405n
 .meas tran h7 find v(xcol.x7.q) at=405n
+.meas tran d7 min v(xcol.x7.q) from=10n to=405n
 .meas tran h8 find v(xcol.x8.q) at=405n
+.meas tran d8 max v(xcol.x8.q) from=10n to=405n
 .meas tran h9 find v(xcol.x9.q) at=405n
+.meas tran d9 min v(xcol.x9.q) from=10n to=405n
 .meas tran h10 find v(xcol.x10.q) at=405n
+.meas tran d10 max v(xcol.x10.q) from=10n to=405n
 .meas tran h11 find v(xcol.x11.q) at=405n
+.meas tran d11 min v(xcol.x11.q) from=10n to=405n
 .meas tran h12 find v(xcol.x12.q) at=405n
+.meas tran d12 max v(xcol.x12.q) from=10n to=405n
 .meas tran h13 find v(xcol.x13.q) at=405n
+.meas tran d13 min v(xcol.x13.q) from=10n to=405n
 .meas tran h14 find v(xcol.x14.q) at=405n
+.meas tran d14 max v(xcol.x14.q) from=10n to=405n
 .meas tran h15 find v(xcol.x15.q) at=405n
+.meas tran d15 min v(xcol.x15.q) from=10n to=405n
 .meas tran flips param='(h1 < vdd/2) + (h2 > vdd/2) + (h3 < vdd/2) + (h4 > vdd/2) + (h5 < vdd/2) + (h6 > vdd/2) + (h7 < vdd/2) + (h8 > vdd/2) + (h9 < vdd/2) + (h10 > vdd/2) + (h11 < vdd/2) + (h12 > vdd/2) + (h13 < vdd/2) + (h14 > vdd/2) + (h15 < vdd/2)'
-.meas tran hold_margin_mv param='(min(min(min(min(min(min(min(min(min(min(min(min(min(min(h1 - vdd/2, vdd/2 - h2), h3 - vdd/2), vdd/2 - h4), h5 - vdd/2), vdd/2 - h6), h7 - vdd/2), vdd/2 - h8), h9 - vdd/2), vdd/2 - h10), h11 - vdd/2), vdd/2 - h12), h13 - vdd/2), vdd/2 - h14), h15 - vdd/2))*1e3'
+.meas tran disturb_mv param='(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vdd - d1, d2), vdd - d3), d4), vdd - d5), d6), vdd - d7), d8), vdd - d9), d10), vdd - d11), d12), vdd - d13), d14), vdd - d15))*1e3'
 .end

@@ -81,6 +81,7 @@ CQ14 Q14 0 20f
 CQ15 Q15 0 20f
 
 .include spice/wires.spice
+.include spice/rowdec.spice
 .include spice/ram16x16.spice
 
 .option method=gear

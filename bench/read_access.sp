@@ -8,6 +8,7 @@ VEN EN_SRC 0 pwl(0 0 14n 0 16n {vdd})
 REN EN_SRC WLEN 1k
 
 * ROW DECODER
+.include spice/rowdec.spice
 * Address 0 and no boost, as in a read
 XROW 0 0 0 0 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
 

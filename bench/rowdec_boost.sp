@@ -8,6 +8,7 @@ VBO BO_SRC 0 pwl(0 0 25n 0 27n {vdd} 110n {vdd} 112n 0)
 RBO BO_SRC WBOOST 1k
 
 * ROW DECODER
+.include spice/rowdec.spice
 XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
 
 * WORDLINE LOADS
@@ -30,12 +31,12 @@ CWL14 WL14 0 46f
 CWL15 WL15 0 46f
 
 .option method=gear
-.save v(wl0) v(wl1) v(xrow.vbst)
+.save v(wl0) v(wl1) v(xrow.xg0.vbst)
 .tran 0.2n 200n
 .meas tran wl_peak max v(wl0) from=27n to=110n
 .meas tran wl_hold find v(wl0) at=105n
 .meas tran boost_mv param='(wl_hold - vdd)*1e3'
-.meas tran rail_end find v(xrow.vbst) at=195n
+.meas tran rail_end find v(xrow.xg0.vbst) at=195n
 .meas tran rail_settle_mv param='(rail_end - vdd)*1e3'
 .meas tran wl1_peak max v(wl1) from=0n to=200n
 .end

@@ -25,10 +25,12 @@ VAS0 AS0 0 {0*vdd}
 VAS1 AS1 0 {1*vdd}
 
 * WRITE PATH
-XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD 0 rowdec
+* the wordline group of word 0, whose rail the boost lifts, and the other
+* twelve wordlines held low
+XROW VDD 0 0 0 VDD WLEN WBOOST WL0 WL1 WL2 WL3 VDD 0 wlgroup
 XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline
 XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
-XCOL BL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWLA WWLB PRE_N SO VDD 0 column
+XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 
 * LOADS
 * the other 15 columns on word 0 are lumped as their pass-gate capacitance
@@ -62,6 +64,8 @@ CSO SO 0 10f
 .tran 0.5n 405n 0 4n
 .meas tran q_one find v(xcol.x0.q) at=205n
 .meas tran q_zero find v(xcol.x0.q) at=405n
+.meas tran wwlb_low min v(wwlb) from=10n to=110n
+.meas tran wwlb_min_mv param='wwlb_low*1e3'
 .meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'
 .meas tran margin_mv param='min(q_one - vdd/2, vdd/2 - q_zero)*1e3'
 .end

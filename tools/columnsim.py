@@ -59,4 +59,4 @@ def simulate(pw, assist, tag):
     (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower():
         raise SimulationError(f"ngspice failed on {deck.name}: see {deck.stem}.log")
-    return parse_measures(result.stdout, ("q_one", "q_zero", "write_fails", "margin_mv"))
+    return parse_measures(result.stdout, ("q_one", "q_zero", "write_fails", "margin_mv", "wwlb_min_mv"))

@@ -129,7 +129,7 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     lines += ["", "* OUTPUT LOAD"]
     for bit in range(BITS):
         lines.append(f"CQ{bit} Q{bit} 0 20f")
-    lines += ["", ".include spice/wires.spice", ".include spice/ram16x16.spice", ""]
+    lines += ["", ".include spice/wires.spice", ".include spice/rowdec.spice", ".include spice/ram16x16.spice", ""]
     lines += list(extra)
     lines += [".option method=gear", ".csparam half={vdd/2}", ""]
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))

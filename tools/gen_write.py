@@ -55,10 +55,13 @@ def body(pw, assist, others, figures):
     for bit in range(2):
         lines.append(f"VAS{bit} AS{bit} 0 {{{(assist >> bit) & 1}*vdd}}")
     lines.append("")
-    wordlines = " ".join(f"WL{index}" for index in range(16))
+    group = " ".join(f"WL{index}" for index in range(4))
+    wordlines = group + " 0" * 12
     lines += [
         "* WRITE PATH",
-        f"XROW 0 0 0 0 WLEN WBOOST {wordlines} VDD 0 rowdec",
+        "* the wordline group of word 0, whose rail the boost lifts, and the other",
+        "* twelve wordlines held low",
+        f"XROW VDD 0 0 0 VDD WLEN WBOOST {group} VDD 0 wlgroup",
         "XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline",
         "XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv",
         f"XCOL BL {wordlines} WWLA WWLB PRE_N SO VDD 0 column",
@@ -88,22 +91,30 @@ def body(pw, assist, others, figures):
     lines.append(f".tran 0.5n {CHECKS[1]}n 0 4n")
     lines.append(f".meas tran q_one find v(xcol.x0.q) at={CHECKS[0]}n")
     lines.append(f".meas tran q_zero find v(xcol.x0.q) at={CHECKS[1]}n")
+    (start1, stop1), _ = ACCESS
+    lines.append(f".meas tran wwlb_low min v(wwlb) from={start1}n to={stop1}n")
+    lines.append(".meas tran wwlb_min_mv param='wwlb_low*1e3'")
     if figures == "write":
         lines.append(".meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'")
         lines.append(".meas tran margin_mv param='min(q_one - vdd/2, vdd/2 - q_zero)*1e3'")
     else:
         terms = []
+        swings = []
         for index, value in enumerate(others, start=1):
-            lines.append(f".meas tran h{index} find v(xcol.x{index}.q) at={CHECKS[1]}n")
+            node = f"v(xcol.x{index}.q)"
+            lines.append(f".meas tran h{index} find {node} at={CHECKS[1]}n")
             terms.append(f"(h{index} < vdd/2)" if value else f"(h{index} > vdd/2)")
+            if value:
+                lines.append(f".meas tran d{index} min {node} from={start1}n to={CHECKS[1]}n")
+                swings.append(f"vdd - d{index}")
+            else:
+                lines.append(f".meas tran d{index} max {node} from={start1}n to={CHECKS[1]}n")
+                swings.append(f"d{index}")
         lines.append(".meas tran flips param='" + " + ".join(terms) + "'")
-        margins = []
-        for index, value in enumerate(others, start=1):
-            margins.append(f"h{index} - vdd/2" if value else f"vdd/2 - h{index}")
-        expression = margins[0]
-        for margin in margins[1:]:
-            expression = f"min({expression}, {margin})"
-        lines.append(f".meas tran hold_margin_mv param='({expression})*1e3'")
+        expression = swings[0]
+        for swing in swings[1:]:
+            expression = f"max({expression}, {swing})"
+        lines.append(f".meas tran disturb_mv param='({expression})*1e3'")
     return "\n".join(lines) + "\n"
 
 

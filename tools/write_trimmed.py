@@ -32,6 +32,7 @@ def main():
         return 1
     print(f"write_fails = {values['write_fails']:g}")
     print(f"margin_mv = {values['margin_mv']:.2f}")
+    print(f"wwlb_min_mv = {values['wwlb_min_mv']:.3f}")
     return 0
 
 

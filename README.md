@@ -56,7 +56,7 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 |---|---|---|
 | bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
 | column | spice/column.spice | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter |
-| rowdec | spice/rowdec.spice | predecoded 4-to-16 decoder, 10 um wordline drivers on a boosted rail, MIM bootstrap of 14 x 14 um |
+| rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder and four groups of four 10 um wordline drivers, each group on its own rail with a 14 x 14 um MIM bootstrap, kicked only when addressed |
 | wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units |
 | dline | spice/dline.spice | current-starved pulse generator, 3-bit code, cut by WLEN, bias off with CE |
 | ctrl | spice/ctrl.spice | input registers, wake flag, phase logic, output register |

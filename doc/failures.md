@@ -16,7 +16,8 @@ schematic unless an entry says otherwise.
 - Seen in rowdec_boost. At sf the plate edge came 60 ns after WBOOST, the boost was 0.17 V, and after the write the rail stayed 40 to 170 mV below VDD at ss and sf when the next access began.
 - Cause: every edge of the switch and kick chain was a minimum PMOS at the weak-PMOS corners, the switch gate inverter was a 0.42 um NMOS fighting its PMOS, and a slow plate fall at the end of the access pulled the rail down again after the switch had closed.
 - Fix: strong inverter for BN, 8 um switch gate PMOS, 2 um pull-down, a 20 um rail switch, a 4/12/40 um kick chain and a 14 x 14 um MIM. The boost is now 0.37 to 0.45 V at the cold corners, and the rail is within 5 mV of VDD 95 ns after WBOOST falls.
-- Still open: the unselected wordline drivers see a gate drive equal to the boost, so at tt, fs and ff the boost leaks away during the access (at ff, 70 C it is gone after 80 ns). Writes at those corners must finish early in the phase.
+- The unselected wordline drivers then saw a gate drive equal to the boost, so at tt, fs and ff the boost leaked away during the access (at ff, 70 C it was gone after 80 ns), and the write-1 at fs still failed in the column testbench.
+- Second fix: the decoder was split into a predecoder and four groups of four wordlines, each group with its own rail, switch, kick and 14 x 14 um MIM, and only the addressed group is kicked. The select gates of a group sit on its rail too, so a deselected driver of the boosted group has no gate drive. The boost is now 0.50 to 0.55 V at the cold corners and holds within 0.1 V over the access at tt and fs, and the column writes at every corner at the default codes.
 
 ## Read at ss was too slow for the access phase
 
