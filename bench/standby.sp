@@ -8,51 +8,51 @@ XRAM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 
 * CLOCK AND INPUTS
 * 1 kOhm sources with 2 ns edges
-VCLK CLK_SRC 0 pwl(0.000n {1*vdd} 100.000n {1*vdd} 102.000n {0*vdd} 200.000n {0*vdd} 202.000n {1*vdd} 300.000n {1*vdd} 302.000n {0*vdd} 400.000n {0*vdd} 402.000n {1*vdd} 500.000n {1*vdd} 502.000n {0*vdd} 600.000n {0*vdd} 602.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd} 800.000n {0*vdd} 802.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 1000.000n {0*vdd} 1002.000n {1*vdd} 1100.000n {1*vdd} 1102.000n {0*vdd} 1200.000n {0*vdd} 1202.000n {1*vdd} 1300.000n {1*vdd} 1302.000n {0*vdd} 1400.000n {0*vdd} 1402.000n {1*vdd} 1500.000n {1*vdd} 1502.000n {0*vdd} 1600.000n {0*vdd} 1602.000n {1*vdd} 1700.000n {1*vdd} 1702.000n {0*vdd} 1800.000n {0*vdd} 1802.000n {1*vdd} 1900.000n {1*vdd} 1902.000n {0*vdd} 2000.000n {0*vdd} 2002.000n {1*vdd} 2100.000n {1*vdd} 2102.000n {0*vdd} 2200.000n {0*vdd} 2202.000n {1*vdd} 2300.000n {1*vdd} 2302.000n {0*vdd} 2400.000n {0*vdd} 2402.000n {1*vdd} 2500.000n {1*vdd} 2502.000n {0*vdd} 2600.000n {0*vdd} 2602.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd} 2800.000n {0*vdd} 2802.000n {1*vdd} 2900.000n {1*vdd} 2902.000n {0*vdd} 3000.000n {0*vdd} 3002.000n {1*vdd})
+VCLK CLK_SRC 0 pwl(0.000n {1*vdd} 100.000n {1*vdd} 102.000n {0*vdd} 200.000n {0*vdd} 202.000n {1*vdd} 300.000n {1*vdd} 302.000n {0*vdd} 400.000n {0*vdd} 402.000n {1*vdd} 500.000n {1*vdd} 502.000n {0*vdd} 600.000n {0*vdd} 602.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd} 800.000n {0*vdd} 802.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 1000.000n {0*vdd} 1002.000n {1*vdd} 1100.000n {1*vdd} 1102.000n {0*vdd} 1200.000n {0*vdd} 1202.000n {1*vdd} 1300.000n {1*vdd} 1302.000n {0*vdd} 1400.000n {0*vdd} 1402.000n {1*vdd} 1500.000n {1*vdd} 1502.000n {0*vdd} 1600.000n {0*vdd} 1602.000n {1*vdd} 1700.000n {1*vdd} 1702.000n {0*vdd} 1800.000n {0*vdd} 1802.000n {1*vdd} 1900.000n {1*vdd} 1902.000n {0*vdd} 2000.000n {0*vdd} 2002.000n {1*vdd} 2100.000n {1*vdd} 2102.000n {0*vdd} 2200.000n {0*vdd} 2202.000n {1*vdd} 2300.000n {1*vdd} 2302.000n {0*vdd} 2400.000n {0*vdd} 2402.000n {1*vdd} 2500.000n {1*vdd} 2502.000n {0*vdd} 2600.000n {0*vdd} 2602.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd} 2800.000n {0*vdd} 2802.000n {1*vdd} 2900.000n {1*vdd} 2902.000n {0*vdd} 3000.000n {0*vdd} 3002.000n {1*vdd} 3100.000n {1*vdd} 3102.000n {0*vdd} 3200.000n {0*vdd} 3202.000n {1*vdd})
 RCLK CLK_SRC CLK 1k
-VCE CE_SRC 0 pwl(0.000n {0*vdd} 205.000n {0*vdd} 207.000n {1*vdd} 805.000n {1*vdd} 807.000n {0*vdd} 2005.000n {0*vdd} 2007.000n {1*vdd})
+VCE CE_SRC 0 pwl(0.000n {0*vdd} 205.000n {0*vdd} 207.000n {1*vdd} 1005.000n {1*vdd} 1007.000n {0*vdd} 2205.000n {0*vdd} 2207.000n {1*vdd})
 RCE CE_SRC CE 1k
-VWE WE_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VWE WE_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd} 900.000n {0*vdd} 902.000n {1*vdd} 1100.000n {1*vdd} 1102.000n {0*vdd})
 RWE WE_SRC WE 1k
-VA0 A0_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd} 2300.000n {0*vdd} 2302.000n {1*vdd} 2500.000n {1*vdd} 2502.000n {0*vdd})
+VA0 A0_SRC 0 pwl(0.000n {0*vdd} 900.000n {0*vdd} 902.000n {1*vdd} 1100.000n {1*vdd} 1102.000n {0*vdd} 2500.000n {0*vdd} 2502.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd})
 RA0 A0_SRC A0 1k
-VA1 A1_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 2500.000n {0*vdd} 2502.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd})
+VA1 A1_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 2700.000n {0*vdd} 2702.000n {1*vdd} 2900.000n {1*vdd} 2902.000n {0*vdd})
 RA1 A1_SRC A1 1k
-VA2 A2_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd} 2300.000n {0*vdd} 2302.000n {1*vdd} 2500.000n {1*vdd} 2502.000n {0*vdd})
+VA2 A2_SRC 0 pwl(0.000n {0*vdd} 900.000n {0*vdd} 902.000n {1*vdd} 1100.000n {1*vdd} 1102.000n {0*vdd} 2500.000n {0*vdd} 2502.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd})
 RA2 A2_SRC A2 1k
-VA3 A3_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 2500.000n {0*vdd} 2502.000n {1*vdd} 2700.000n {1*vdd} 2702.000n {0*vdd})
+VA3 A3_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd} 2700.000n {0*vdd} 2702.000n {1*vdd} 2900.000n {1*vdd} 2902.000n {0*vdd})
 RA3 A3_SRC A3 1k
-VD0 D0_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD0 D0_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD0 D0_SRC D0 1k
-VD1 D1_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD1 D1_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD1 D1_SRC D1 1k
-VD2 D2_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD2 D2_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD2 D2_SRC D2 1k
-VD3 D3_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD3 D3_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD3 D3_SRC D3 1k
-VD4 D4_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD4 D4_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD4 D4_SRC D4 1k
-VD5 D5_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD5 D5_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD5 D5_SRC D5 1k
-VD6 D6_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD6 D6_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD6 D6_SRC D6 1k
-VD7 D7_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD7 D7_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD7 D7_SRC D7 1k
-VD8 D8_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD8 D8_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD8 D8_SRC D8 1k
-VD9 D9_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD9 D9_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD9 D9_SRC D9 1k
-VD10 D10_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD10 D10_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD10 D10_SRC D10 1k
-VD11 D11_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD11 D11_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD11 D11_SRC D11 1k
-VD12 D12_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD12 D12_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD12 D12_SRC D12 1k
-VD13 D13_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD13 D13_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD13 D13_SRC D13 1k
-VD14 D14_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD14 D14_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD14 D14_SRC D14 1k
-VD15 D15_SRC 0 pwl(0.000n {0*vdd} 700.000n {0*vdd} 702.000n {1*vdd} 900.000n {1*vdd} 902.000n {0*vdd})
+VD15 D15_SRC 0 pwl(0.000n {0*vdd} 500.000n {0*vdd} 502.000n {1*vdd} 700.000n {1*vdd} 702.000n {0*vdd})
 RD15 D15_SRC D15 1k
 
 * TRIM PINS
@@ -84,83 +84,133 @@ CQ15 Q15 0 20f
 .include spice/rowdec.spice
 .include spice/ram16x16.spice
 
-.meas tran i_standby_ua param='-standby_a*1e6'
+* POWER-UP CONTENTS
+.ic v(xram.xcol0.x0.q)=0 v(xram.xcol0.x0.qb)={vdd} v(xram.xcol1.x0.q)=0 v(xram.xcol1.x0.qb)={vdd} v(xram.xcol2.x0.q)=0 v(xram.xcol2.x0.qb)={vdd} v(xram.xcol3.x0.q)=0 v(xram.xcol3.x0.qb)={vdd} v(xram.xcol4.x0.q)={vdd} v(xram.xcol4.x0.qb)=0 v(xram.xcol5.x0.q)={vdd} v(xram.xcol5.x0.qb)=0 v(xram.xcol6.x0.q)={vdd} v(xram.xcol6.x0.qb)=0 v(xram.xcol7.x0.q)={vdd} v(xram.xcol7.x0.qb)=0 v(xram.xcol8.x0.q)=0 v(xram.xcol8.x0.qb)={vdd} v(xram.xcol9.x0.q)=0 v(xram.xcol9.x0.qb)={vdd} v(xram.xcol10.x0.q)=0 v(xram.xcol10.x0.qb)={vdd} v(xram.xcol11.x0.q)=0 v(xram.xcol11.x0.qb)={vdd} v(xram.xcol12.x0.q)={vdd} v(xram.xcol12.x0.qb)=0 v(xram.xcol13.x0.q)={vdd} v(xram.xcol13.x0.qb)=0 v(xram.xcol14.x0.q)={vdd} v(xram.xcol14.x0.qb)=0 v(xram.xcol15.x0.q)={vdd} v(xram.xcol15.x0.qb)=0
+.ic v(xram.xcol0.x1.q)={vdd} v(xram.xcol0.x1.qb)=0 v(xram.xcol1.x1.q)={vdd} v(xram.xcol1.x1.qb)=0 v(xram.xcol2.x1.q)={vdd} v(xram.xcol2.x1.qb)=0 v(xram.xcol3.x1.q)={vdd} v(xram.xcol3.x1.qb)=0 v(xram.xcol4.x1.q)=0 v(xram.xcol4.x1.qb)={vdd} v(xram.xcol5.x1.q)=0 v(xram.xcol5.x1.qb)={vdd} v(xram.xcol6.x1.q)=0 v(xram.xcol6.x1.qb)={vdd} v(xram.xcol7.x1.q)=0 v(xram.xcol7.x1.qb)={vdd} v(xram.xcol8.x1.q)={vdd} v(xram.xcol8.x1.qb)=0 v(xram.xcol9.x1.q)={vdd} v(xram.xcol9.x1.qb)=0 v(xram.xcol10.x1.q)={vdd} v(xram.xcol10.x1.qb)=0 v(xram.xcol11.x1.q)={vdd} v(xram.xcol11.x1.qb)=0 v(xram.xcol12.x1.q)=0 v(xram.xcol12.x1.qb)={vdd} v(xram.xcol13.x1.q)=0 v(xram.xcol13.x1.qb)={vdd} v(xram.xcol14.x1.q)=0 v(xram.xcol14.x1.qb)={vdd} v(xram.xcol15.x1.q)=0 v(xram.xcol15.x1.qb)={vdd}
+.ic v(xram.xcol0.x2.q)=0 v(xram.xcol0.x2.qb)={vdd} v(xram.xcol1.x2.q)=0 v(xram.xcol1.x2.qb)={vdd} v(xram.xcol2.x2.q)=0 v(xram.xcol2.x2.qb)={vdd} v(xram.xcol3.x2.q)=0 v(xram.xcol3.x2.qb)={vdd} v(xram.xcol4.x2.q)={vdd} v(xram.xcol4.x2.qb)=0 v(xram.xcol5.x2.q)={vdd} v(xram.xcol5.x2.qb)=0 v(xram.xcol6.x2.q)={vdd} v(xram.xcol6.x2.qb)=0 v(xram.xcol7.x2.q)={vdd} v(xram.xcol7.x2.qb)=0 v(xram.xcol8.x2.q)=0 v(xram.xcol8.x2.qb)={vdd} v(xram.xcol9.x2.q)=0 v(xram.xcol9.x2.qb)={vdd} v(xram.xcol10.x2.q)=0 v(xram.xcol10.x2.qb)={vdd} v(xram.xcol11.x2.q)=0 v(xram.xcol11.x2.qb)={vdd} v(xram.xcol12.x2.q)={vdd} v(xram.xcol12.x2.qb)=0 v(xram.xcol13.x2.q)={vdd} v(xram.xcol13.x2.qb)=0 v(xram.xcol14.x2.q)={vdd} v(xram.xcol14.x2.qb)=0 v(xram.xcol15.x2.q)={vdd} v(xram.xcol15.x2.qb)=0
+.ic v(xram.xcol0.x3.q)={vdd} v(xram.xcol0.x3.qb)=0 v(xram.xcol1.x3.q)={vdd} v(xram.xcol1.x3.qb)=0 v(xram.xcol2.x3.q)={vdd} v(xram.xcol2.x3.qb)=0 v(xram.xcol3.x3.q)={vdd} v(xram.xcol3.x3.qb)=0 v(xram.xcol4.x3.q)=0 v(xram.xcol4.x3.qb)={vdd} v(xram.xcol5.x3.q)=0 v(xram.xcol5.x3.qb)={vdd} v(xram.xcol6.x3.q)=0 v(xram.xcol6.x3.qb)={vdd} v(xram.xcol7.x3.q)=0 v(xram.xcol7.x3.qb)={vdd} v(xram.xcol8.x3.q)={vdd} v(xram.xcol8.x3.qb)=0 v(xram.xcol9.x3.q)={vdd} v(xram.xcol9.x3.qb)=0 v(xram.xcol10.x3.q)={vdd} v(xram.xcol10.x3.qb)=0 v(xram.xcol11.x3.q)={vdd} v(xram.xcol11.x3.qb)=0 v(xram.xcol12.x3.q)=0 v(xram.xcol12.x3.qb)={vdd} v(xram.xcol13.x3.q)=0 v(xram.xcol13.x3.qb)={vdd} v(xram.xcol14.x3.q)=0 v(xram.xcol14.x3.qb)={vdd} v(xram.xcol15.x3.q)=0 v(xram.xcol15.x3.qb)={vdd}
+.ic v(xram.xcol0.x4.q)=0 v(xram.xcol0.x4.qb)={vdd} v(xram.xcol1.x4.q)=0 v(xram.xcol1.x4.qb)={vdd} v(xram.xcol2.x4.q)=0 v(xram.xcol2.x4.qb)={vdd} v(xram.xcol3.x4.q)=0 v(xram.xcol3.x4.qb)={vdd} v(xram.xcol4.x4.q)={vdd} v(xram.xcol4.x4.qb)=0 v(xram.xcol5.x4.q)={vdd} v(xram.xcol5.x4.qb)=0 v(xram.xcol6.x4.q)={vdd} v(xram.xcol6.x4.qb)=0 v(xram.xcol7.x4.q)={vdd} v(xram.xcol7.x4.qb)=0 v(xram.xcol8.x4.q)=0 v(xram.xcol8.x4.qb)={vdd} v(xram.xcol9.x4.q)=0 v(xram.xcol9.x4.qb)={vdd} v(xram.xcol10.x4.q)=0 v(xram.xcol10.x4.qb)={vdd} v(xram.xcol11.x4.q)=0 v(xram.xcol11.x4.qb)={vdd} v(xram.xcol12.x4.q)={vdd} v(xram.xcol12.x4.qb)=0 v(xram.xcol13.x4.q)={vdd} v(xram.xcol13.x4.qb)=0 v(xram.xcol14.x4.q)={vdd} v(xram.xcol14.x4.qb)=0 v(xram.xcol15.x4.q)={vdd} v(xram.xcol15.x4.qb)=0
+.ic v(xram.xcol0.x5.q)={vdd} v(xram.xcol0.x5.qb)=0 v(xram.xcol1.x5.q)={vdd} v(xram.xcol1.x5.qb)=0 v(xram.xcol2.x5.q)={vdd} v(xram.xcol2.x5.qb)=0 v(xram.xcol3.x5.q)={vdd} v(xram.xcol3.x5.qb)=0 v(xram.xcol4.x5.q)=0 v(xram.xcol4.x5.qb)={vdd} v(xram.xcol5.x5.q)=0 v(xram.xcol5.x5.qb)={vdd} v(xram.xcol6.x5.q)=0 v(xram.xcol6.x5.qb)={vdd} v(xram.xcol7.x5.q)=0 v(xram.xcol7.x5.qb)={vdd} v(xram.xcol8.x5.q)={vdd} v(xram.xcol8.x5.qb)=0 v(xram.xcol9.x5.q)={vdd} v(xram.xcol9.x5.qb)=0 v(xram.xcol10.x5.q)={vdd} v(xram.xcol10.x5.qb)=0 v(xram.xcol11.x5.q)={vdd} v(xram.xcol11.x5.qb)=0 v(xram.xcol12.x5.q)=0 v(xram.xcol12.x5.qb)={vdd} v(xram.xcol13.x5.q)=0 v(xram.xcol13.x5.qb)={vdd} v(xram.xcol14.x5.q)=0 v(xram.xcol14.x5.qb)={vdd} v(xram.xcol15.x5.q)=0 v(xram.xcol15.x5.qb)={vdd}
+.ic v(xram.xcol0.x6.q)=0 v(xram.xcol0.x6.qb)={vdd} v(xram.xcol1.x6.q)=0 v(xram.xcol1.x6.qb)={vdd} v(xram.xcol2.x6.q)=0 v(xram.xcol2.x6.qb)={vdd} v(xram.xcol3.x6.q)=0 v(xram.xcol3.x6.qb)={vdd} v(xram.xcol4.x6.q)={vdd} v(xram.xcol4.x6.qb)=0 v(xram.xcol5.x6.q)={vdd} v(xram.xcol5.x6.qb)=0 v(xram.xcol6.x6.q)={vdd} v(xram.xcol6.x6.qb)=0 v(xram.xcol7.x6.q)={vdd} v(xram.xcol7.x6.qb)=0 v(xram.xcol8.x6.q)=0 v(xram.xcol8.x6.qb)={vdd} v(xram.xcol9.x6.q)=0 v(xram.xcol9.x6.qb)={vdd} v(xram.xcol10.x6.q)=0 v(xram.xcol10.x6.qb)={vdd} v(xram.xcol11.x6.q)=0 v(xram.xcol11.x6.qb)={vdd} v(xram.xcol12.x6.q)={vdd} v(xram.xcol12.x6.qb)=0 v(xram.xcol13.x6.q)={vdd} v(xram.xcol13.x6.qb)=0 v(xram.xcol14.x6.q)={vdd} v(xram.xcol14.x6.qb)=0 v(xram.xcol15.x6.q)={vdd} v(xram.xcol15.x6.qb)=0
+.ic v(xram.xcol0.x7.q)={vdd} v(xram.xcol0.x7.qb)=0 v(xram.xcol1.x7.q)={vdd} v(xram.xcol1.x7.qb)=0 v(xram.xcol2.x7.q)={vdd} v(xram.xcol2.x7.qb)=0 v(xram.xcol3.x7.q)={vdd} v(xram.xcol3.x7.qb)=0 v(xram.xcol4.x7.q)=0 v(xram.xcol4.x7.qb)={vdd} v(xram.xcol5.x7.q)=0 v(xram.xcol5.x7.qb)={vdd} v(xram.xcol6.x7.q)=0 v(xram.xcol6.x7.qb)={vdd} v(xram.xcol7.x7.q)=0 v(xram.xcol7.x7.qb)={vdd} v(xram.xcol8.x7.q)={vdd} v(xram.xcol8.x7.qb)=0 v(xram.xcol9.x7.q)={vdd} v(xram.xcol9.x7.qb)=0 v(xram.xcol10.x7.q)={vdd} v(xram.xcol10.x7.qb)=0 v(xram.xcol11.x7.q)={vdd} v(xram.xcol11.x7.qb)=0 v(xram.xcol12.x7.q)=0 v(xram.xcol12.x7.qb)={vdd} v(xram.xcol13.x7.q)=0 v(xram.xcol13.x7.qb)={vdd} v(xram.xcol14.x7.q)=0 v(xram.xcol14.x7.qb)={vdd} v(xram.xcol15.x7.q)=0 v(xram.xcol15.x7.qb)={vdd}
+.ic v(xram.xcol0.x8.q)=0 v(xram.xcol0.x8.qb)={vdd} v(xram.xcol1.x8.q)=0 v(xram.xcol1.x8.qb)={vdd} v(xram.xcol2.x8.q)=0 v(xram.xcol2.x8.qb)={vdd} v(xram.xcol3.x8.q)=0 v(xram.xcol3.x8.qb)={vdd} v(xram.xcol4.x8.q)={vdd} v(xram.xcol4.x8.qb)=0 v(xram.xcol5.x8.q)={vdd} v(xram.xcol5.x8.qb)=0 v(xram.xcol6.x8.q)={vdd} v(xram.xcol6.x8.qb)=0 v(xram.xcol7.x8.q)={vdd} v(xram.xcol7.x8.qb)=0 v(xram.xcol8.x8.q)=0 v(xram.xcol8.x8.qb)={vdd} v(xram.xcol9.x8.q)=0 v(xram.xcol9.x8.qb)={vdd} v(xram.xcol10.x8.q)=0 v(xram.xcol10.x8.qb)={vdd} v(xram.xcol11.x8.q)=0 v(xram.xcol11.x8.qb)={vdd} v(xram.xcol12.x8.q)={vdd} v(xram.xcol12.x8.qb)=0 v(xram.xcol13.x8.q)={vdd} v(xram.xcol13.x8.qb)=0 v(xram.xcol14.x8.q)={vdd} v(xram.xcol14.x8.qb)=0 v(xram.xcol15.x8.q)={vdd} v(xram.xcol15.x8.qb)=0
+.ic v(xram.xcol0.x9.q)={vdd} v(xram.xcol0.x9.qb)=0 v(xram.xcol1.x9.q)={vdd} v(xram.xcol1.x9.qb)=0 v(xram.xcol2.x9.q)={vdd} v(xram.xcol2.x9.qb)=0 v(xram.xcol3.x9.q)={vdd} v(xram.xcol3.x9.qb)=0 v(xram.xcol4.x9.q)=0 v(xram.xcol4.x9.qb)={vdd} v(xram.xcol5.x9.q)=0 v(xram.xcol5.x9.qb)={vdd} v(xram.xcol6.x9.q)=0 v(xram.xcol6.x9.qb)={vdd} v(xram.xcol7.x9.q)=0 v(xram.xcol7.x9.qb)={vdd} v(xram.xcol8.x9.q)={vdd} v(xram.xcol8.x9.qb)=0 v(xram.xcol9.x9.q)={vdd} v(xram.xcol9.x9.qb)=0 v(xram.xcol10.x9.q)={vdd} v(xram.xcol10.x9.qb)=0 v(xram.xcol11.x9.q)={vdd} v(xram.xcol11.x9.qb)=0 v(xram.xcol12.x9.q)=0 v(xram.xcol12.x9.qb)={vdd} v(xram.xcol13.x9.q)=0 v(xram.xcol13.x9.qb)={vdd} v(xram.xcol14.x9.q)=0 v(xram.xcol14.x9.qb)={vdd} v(xram.xcol15.x9.q)=0 v(xram.xcol15.x9.qb)={vdd}
+.ic v(xram.xcol0.x10.q)=0 v(xram.xcol0.x10.qb)={vdd} v(xram.xcol1.x10.q)=0 v(xram.xcol1.x10.qb)={vdd} v(xram.xcol2.x10.q)=0 v(xram.xcol2.x10.qb)={vdd} v(xram.xcol3.x10.q)=0 v(xram.xcol3.x10.qb)={vdd} v(xram.xcol4.x10.q)={vdd} v(xram.xcol4.x10.qb)=0 v(xram.xcol5.x10.q)={vdd} v(xram.xcol5.x10.qb)=0 v(xram.xcol6.x10.q)={vdd} v(xram.xcol6.x10.qb)=0 v(xram.xcol7.x10.q)={vdd} v(xram.xcol7.x10.qb)=0 v(xram.xcol8.x10.q)=0 v(xram.xcol8.x10.qb)={vdd} v(xram.xcol9.x10.q)=0 v(xram.xcol9.x10.qb)={vdd} v(xram.xcol10.x10.q)=0 v(xram.xcol10.x10.qb)={vdd} v(xram.xcol11.x10.q)=0 v(xram.xcol11.x10.qb)={vdd} v(xram.xcol12.x10.q)={vdd} v(xram.xcol12.x10.qb)=0 v(xram.xcol13.x10.q)={vdd} v(xram.xcol13.x10.qb)=0 v(xram.xcol14.x10.q)={vdd} v(xram.xcol14.x10.qb)=0 v(xram.xcol15.x10.q)={vdd} v(xram.xcol15.x10.qb)=0
+.ic v(xram.xcol0.x11.q)={vdd} v(xram.xcol0.x11.qb)=0 v(xram.xcol1.x11.q)={vdd} v(xram.xcol1.x11.qb)=0 v(xram.xcol2.x11.q)={vdd} v(xram.xcol2.x11.qb)=0 v(xram.xcol3.x11.q)={vdd} v(xram.xcol3.x11.qb)=0 v(xram.xcol4.x11.q)=0 v(xram.xcol4.x11.qb)={vdd} v(xram.xcol5.x11.q)=0 v(xram.xcol5.x11.qb)={vdd} v(xram.xcol6.x11.q)=0 v(xram.xcol6.x11.qb)={vdd} v(xram.xcol7.x11.q)=0 v(xram.xcol7.x11.qb)={vdd} v(xram.xcol8.x11.q)={vdd} v(xram.xcol8.x11.qb)=0 v(xram.xcol9.x11.q)={vdd} v(xram.xcol9.x11.qb)=0 v(xram.xcol10.x11.q)={vdd} v(xram.xcol10.x11.qb)=0 v(xram.xcol11.x11.q)={vdd} v(xram.xcol11.x11.qb)=0 v(xram.xcol12.x11.q)=0 v(xram.xcol12.x11.qb)={vdd} v(xram.xcol13.x11.q)=0 v(xram.xcol13.x11.qb)={vdd} v(xram.xcol14.x11.q)=0 v(xram.xcol14.x11.qb)={vdd} v(xram.xcol15.x11.q)=0 v(xram.xcol15.x11.qb)={vdd}
+.ic v(xram.xcol0.x12.q)=0 v(xram.xcol0.x12.qb)={vdd} v(xram.xcol1.x12.q)=0 v(xram.xcol1.x12.qb)={vdd} v(xram.xcol2.x12.q)=0 v(xram.xcol2.x12.qb)={vdd} v(xram.xcol3.x12.q)=0 v(xram.xcol3.x12.qb)={vdd} v(xram.xcol4.x12.q)={vdd} v(xram.xcol4.x12.qb)=0 v(xram.xcol5.x12.q)={vdd} v(xram.xcol5.x12.qb)=0 v(xram.xcol6.x12.q)={vdd} v(xram.xcol6.x12.qb)=0 v(xram.xcol7.x12.q)={vdd} v(xram.xcol7.x12.qb)=0 v(xram.xcol8.x12.q)=0 v(xram.xcol8.x12.qb)={vdd} v(xram.xcol9.x12.q)=0 v(xram.xcol9.x12.qb)={vdd} v(xram.xcol10.x12.q)=0 v(xram.xcol10.x12.qb)={vdd} v(xram.xcol11.x12.q)=0 v(xram.xcol11.x12.qb)={vdd} v(xram.xcol12.x12.q)={vdd} v(xram.xcol12.x12.qb)=0 v(xram.xcol13.x12.q)={vdd} v(xram.xcol13.x12.qb)=0 v(xram.xcol14.x12.q)={vdd} v(xram.xcol14.x12.qb)=0 v(xram.xcol15.x12.q)={vdd} v(xram.xcol15.x12.qb)=0
+.ic v(xram.xcol0.x13.q)={vdd} v(xram.xcol0.x13.qb)=0 v(xram.xcol1.x13.q)={vdd} v(xram.xcol1.x13.qb)=0 v(xram.xcol2.x13.q)={vdd} v(xram.xcol2.x13.qb)=0 v(xram.xcol3.x13.q)={vdd} v(xram.xcol3.x13.qb)=0 v(xram.xcol4.x13.q)=0 v(xram.xcol4.x13.qb)={vdd} v(xram.xcol5.x13.q)=0 v(xram.xcol5.x13.qb)={vdd} v(xram.xcol6.x13.q)=0 v(xram.xcol6.x13.qb)={vdd} v(xram.xcol7.x13.q)=0 v(xram.xcol7.x13.qb)={vdd} v(xram.xcol8.x13.q)={vdd} v(xram.xcol8.x13.qb)=0 v(xram.xcol9.x13.q)={vdd} v(xram.xcol9.x13.qb)=0 v(xram.xcol10.x13.q)={vdd} v(xram.xcol10.x13.qb)=0 v(xram.xcol11.x13.q)={vdd} v(xram.xcol11.x13.qb)=0 v(xram.xcol12.x13.q)=0 v(xram.xcol12.x13.qb)={vdd} v(xram.xcol13.x13.q)=0 v(xram.xcol13.x13.qb)={vdd} v(xram.xcol14.x13.q)=0 v(xram.xcol14.x13.qb)={vdd} v(xram.xcol15.x13.q)=0 v(xram.xcol15.x13.qb)={vdd}
+.ic v(xram.xcol0.x14.q)=0 v(xram.xcol0.x14.qb)={vdd} v(xram.xcol1.x14.q)=0 v(xram.xcol1.x14.qb)={vdd} v(xram.xcol2.x14.q)=0 v(xram.xcol2.x14.qb)={vdd} v(xram.xcol3.x14.q)=0 v(xram.xcol3.x14.qb)={vdd} v(xram.xcol4.x14.q)={vdd} v(xram.xcol4.x14.qb)=0 v(xram.xcol5.x14.q)={vdd} v(xram.xcol5.x14.qb)=0 v(xram.xcol6.x14.q)={vdd} v(xram.xcol6.x14.qb)=0 v(xram.xcol7.x14.q)={vdd} v(xram.xcol7.x14.qb)=0 v(xram.xcol8.x14.q)=0 v(xram.xcol8.x14.qb)={vdd} v(xram.xcol9.x14.q)=0 v(xram.xcol9.x14.qb)={vdd} v(xram.xcol10.x14.q)=0 v(xram.xcol10.x14.qb)={vdd} v(xram.xcol11.x14.q)=0 v(xram.xcol11.x14.qb)={vdd} v(xram.xcol12.x14.q)={vdd} v(xram.xcol12.x14.qb)=0 v(xram.xcol13.x14.q)={vdd} v(xram.xcol13.x14.qb)=0 v(xram.xcol14.x14.q)={vdd} v(xram.xcol14.x14.qb)=0 v(xram.xcol15.x14.q)={vdd} v(xram.xcol15.x14.qb)=0
+.ic v(xram.xcol0.x15.q)={vdd} v(xram.xcol0.x15.qb)=0 v(xram.xcol1.x15.q)={vdd} v(xram.xcol1.x15.qb)=0 v(xram.xcol2.x15.q)={vdd} v(xram.xcol2.x15.qb)=0 v(xram.xcol3.x15.q)={vdd} v(xram.xcol3.x15.qb)=0 v(xram.xcol4.x15.q)=0 v(xram.xcol4.x15.qb)={vdd} v(xram.xcol5.x15.q)=0 v(xram.xcol5.x15.qb)={vdd} v(xram.xcol6.x15.q)=0 v(xram.xcol6.x15.qb)={vdd} v(xram.xcol7.x15.q)=0 v(xram.xcol7.x15.qb)={vdd} v(xram.xcol8.x15.q)={vdd} v(xram.xcol8.x15.qb)=0 v(xram.xcol9.x15.q)={vdd} v(xram.xcol9.x15.qb)=0 v(xram.xcol10.x15.q)={vdd} v(xram.xcol10.x15.qb)=0 v(xram.xcol11.x15.q)={vdd} v(xram.xcol11.x15.qb)=0 v(xram.xcol12.x15.q)=0 v(xram.xcol12.x15.qb)={vdd} v(xram.xcol13.x15.q)=0 v(xram.xcol13.x15.qb)={vdd} v(xram.xcol14.x15.q)=0 v(xram.xcol14.x15.qb)={vdd} v(xram.xcol15.x15.q)=0 v(xram.xcol15.x15.qb)={vdd}
 
 .option method=gear
 .csparam half={vdd/2}
 
 .save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
-.tran 0.5n 3000.0n 0 4n
-.meas tran standby_a avg i(VDD) from=1200.0n to=2000.0n
+.tran 0.5n 3200.0n 0 4n
 
 .control
 run
+meas tran standby_a avg i(VDD) from=1400.0n to=2200.0n
+let i_standby_ua = -standby_a*1e6
+echo "i_standby_ua = $&i_standby_ua"
 let errors = 0
-meas tran c0_0 find v(Q0) at=2720.0n
-let errors = errors + abs((c0_0 gt $&half) - 0)
-meas tran c0_1 find v(Q1) at=2720.0n
-let errors = errors + abs((c0_1 gt $&half) - 0)
-meas tran c0_2 find v(Q2) at=2720.0n
-let errors = errors + abs((c0_2 gt $&half) - 0)
-meas tran c0_3 find v(Q3) at=2720.0n
-let errors = errors + abs((c0_3 gt $&half) - 0)
-meas tran c0_4 find v(Q4) at=2720.0n
-let errors = errors + abs((c0_4 gt $&half) - 0)
-meas tran c0_5 find v(Q5) at=2720.0n
-let errors = errors + abs((c0_5 gt $&half) - 0)
-meas tran c0_6 find v(Q6) at=2720.0n
-let errors = errors + abs((c0_6 gt $&half) - 0)
-meas tran c0_7 find v(Q7) at=2720.0n
-let errors = errors + abs((c0_7 gt $&half) - 0)
-meas tran c0_8 find v(Q8) at=2720.0n
-let errors = errors + abs((c0_8 gt $&half) - 0)
-meas tran c0_9 find v(Q9) at=2720.0n
-let errors = errors + abs((c0_9 gt $&half) - 0)
-meas tran c0_10 find v(Q10) at=2720.0n
-let errors = errors + abs((c0_10 gt $&half) - 0)
-meas tran c0_11 find v(Q11) at=2720.0n
-let errors = errors + abs((c0_11 gt $&half) - 0)
-meas tran c0_12 find v(Q12) at=2720.0n
-let errors = errors + abs((c0_12 gt $&half) - 0)
-meas tran c0_13 find v(Q13) at=2720.0n
-let errors = errors + abs((c0_13 gt $&half) - 0)
-meas tran c0_14 find v(Q14) at=2720.0n
-let errors = errors + abs((c0_14 gt $&half) - 0)
-meas tran c0_15 find v(Q15) at=2720.0n
-let errors = errors + abs((c0_15 gt $&half) - 0)
+meas tran c0_0 find v(Q0) at=1120.0n
+let errors = errors + abs((c0_0 gt $&half) - 1)
+meas tran c0_1 find v(Q1) at=1120.0n
+let errors = errors + abs((c0_1 gt $&half) - 1)
+meas tran c0_2 find v(Q2) at=1120.0n
+let errors = errors + abs((c0_2 gt $&half) - 1)
+meas tran c0_3 find v(Q3) at=1120.0n
+let errors = errors + abs((c0_3 gt $&half) - 1)
+meas tran c0_4 find v(Q4) at=1120.0n
+let errors = errors + abs((c0_4 gt $&half) - 1)
+meas tran c0_5 find v(Q5) at=1120.0n
+let errors = errors + abs((c0_5 gt $&half) - 1)
+meas tran c0_6 find v(Q6) at=1120.0n
+let errors = errors + abs((c0_6 gt $&half) - 1)
+meas tran c0_7 find v(Q7) at=1120.0n
+let errors = errors + abs((c0_7 gt $&half) - 1)
+meas tran c0_8 find v(Q8) at=1120.0n
+let errors = errors + abs((c0_8 gt $&half) - 1)
+meas tran c0_9 find v(Q9) at=1120.0n
+let errors = errors + abs((c0_9 gt $&half) - 1)
+meas tran c0_10 find v(Q10) at=1120.0n
+let errors = errors + abs((c0_10 gt $&half) - 1)
+meas tran c0_11 find v(Q11) at=1120.0n
+let errors = errors + abs((c0_11 gt $&half) - 1)
+meas tran c0_12 find v(Q12) at=1120.0n
+let errors = errors + abs((c0_12 gt $&half) - 1)
+meas tran c0_13 find v(Q13) at=1120.0n
+let errors = errors + abs((c0_13 gt $&half) - 1)
+meas tran c0_14 find v(Q14) at=1120.0n
+let errors = errors + abs((c0_14 gt $&half) - 1)
+meas tran c0_15 find v(Q15) at=1120.0n
+let errors = errors + abs((c0_15 gt $&half) - 1)
 meas tran c1_0 find v(Q0) at=2920.0n
-let errors = errors + abs((c1_0 gt $&half) - 1)
+let errors = errors + abs((c1_0 gt $&half) - 0)
 meas tran c1_1 find v(Q1) at=2920.0n
-let errors = errors + abs((c1_1 gt $&half) - 1)
+let errors = errors + abs((c1_1 gt $&half) - 0)
 meas tran c1_2 find v(Q2) at=2920.0n
-let errors = errors + abs((c1_2 gt $&half) - 1)
+let errors = errors + abs((c1_2 gt $&half) - 0)
 meas tran c1_3 find v(Q3) at=2920.0n
-let errors = errors + abs((c1_3 gt $&half) - 1)
+let errors = errors + abs((c1_3 gt $&half) - 0)
 meas tran c1_4 find v(Q4) at=2920.0n
-let errors = errors + abs((c1_4 gt $&half) - 1)
+let errors = errors + abs((c1_4 gt $&half) - 0)
 meas tran c1_5 find v(Q5) at=2920.0n
-let errors = errors + abs((c1_5 gt $&half) - 1)
+let errors = errors + abs((c1_5 gt $&half) - 0)
 meas tran c1_6 find v(Q6) at=2920.0n
-let errors = errors + abs((c1_6 gt $&half) - 1)
+let errors = errors + abs((c1_6 gt $&half) - 0)
 meas tran c1_7 find v(Q7) at=2920.0n
-let errors = errors + abs((c1_7 gt $&half) - 1)
+let errors = errors + abs((c1_7 gt $&half) - 0)
 meas tran c1_8 find v(Q8) at=2920.0n
-let errors = errors + abs((c1_8 gt $&half) - 1)
+let errors = errors + abs((c1_8 gt $&half) - 0)
 meas tran c1_9 find v(Q9) at=2920.0n
-let errors = errors + abs((c1_9 gt $&half) - 1)
+let errors = errors + abs((c1_9 gt $&half) - 0)
 meas tran c1_10 find v(Q10) at=2920.0n
-let errors = errors + abs((c1_10 gt $&half) - 1)
+let errors = errors + abs((c1_10 gt $&half) - 0)
 meas tran c1_11 find v(Q11) at=2920.0n
-let errors = errors + abs((c1_11 gt $&half) - 1)
+let errors = errors + abs((c1_11 gt $&half) - 0)
 meas tran c1_12 find v(Q12) at=2920.0n
-let errors = errors + abs((c1_12 gt $&half) - 1)
+let errors = errors + abs((c1_12 gt $&half) - 0)
 meas tran c1_13 find v(Q13) at=2920.0n
-let errors = errors + abs((c1_13 gt $&half) - 1)
+let errors = errors + abs((c1_13 gt $&half) - 0)
 meas tran c1_14 find v(Q14) at=2920.0n
-let errors = errors + abs((c1_14 gt $&half) - 1)
+let errors = errors + abs((c1_14 gt $&half) - 0)
 meas tran c1_15 find v(Q15) at=2920.0n
-let errors = errors + abs((c1_15 gt $&half) - 1)
+let errors = errors + abs((c1_15 gt $&half) - 0)
+meas tran c2_0 find v(Q0) at=3120.0n
+let errors = errors + abs((c2_0 gt $&half) - 1)
+meas tran c2_1 find v(Q1) at=3120.0n
+let errors = errors + abs((c2_1 gt $&half) - 1)
+meas tran c2_2 find v(Q2) at=3120.0n
+let errors = errors + abs((c2_2 gt $&half) - 1)
+meas tran c2_3 find v(Q3) at=3120.0n
+let errors = errors + abs((c2_3 gt $&half) - 1)
+meas tran c2_4 find v(Q4) at=3120.0n
+let errors = errors + abs((c2_4 gt $&half) - 1)
+meas tran c2_5 find v(Q5) at=3120.0n
+let errors = errors + abs((c2_5 gt $&half) - 1)
+meas tran c2_6 find v(Q6) at=3120.0n
+let errors = errors + abs((c2_6 gt $&half) - 1)
+meas tran c2_7 find v(Q7) at=3120.0n
+let errors = errors + abs((c2_7 gt $&half) - 1)
+meas tran c2_8 find v(Q8) at=3120.0n
+let errors = errors + abs((c2_8 gt $&half) - 1)
+meas tran c2_9 find v(Q9) at=3120.0n
+let errors = errors + abs((c2_9 gt $&half) - 1)
+meas tran c2_10 find v(Q10) at=3120.0n
+let errors = errors + abs((c2_10 gt $&half) - 1)
+meas tran c2_11 find v(Q11) at=3120.0n
+let errors = errors + abs((c2_11 gt $&half) - 1)
+meas tran c2_12 find v(Q12) at=3120.0n
+let errors = errors + abs((c2_12 gt $&half) - 1)
+meas tran c2_13 find v(Q13) at=3120.0n
+let errors = errors + abs((c2_13 gt $&half) - 1)
+meas tran c2_14 find v(Q14) at=3120.0n
+let errors = errors + abs((c2_14 gt $&half) - 1)
+meas tran c2_15 find v(Q15) at=3120.0n
+let errors = errors + abs((c2_15 gt $&half) - 1)
 echo "bit_errors = $&errors"
-echo "bits_read = 32"
+echo "bits_read = 48"
 .endc
 .end

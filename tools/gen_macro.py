@@ -130,14 +130,18 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     for bit in range(BITS):
         lines.append(f"CQ{bit} Q{bit} 0 20f")
     lines += ["", ".include spice/wires.spice", ".include spice/rowdec.spice", ".include spice/ram16x16.spice", ""]
-    lines += list(extra)
+    lines += initial_contents()
     lines += [".option method=gear", ".csparam half={vdd/2}", ""]
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
     lines.append(f".save {saves} i(VDD)")
     lines.append(f".tran 0.5n {end * 1e9:.1f}n 0 4n")
+    lines += ["", ".control", "run"]
     for name, start, stop in windows:
-        lines.append(f".meas tran {name}_a avg i(VDD) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
-    lines += ["", ".control", "run", "let errors = 0"]
+        lines.append(f"meas tran {name}_a avg i(VDD) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
+        lines.append(f"let i_{name}_ua = -{name}_a*1e6")
+        lines.append(f"echo \"i_{name}_ua = $&i_{name}_ua\"")
+    lines += list(extra)
+    lines.append("let errors = 0")
     for number, (time, word) in enumerate(checks):
         for bit in range(BITS):
             lines.append(f"meas tran c{number}_{bit} find v(Q{bit}) at={time * 1e9:.1f}n")
@@ -146,6 +150,25 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     lines.append(f"echo \"bits_read = {len(checks) * BITS}\"")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def power_up_word(word):
+    """Fixed power-up contents, so that no cell starts at its metastable point."""
+    return 0x0F0F if word % 2 else 0xF0F0
+
+
+def initial_contents():
+    lines = ["* POWER-UP CONTENTS"]
+    for word in range(16):
+        value = power_up_word(word)
+        states = []
+        for bit in range(BITS):
+            high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
+            cell = f"xram.xcol{bit}.x{word}"
+            states.append(f"v({cell}.q)={high} v({cell}.qb)={low}")
+        lines.append(".ic " + " ".join(states))
+    lines.append("")
+    return lines
 
 
 def pattern():
@@ -184,8 +207,9 @@ def standby():
     program = Program()
     program.idle()
     program.cycle(ce=1)
-    program.write(5, 0x0000)
     program.write(10, 0xFFFF)
+    program.read(10)
+    program.write(5, 0x0000)
     program.idle(6)
     program.cycle(ce=1)
     program.read(5)
@@ -221,12 +245,18 @@ def outputs():
     program = standby()
     texts["bench/standby.sp"] = deck(
         "whole macro in standby after writes of 0x0000 and 0xFFFF, typed out by tools/gen_macro.py",
-        program, scheme="mid", windows=[("standby", rise(5), rise(9))],
-        extra=[".meas tran i_standby_ua param='-standby_a*1e6'", ""])
+        program, scheme="mid", windows=[("standby", rise(6), rise(10))],
+        extra=[])
     program, windows = power()
-    extra = [f".meas tran i_{name}_ua param='-{name}_a*1e6'" for name, _, _ in windows]
-    extra.append(".meas tran i_avg_ua param='max(max(i_ones_ua, i_zeros_ua), i_checker_ua)'")
-    extra.append("")
+    # the largest of the three data patterns
+    extra = ["let i_avg_ua = i_ones_ua",
+             "if i_zeros_ua > i_avg_ua",
+             "let i_avg_ua = i_zeros_ua",
+             "end",
+             "if i_checker_ua > i_avg_ua",
+             "let i_avg_ua = i_checker_ua",
+             "end",
+             "echo \"i_avg_ua = $&i_avg_ua\""]
     texts["bench/power.sp"] = deck(
         "whole macro at 5 MHz, alternating read and write of 0xFFFF, 0x0000 and a checkerboard, "
         "deepest assist, typed out by tools/gen_macro.py",
