@@ -24,3 +24,31 @@ schematic unless an entry says otherwise.
 - Seen in read_access at ss, 0.75 V, 0 C: WLEN to WL took 26 ns and WLEN to SO 74 ns, which left no room for the clock path and the register setup in the 100 ns phase.
 - Cause: a 5 um wordline PMOS driven through a minimum NAND3 stack, and a 3 um sense PMOS with little overdrive.
 - Fix: 10 um wordline PMOS, 2.5 um NAND3 stack and a 6 um sense PMOS. WLEN to WL is now 18 ns and WLEN to SO 61 ns at ss.
+
+## The first delay line lost its code at ss and fs
+
+- Seen in dline_range at ss and fs, 0.75 V, 0 C: every code gave 55 to 65 ns, because WLEN ended each pulse before the ramp did.
+- Cause: the ramp on node T was detected by a CMOS inverter, which cannot trip above VDD - |Vtp| (about 0.2 V there), so the detection waited for the flat tail of the ramp. Floating bottom plates of the deselected code capacitors were also dragged below ground.
+- Before that, current-starved inverter chains stretched 2.5 to 3.3 times from tt to the slow corners, because every stage pair has a PMOS rising edge.
+- Fix: T now drives an NMOS against a PMOS load mirrored from the bias, so the detector trips near the bias voltage and the ramp part of the width tracks the bias current. Deselected plates are charged to VDD between pulses. A MIM kicks the bias node when CE rises, because the resistor alone took more than 200 ns to charge the mirror gates. Code 7 is now 48 to 54 ns at the slow corners and 36 ns at tt.
+- Still marginal: WSTART to WP takes 12 ns at ss, the standby leakage of the block is 50 nA at ff, and the first pulse after wake-up is within 5% at every corner only because two settling errors partly cancel (worst -4.4% at sf).
+
+## The write-1 sequence was too slow at the cold corners
+
+- Seen in wdrv_write at ss, sf and fs, 0.75 V, 0 C, WP of 40 ns: the WWLB kick fired late or never (-9 mV at ss, -1 mV at fs), so the write-1 failed.
+- Cause: the ground phase is NMOS-limited (eight times slower at fs than at tt) and the plate and pull-up edges are PMOS-limited (fourteen times slower at sf), with a fixed delay stage between them.
+- Attempt 1: NAND gates in place of NOR gates, the ground switch driven from WP through one NAND3, stronger first stages. The kick still missed a 40 ns pulse.
+- Attempt 2: a 32 um ground switch, a WWLB-low detector that fires the plates in place of the fixed delay, PMOS that hold the selected plates at VDD while WWLB falls. The kick reaches 80% of its depth 6 ns after WP at tt and 22 to 38 ns at the cold corners, and WWLB returns to VDD 50 to 118 ns after WP at fs, sf and ss.
+- With an ideal WWLB the cell at ss needs about -300 mV at 0.75 V and 0.4 V of boost. The write-1 at the cold corners was then closed on the cell side, by the 0.5 V boost of the grouped decoder, and the column now writes at every corner at the default codes.
+- Still open: the depth with the other cells storing 0 is about 25% shallower than with all ones, because each cell storing 0 adds about 7 fF to WWLB through NF.
+
+## The control block was slow at ss, sf and fs
+
+- Seen in ctrl_timing: CLK fall to WLEN took 32 to 42 ns at the cold corners against about 15 ns, and WBOOST, timed from a replica of the wordline rise, came after the end of the access phase at ss and sf.
+- Cause: four PMOS-limited edges in the path from CLK to WLEN, each of which needs nearly a full swing at sf.
+
+## Standby and active current are far above their limits
+
+- Seen in standby (ff, 0.85 V, 70 C) and power (tt, 0.8 V, 27 C).
+- Standby was 7.5 uA against 2 uA. A block breakdown at ff, 70 C gives 46 nA per column, 245 nA per write driver, 0.89 uA for the decoder and 50 nA for the delay line, the rest being ctrl. The write drivers' wide ground switches and plate drivers (up to 32 um) leak with VDD across them.
+- Average current was 49.6 uA writing 0xFFFF, 31.9 uA with a checkerboard and 15.0 uA with 0x0000, against 10 uA. Sixteen WWLB kicks of about 350 fF each cost about 20 uA at one write every 400 ns, and the wide devices of the write drivers and ctrl that toggle every cycle cost most of the rest.
