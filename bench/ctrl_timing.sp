@@ -134,7 +134,7 @@ CQ15 Q15 0 20f
 .ic v(xdut.xq15.xf.m)={vdd} v(xdut.xq15.xf.s)=0
 
 .option method=gear klu
-.save v(clk) v(wlen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
+.save i(VDD) v(clk) v(wlen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
 .save v(d0q) v(d1q) v(d2q) v(d3q) v(d4q) v(d5q) v(d6q) v(d7q) v(d8q) v(d9q) v(d10q) v(d11q) v(d12q) v(d13q) v(d14q) v(d15q)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .tran 1n 1660n
@@ -158,6 +158,9 @@ CQ15 Q15 0 20f
 .meas tran twp trig v(wlen) val={vdd/2} fall=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 .meas tran tcp trig v(clk) val={vdd/2} rise=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 
+* STANDBY
+.meas tran istb avg i(VDD) from=1410n to=1610n
+
 .meas tran t_clkfall_wlen_ns param='tcw*1e9'
 .meas tran t_clkfall_wlen_read_ns param='tcr*1e9'
 .meas tran t_pre_wlen_ns param='tpw*1e9'
@@ -170,6 +173,7 @@ CQ15 Q15 0 20f
 .meas tran t_clkrise_wlen_ns param='max(tcl,tclw)*1e9'
 .meas tran t_wlen_pre_ns param='min(twp,twpw)*1e9'
 .meas tran t_clkrise_pre_ns param='tcp*1e9'
+.meas tran standby_ua param='-istb*1e6'
 
 .csparam vh={vdd/2}
 .control

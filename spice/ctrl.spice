@@ -22,15 +22,16 @@ XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+
 .ends ctrl_nand3
 
 * REGISTER
-* Positive-edge master-slave flop. The master closes on the pin clock CP and
-* its complement CPB for the NMOS, and on CKD (CP through two inverters) for
-* the PMOS, so that at CLK fall the slave is shut before the master opens.
+* Positive-edge master-slave flop. The slave NMOS is on the pin clock CP and
+* the master PMOS on CKD (CP through two inverters), so that at CLK fall the
+* slave is shut before the master opens. Keepers run on CPB and CKD to keep
+* the pin load down.
 .subckt ctrl_dff D Q CP CPB CKD VDD VSS
 XMN D CPB M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XMP D CKD M VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XMP D CKD M VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
 XMI M MB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 XMK MB MK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
-XMKN MK CP M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XMKN MK CKD M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XMKP MK CPB M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * The slave PMOS is doubled because at sf the NMOS alone leaves S near the
@@ -40,23 +41,23 @@ XSP MB CPB S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.
 XSI S Q VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 XSK Q SK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
 XSKN SK CPB S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XSKP SK CP S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XSKP SK CKD S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends ctrl_dff
 
 * Input delay of four small inverters. It outlasts CP to CKD at every corner,
 * which gives the pins zero hold time.
 .subckt ctrl_dly A Y VDD VSS
-X1 A n1 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-X2 n1 n2 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-X3 n2 n3 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-X4 n3 Y VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+X1 A n1 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+X2 n1 n2 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+X3 n2 n3 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+X4 n3 Y VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
 .ends ctrl_dly
 
 * Output bit. The flop reloads its own Q unless RD is high.
 .subckt ctrl_obit SO Q RD RDB CP CPB CKD VDD VSS
-XI SO SOB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XI SO SOB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=6
 XSN SOB RD X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XSP SOB RDB X VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XSP SOB RDB X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=3 ad=0.36 as=0.36 pd=3.747 ps=3.747
 XHN Q RDB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XHP Q RD X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XF X Q CP CPB CKD VDD VSS ctrl_dff
@@ -65,12 +66,10 @@ XF X Q CP CPB CKD VDD VSS ctrl_dff
 .subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 AQ0 AQ1 AQ2 AQ3 WEQ D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q D8Q D9Q D10Q D11Q D12Q D13Q D14Q D15Q CEQ PRE_N WLEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * CLOCK BUFFERS
-XPH CLK PH VDD VSS ctrl_inv wn=6 nn=6 wp=24 np=24
-XPHW CLK PHW VDD VSS ctrl_inv wn=6 nn=6 wp=24 np=24
-XCB1 CLK CPB1 VDD VSS ctrl_inv wn=4 nn=4 wp=12 np=12
-XCD1 CPB1 CKD1 VDD VSS ctrl_inv wn=2 nn=2 wp=8 np=8
-XCB2 CLK CPB2 VDD VSS ctrl_inv wn=4 nn=4 wp=12 np=12
-XCD2 CPB2 CKD2 VDD VSS ctrl_inv wn=2 nn=2 wp=8 np=8
+XCB1 CLK CPB1 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD1 CPB1 CKD1 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
+XCB2 CLK CPB2 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD2 CPB2 CKD2 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
 
 * ADDRESS REGISTER
 XDA0 A0 A0D VDD VSS ctrl_dly
@@ -117,10 +116,10 @@ XRD14 D14D D14Q CLK CPB1 CKD1 VDD VSS ctrl_dff
 XRD15 D15D D15Q CLK CPB1 CKD1 VDD VSS ctrl_dff
 
 * ENABLE REGISTERS
-XCE1 CE CE1 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XCE2 CE1 CE2 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XCE3 CE2 CE3 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XCE4 CE3 CE4 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XCE1 CE CE1 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
+XCE2 CE1 CE2 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
+XCE3 CE2 CE3 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
+XCE4 CE3 CE4 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
 XRCE CE4 CEQ CLK CPB1 CKD1 VDD VSS ctrl_dff
 XDWE WE WED VDD VSS ctrl_dly
 XRWE WED WER CLK CPB1 CKD1 VDD VSS ctrl_dff
@@ -131,6 +130,7 @@ XRWE WED WER CLK CPB1 CKD1 VDD VSS ctrl_dff
 XACN CE2 CEQ ACTDB VDD VSS ctrl_nand2 wn=0.42 nn=1 wp=1 np=1
 XACI ACTDB ACTD VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRAC ACTD ACT CLK CPB2 CKD2 VDD VSS ctrl_dff
+XACB ACT ACTB VDD VSS ctrl_inv wn=2 nn=1 wp=3 np=4
 
 * WRITE STATE
 XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=1 nn=1 wp=2 np=2
@@ -145,43 +145,55 @@ XRS2 RD1 RD2 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRS3 RD2 RD VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 XRS4 RD RDB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 
-* PRECHARGE AND WORDLINE ENABLE
-* PRE_N rises with GB low in an active low phase, and at CLK rise it can fall
-* only once WLENL reports WLEN low. RDY copies the PRE_N rise on three
-* fingers with about 1.6 times the load per finger, so WLEN starts only when
-* PRE_N is nearly at VDD. PH and PHW are split, and the PMOS of GB and of
-* WLENB on them are wide, because at sf they set how fast PRE_N and WLEN
-* fall after CLK rise.
-XGB ACT PH GB VDD VSS ctrl_nand2 wn=8 nn=8 wp=16 np=16
-XPPG PRE_N GB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=60 ad=8.235 as=8.235 pd=77.47 ps=77.47
-XPPH PRE_N WLENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPNG PRE_N GB np1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XPNH np1 WLENL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XRDY GB RDY VDD VSS ctrl_inv wn=0.42 nn=1 wp=3 np=3
+* PRECHARGE
+* GCK is the only stage between CLK and the 144 um PRE_N driver, and its
+* fall is an NMOS edge. PRE_N may fall only once WLEN is low and CKD2 is
+* high, so the output masters have closed before SO collapses.
+XCX CLK CKX VDD VSS ctrl_inv wn=4 nn=2 wp=40 np=52
+XCY CLK CKY VDD VSS ctrl_inv wn=4 nn=2 wp=12 np=16
+XGU GCK CKY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=40 ad=4.428 as=4.428 pd=43.87 ps=43.87
+XGA GCK ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XGD1 GCK CKX ng1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd=31.35 ps=31.35
+XGD2 ng1 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd=31.35 ps=31.35
+XPU PRE_N GCK VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=192 ad=19.54 as=19.54 pd=196.9 ps=196.9
+XPD1 PRE_N WLENL np1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD2 np1 GCK np2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD3 np2 CKD2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD4 PRE_N ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
-XWPH WLENB PHW VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XWPA WLENB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWPR WLENB RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWNR WLENB RDY nw1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XWNH nw1 PHW nw2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XWNA nw2 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XWLD WLENB WLEN VDD VSS ctrl_inv wn=8 nn=8 wp=40 np=40
-XWLL WLEN WLENL VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+* PRECHARGE REPLICA
+* RDY is a copy of the PRE_N driver on the same gate. WG waits for RDY and
+* PRE_N, which keeps PRE_N above 90% of VDD before WLEN passes 10%.
+XYU RDY GCK VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=46 ad=4.966 as=4.966 pd=49.47 ps=49.47
+XYD1 RDY CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XYD2 RDY ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
-* WRITE BOOST AND START
-* XBS and XBW copy the decoder's select pull-down and two fingers of the
-* wordline driver, with XBD1 as about two fingers' share of the wordline load,
-* so the boost waits for the wordline rise, which is PMOS-limited.
-XBS WLEN WLEN WLEN SB VDD VSS ctrl_nand3 wn=1.26 nn=1 wp=1 np=1
-XBW SB SW VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XBD1 SW SWB VDD VSS ctrl_inv wn=4 nn=4 wp=8 np=8
-XBD2 SWB DLY VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
-XBN WEQ WLEN DLY WBB VDD VSS ctrl_nand3 wn=2 nn=2 wp=4 np=4
-XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
-XSD1 DLY DLYB VDD VSS ctrl_inv wn=1 nn=1 wp=1 np=1
-XSD2 DLYB DLY2 VDD VSS ctrl_inv wn=1 nn=1 wp=1 np=1
-XSN WEQ WLEN DLY2 WSB VDD VSS ctrl_nand3 wn=2 nn=2 wp=4 np=4
-XSO WSB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+* WORDLINE ENABLE
+* At CLK rise XWC pulls WLEN down straight from the pin at sf, and XEU3
+* turns the driver off early at fs, where XWC alone loses to the PMOS.
+XEU1 WG RDY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XEU2 WG PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XEU3 WG CKY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=10 ad=1.188 as=1.188 pd=11.77 ps=11.77
+XED1 WG RDY ne1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XED2 ne1 PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XWU WLEN WG VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=128 ad=13.06 as=13.06 pd=131.6 ps=131.6
+XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
+XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.43 as=2.43 pd=18.81 ps=18.81
+XWLL WLEN WLENL VDD VSS ctrl_inv wn=0.42 nn=1 wp=3 np=4
+
+* WRITE BOOST
+XBN WLEN WEQ WBB VDD VSS ctrl_nand2 wn=2 nn=1 wp=2 np=2
+XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
+
+* WRITE START
+* XRS, XRP and XRC copy one select gate, one wordline driver and the
+* wordline load, so WSTART waits for the selected wordline to rise.
+XRS VDD VDD WLEN RS VDD VSS ctrl_nand3 wn=2.5 nn=1 wp=1 np=1
+XRP RWL RS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.485 as=1.485 pd=13.97 ps=13.97
+XRN RWL RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XRC RWL VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+XSN RWL WLEN WEQ WSB VDD VSS ctrl_nand3 wn=4 nn=2 wp=4 np=6
+XSO WSB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 
 * OUTPUT REGISTER
 XQ0 SO0 Q0 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
