@@ -46,6 +46,8 @@ schematic unless an entry says otherwise.
 
 - Seen in ctrl_timing: CLK fall to WLEN took 32 to 42 ns at the cold corners against about 15 ns, and WBOOST, timed from a replica of the wordline rise, came after the end of the access phase at ss and sf.
 - Cause: four PMOS-limited edges in the path from CLK to WLEN, each of which needs nearly a full swing at sf.
+- Fix: PRE_N is driven by one NMOS-driven stage from CLK and falls only once WLEN is low and the output register has taken SO. WLEN's gate falls once both a replica of the PRE_N driver and PRE_N itself are high, and WLEN is pulled down straight from CLK at the rise. WBOOST now rises with WLEN, because the grouped boost can lift a wordline while it rises, and WSTART follows a replica of the select gate and wordline driver. CLK fall to WLEN is now 3.8 ns at tt and 10.7 to 17.6 ns at the cold corners.
+- Still open: CLK fall to WLEN is 17.6 ns at ss and 15.5 ns at sf against a 15 ns budget (two PMOS rising edges in a row), WSTART comes 36.8 ns after WLEN at ss, and ctrl alone draws 3.5 uA at ff, 70 C in standby with CLK running, part clock switching and part leakage of its wide PRE_N and WLEN drivers.
 
 ## Standby and active current are far above their limits
 
