@@ -186,14 +186,10 @@ XBN WLEN WEQ WBB VDD VSS ctrl_nand2 wn=2 nn=1 wp=2 np=2
 XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 
 * WRITE START
-* XRS, XRP and XRC copy one select gate, one wordline driver and the
-* wordline load, so WSTART waits for the selected wordline to rise.
-XRS VDD VDD WLEN RS VDD VSS ctrl_nand3 wn=2.5 nn=1 wp=1 np=1
-XRP RWL RS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.485 as=1.485 pd=13.97 ps=13.97
-XRN RWL RS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XRC RWL VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
-XSN RWL WLEN WEQ WSB VDD VSS ctrl_nand3 wn=4 nn=2 wp=4 np=6
-XSO WSB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
+* WSTART rises with WBOOST. The delay line and the write driver take 10 to 20 ns
+* at the cold corners before WWLB or WWLA moves, by which time the boosted
+* wordline is up, and a replica of the wordline rise made the pulse too late at sf.
+XSO WBB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 
 * OUTPUT REGISTER
 XQ0 SO0 Q0 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
