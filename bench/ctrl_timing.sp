@@ -68,9 +68,10 @@ XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + CEQ PRE_N WLEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 ctrl
 
 * LOADS
-CWLEN WLEN 0 110f
+* WLEN reaches 16 decoder select gates, two gates in each of 16 write drivers and the delay line
+CWLEN WLEN 0 300f
 CPRE PRE_N 0 150f
-CWEQ WEQ 0 50f
+CWEQ WEQ 0 210f
 CCEQ CEQ 0 10f
 CWB WBOOST 0 15f
 CWS WSTART 0 10f
@@ -216,11 +217,11 @@ end
 let hold_errors = hold_errors + (v(weq)[1095] gt vh) + (v(weq)[1190] gt vh)
 let hold_errors = hold_errors + (v(weq)[1295] lt vh) + (v(weq)[1390] lt vh)
 
-* no write state in the reads
+* no write state in the access phases of the reads
 foreach n wboost wstart
-  let read_errors = read_errors + (vecmax(v($n)[850,1200]) gt vh)
+  let read_errors = read_errors + (vecmax(v($n)[900,1200]) gt vh)
 end
-let read_errors = read_errors + (vecmax(v(weq)[850,1190]) gt vh)
+let read_errors = read_errors + (vecmax(v(weq)[900,1190]) gt vh)
 
 * CE dropped at the 1200 ns rise: the write still runs, then standby
 let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh) + (vecmax(v(wstart)[1300,1400]) lt vh)

@@ -133,8 +133,10 @@ XRAC ACTD ACT CLK CPB2 CKD2 VDD VSS ctrl_dff
 XACB ACT ACTB VDD VSS ctrl_inv wn=2 nn=1 wp=3 np=4
 
 * WRITE STATE
-XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=1 nn=1 wp=2 np=2
-XWQI WEQB WEQ VDD VSS ctrl_inv wn=2 nn=2 wp=6 np=6
+XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=2 nn=1 wp=4 np=4
+* WEQ carries two select gates in each of the 16 write drivers, about 200 fF,
+* and must settle within the high phase at sf
+XWQI WEQB WEQ VDD VSS ctrl_inv wn=4 nn=2 wp=24 np=24
 
 * READ SELECT
 * RD is late on purpose: it must not move before the output masters close.

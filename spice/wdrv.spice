@@ -45,8 +45,15 @@ XBLP BL up_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=
 * pull-down sized for write-0 through PG at fs and sf
 XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=6.54 ps=13.08
 
+* LOCAL PULSE BUFFER
+* WP is shared by the 16 write drivers, so each one buffers it for its own wide
+* gates. Without it the delay line sees about 600 fF and WP comes after WLEN at ss.
+Xpulse_in WP wp_n VDD VSS wdrv_inv
+XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+
 * WWLA PULSE
-Xzero WP down zero_n VDD VSS wdrv_nand2
+Xzero wp_local down zero_n VDD VSS wdrv_nand2
 * 16 PUL2 gates and the wire, about 30 fF
 XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
 XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
@@ -55,15 +62,15 @@ XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2
 * The pull-ups on pulse_n and fire_n set the end of the kick, so they are wide for ss and sf.
 * start_n also carries fire_n, so the ground switch and the plate hold devices turn off
 * at the kick without a series PMOS in their pull-up paths.
-XSPA pulse_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+XSPA pulse_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
 XSPB pulse_n one VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XSNA pulse_n WP pulse_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XSNA pulse_n wp_local pulse_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XSNB pulse_mid one VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 Xpulse pulse_n pulse VDD VSS wdrv_inv_strong
-XTPA start_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XTPA start_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
 XTPB start_n one VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
 XTPC start_n fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XTNA start_n WP start_mid1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
+XTNA start_n wp_local start_mid1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
 XTNB start_mid1 fire_n start_mid2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
 XTNC start_mid2 one VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
 
