@@ -54,7 +54,7 @@ CSO_ZERO SO_ZERO 0 5f
 
 .control
 set num_threads=1
-save wwlb_one wwlb_zero xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.lift_n xwzero.lift_n
+save wwlb_one wwlb_zero xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.plate0_mid xwzero.plate0_mid xwone.plate1_mid xwzero.plate1_mid
 save xcone.x0.x xcone.x0.n2 xcone.x1.x xcone.x1.n2 xcone.x2.x xcone.x2.n2 xcone.x3.x xcone.x3.n2 xcone.x4.x xcone.x4.n2 xcone.x5.x xcone.x5.n2 xcone.x6.x xcone.x6.n2 xcone.x7.x xcone.x7.n2 xcone.x8.x xcone.x8.n2 xcone.x9.x xcone.x9.n2 xcone.x10.x xcone.x10.n2 xcone.x11.x xcone.x11.n2 xcone.x12.x xcone.x12.n2 xcone.x13.x xcone.x13.n2 xcone.x14.x xcone.x14.n2 xcone.x15.x xcone.x15.n2
 save xczero.x0.x xczero.x0.n2 xczero.x1.x xczero.x1.n2 xczero.x2.x xczero.x2.n2 xczero.x3.x xczero.x3.n2 xczero.x4.x xczero.x4.n2 xczero.x5.x xczero.x5.n2 xczero.x6.x xczero.x6.n2 xczero.x7.x xczero.x7.n2 xczero.x8.x xczero.x8.n2 xczero.x9.x xczero.x9.n2 xczero.x10.x xczero.x10.n2 xczero.x11.x xczero.x11.n2 xczero.x12.x xczero.x12.n2 xczero.x13.x xczero.x13.n2 xczero.x14.x xczero.x14.n2 xczero.x15.x xczero.x15.n2
 tran 0.1n 120n
@@ -64,7 +64,7 @@ let lowest = vecmin(v(wwlb_one))
 if depth_zeros_mv < depth_ones_mv
   let lowest = vecmin(v(wwlb_zero))
 end
-foreach node xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.lift_n xwzero.lift_n
+foreach node xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.plate0_mid xwzero.plate0_mid xwone.plate1_mid xwzero.plate1_mid
   let level = vecmin(v($node))
   if level < lowest
     let lowest = level

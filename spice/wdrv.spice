@@ -35,7 +35,9 @@ Xup WE WLEN D up_n VDD VSS wdrv_nand3
 Xdata D d_n VDD VSS wdrv_inv
 Xdown WE WLEN d_n down_n VDD VSS wdrv_nand3
 Xdown_buf down_n down VDD VSS wdrv_inv
-Xone up_n one VDD VSS wdrv_inv_strong
+* one drives the 32 um WWLB pull-up and the ground switch gate
+XOP one up_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XON one up_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 Xsel0 AS0 as0_n VDD VSS wdrv_inv
 Xsel1 AS1 as1_n VDD VSS wdrv_inv
 
@@ -46,10 +48,11 @@ XBLP BL up_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=
 XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=6.54 ps=13.08
 
 * LOCAL PULSE BUFFER
-* WP is shared by the 16 write drivers, so each one buffers it for its own wide
+* WP is shared by the 16 write drivers, so each one buffers it for its own
 * gates. Without it the delay line sees about 600 fF and WP comes after WLEN at ss.
-Xpulse_in WP wp_n VDD VSS wdrv_inv
-XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+XWIP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * WWLA PULSE
@@ -58,80 +61,42 @@ Xzero wp_local down zero_n VDD VSS wdrv_nand2
 XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
 XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
-* PULSE START
-* The pull-ups on pulse_n and fire_n set the end of the kick, so they are wide for ss and sf.
-* start_n also carries fire_n, so the ground switch and the plate hold devices turn off
-* at the kick without a series PMOS in their pull-up paths.
-XSPA pulse_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XSPB pulse_n one VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XSNA pulse_n wp_local pulse_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XSNB pulse_mid one VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-Xpulse pulse_n pulse VDD VSS wdrv_inv_strong
-XTPA start_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XTPB start_n one VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XTPC start_n fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XTNA start_n wp_local start_mid1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
-XTNB start_mid1 fire_n start_mid2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
-XTNC start_mid2 one VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.62 as=3.24 pd=12.54 ps=25.08
+* WWLB PULL-UP
+* Off for the whole access phase of a write-1 and back on when WLEN falls, so
+* the slow PMOS edges of the restore fall in the precharge phase.
+XMPU WWLB one VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
 
 * GROUND SWITCH
-XGP ground start_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.24 as=3.51 pd=30.48 ps=33.02
-XGNA ground start_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-* wins against XGP at the kick, where start_n has not yet risen
-XGNB ground fire VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.08 as=2.16 pd=8.54 ps=17.08
+* WWLB is grounded from WLEN rise until WP rises, so the ground phase has the
+* whole wordline rise to finish and the kick waits for nothing but WP. XGK
+* pulls the gate down straight from the pulse, ahead of the plates.
+Xground one wp_n ground_n VDD VSS wdrv_nand2
+XGP ground ground_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XGN ground ground_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XGK ground wp_local VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 * With its gate at 0 and WWLB at -0.3 V this device leaks about 10 nA/um at ff, 70 C.
 * It is 32 um because the ground phase is NMOS-limited at fs.
 XMG WWLB ground VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.32 as=5.4 pd=34.16 ps=42.7
 
-* WWLB PULL-UP
-XLPA lift_n pulse_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XLPB lift_n plate_base VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XLNA lift_n pulse_n lift_mid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XLNB lift_mid plate_base VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-* wide because it restores the whole WWLB node at sf
-XMPU WWLB lift_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
-
-* GROUND DETECT
-* Skewed inverter on WWLB that trips low (about 0.1 V at tt), so the plates fire only once the
-* ground phase is nearly complete.
-XDP grounded WWLB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XDN grounded WWLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-
 * FIRE
-XFPA fire_n pulse VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XFPB fire_n grounded VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XFNA fire_n grounded fire_mid VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.16 as=2.16 pd=17.08 ps=17.08
-XFNB fire_mid pulse VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.16 as=2.16 pd=17.08 ps=17.08
-XKP fire fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.16 as=2.43 pd=20.32 ps=22.86
-XKN fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XHP hold_n fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=3 ad=0.54 as=0.54 pd=5.08 ps=5.08
-XHN hold_n fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XH0A hold0_n fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XH0B hold0_n AS0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XH0C hold0_n fire_n hold0_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XH0D hold0_mid AS0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XH1A hold1_n fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XH1B hold1_n AS1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XH1C hold1_n fire_n hold1_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XH1D hold1_mid AS1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+Xfire wp_local one fire_n VDD VSS wdrv_nand2
+XKP fire fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XKN fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * PLATE DRIVERS
-XPBP plate_base hold_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+* Selected plates sit at VDD and fall with fire. Plates that are not selected
+* stay at ground. WWLB falls long before the kick, so the plate pull-ups have
+* time to recover the dip that it couples onto them.
+XPBP plate_base fire VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XPBN plate_base fire VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XP0P plate0 hold0_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XP0B plate0 fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XP0N plate0 fire VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-* unselected plates stay grounded against the WWLB fall
 XP0S plate0 as0_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XP1P plate1 hold1_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XP1N plate1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=6.54 ps=13.08
+XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP1B plate1 fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP1N plate1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.215 as=1.215 pd=9.81 ps=9.81
 XP1S plate1 as1_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-* Wide PMOS on start_n hold the selected plates at VDD while WWLB falls, because the plates
-* follow WWLB down through the MIM otherwise and the kick is lost.
-XPBH plate_base start_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=12 ad=1.62 as=1.89 pd=15.24 ps=17.78
-XP0H plate0 start_n plate0_supply VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.16 as=2.43 pd=20.32 ps=22.86
-XP0G plate0_supply as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.16 as=2.43 pd=20.32 ps=22.86
-XP1H plate1 start_n plate1_supply VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
-XP1G plate1_supply as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
 
 * COUPLING UNITS
 * Code n kicks 3 + 2n of the 20 units on WWLB. Units that are not selected keep their plate at
