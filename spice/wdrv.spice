@@ -31,19 +31,26 @@ XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6
 .subckt wdrv D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD VSS
 
 * WRITE DECODE
-Xup WE WLEN D up_n VDD VSS wdrv_nand3
+* The write-1 select has wide NMOS, because at fs its fall starts the ground phase.
+XUPA up_n WE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUPB up_n WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUPC up_n D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUNA up_n WE up_mid1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XUNB up_mid1 WLEN up_mid2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XUNC up_mid2 D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XOP one up_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XON one up_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XOBP up_b one VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XOBN up_b one VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 Xdata D d_n VDD VSS wdrv_inv
 Xdown WE WLEN d_n down_n VDD VSS wdrv_nand3
 Xdown_buf down_n down VDD VSS wdrv_inv
-* one drives the 32 um WWLB pull-up and the ground switch gate
-XOP one up_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XON one up_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 Xsel0 AS0 as0_n VDD VSS wdrv_inv
 Xsel1 AS1 as1_n VDD VSS wdrv_inv
 
 * BITLINE DRIVER
 * pull-up only has to hold BL against the selected cell until WWLB cuts its read path
-XBLP BL up_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+XBLP BL up_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
 * pull-down sized for write-0 through PG at fs and sf
 XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=6.54 ps=13.08
 
@@ -51,7 +58,7 @@ XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=
 * WP is shared by the 16 write drivers, so each one buffers it for its own
 * gates. Without it the delay line sees about 600 fF and WP comes after WLEN at ss.
 XWIP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
-XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
@@ -67,35 +74,54 @@ XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2
 XMPU WWLB one VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
 
 * GROUND SWITCH
-* WWLB is grounded from WLEN rise until WP rises, so the ground phase has the
-* whole wordline rise to finish and the kick waits for nothing but WP. XGK
-* pulls the gate down straight from the pulse, ahead of the plates.
-Xground one wp_n ground_n VDD VSS wdrv_nand2
-XGP ground ground_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XGN ground ground_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XGK ground wp_local VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
-* With its gate at 0 and WWLB at -0.3 V this device leaks about 10 nA/um at ff, 70 C.
-* It is 32 um because the ground phase is NMOS-limited at fs.
-XMG WWLB ground VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.32 as=5.4 pd=34.16 ps=42.7
+* WWLB is grounded from WLEN rise until the kick fires. The gate is a NOR, so
+* that at the kick its pull-down never fights a pull-up that is still on.
+XGPA ground_mid up_b VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
+XGPB ground fire ground_mid VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
+XGNA ground up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XGNB ground fire VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+* With its gate at 0 and WWLB at -0.3 V this device leaks about 10 nA/um at ff,
+* 70 C. It is 48 um because the ground phase is NMOS-limited at fs.
+XMG WWLB ground VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7.02 as=7.02 pd=55.51 ps=55.51
+
+* GROUND REPLICA
+* R copies the WWLB discharge at a third of its speed (2 um against 48 um, 45 fF
+* against about 350 fF), so that when the inverter on R trips, at any corner,
+* WWLB is already at ground and the kick is not lost.
+XRP replica one VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XRN replica ground VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XRC replica VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XRDP grounded replica VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XRDN grounded replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * FIRE
-Xfire wp_local one fire_n VDD VSS wdrv_nand2
+* wide NMOS, because at fs this edge sets when the kick starts
+XFPA fire_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XFPB fire_n grounded VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XFNA fire_n wp_local fire_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XFNB fire_mid grounded VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 XKP fire fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
 XKN fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* The plates follow two stages later, so that the ground switch is off before
+* they fall. Otherwise part of the kick drains through it.
+XK2P fire_b fire VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XK2N fire_b fire VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XK3P plate_fire fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XK3N plate_fire fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * PLATE DRIVERS
 * Selected plates sit at VDD and fall with fire. Plates that are not selected
 * stay at ground. WWLB falls long before the kick, so the plate pull-ups have
 * time to recover the dip that it couples onto them.
-XPBP plate_base fire VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XPBN plate_base fire VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XP0B plate0 fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XP0N plate0 fire VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XPBP plate_base plate_fire VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XPBN plate_base plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP0B plate0 plate_fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP0N plate0 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.215 as=1.215 pd=9.81 ps=9.81
 XP0S plate0 as0_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XP1B plate1 fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XP1N plate1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.215 as=1.215 pd=9.81 ps=9.81
+XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
+XP1B plate1 plate_fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
+XP1N plate1 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
 XP1S plate1 as1_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * COUPLING UNITS
