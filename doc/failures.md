@@ -40,7 +40,9 @@ schematic unless an entry says otherwise.
 - Attempt 1: NAND gates in place of NOR gates, the ground switch driven from WP through one NAND3, stronger first stages. The kick still missed a 40 ns pulse.
 - Attempt 2: a 32 um ground switch, a WWLB-low detector that fires the plates in place of the fixed delay, PMOS that hold the selected plates at VDD while WWLB falls. The kick reaches 80% of its depth 6 ns after WP at tt and 22 to 38 ns at the cold corners, and WWLB returns to VDD 50 to 118 ns after WP at fs, sf and ss.
 - With an ideal WWLB the cell at ss needs about -300 mV at 0.75 V and 0.4 V of boost. The write-1 at the cold corners was then closed on the cell side, by the 0.5 V boost of the grouped decoder, and the column now writes at every corner at the default codes.
-- Still open: the depth with the other cells storing 0 is about 25% shallower than with all ones, because each cell storing 0 adds about 7 fF to WWLB through NF.
+- In the whole macro the write-1 then failed at ss, sf and fs. WP carried about 600 fF of write-driver gates, so the delay line's pulse came after WLEN had fallen at ss, and the ground phase, started by WP, could not finish before the kick at fs.
+- Attempt 3, which stands: each write driver buffers WP for its own gates, WWLB is grounded from WLEN rise (the pull-up is off for the whole access phase of a write-1 and returns when WLEN falls), and the kick fires on WP once a replica of the ground phase, three times slower than WWLB, has tripped. The ground switch turns off two stages before the plates fall, because otherwise part of the kick drained through it and the code-3 depth fell to -200 mV. The depths at tt, 0.8 V with all ones are now -128, -186, -243 and -301 mV, the floor is -325 mV at worst, and the column writes at every corner at the default codes.
+- Still open: the depth with the other cells storing 0 is about 20% shallower than with all ones, because each cell storing 0 adds about 7 fF to WWLB through NF.
 
 ## The control block was slow at ss, sf and fs
 
