@@ -55,9 +55,10 @@ X4 n3 Y VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
 
 * Output bit. The flop reloads its own Q unless RD is high.
 .subckt ctrl_obit SO Q RD RDB CP CPB CKD VDD VSS
-XI SO SOB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=6
-XSN SOB RD X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XSP SOB RDB X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=3 ad=0.36 as=0.36 pd=3.747 ps=3.747
+* The pass gates are wide, because at ss SO arrives only about 15 ns before CLK rise
+XI SO SOB VDD VSS ctrl_inv wn=2 nn=1 wp=4 np=6
+XSN SOB RD X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
+XSP SOB RDB X VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
 XHN Q RDB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XHP Q RD X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XF X Q CP CPB CKD VDD VSS ctrl_dff
@@ -70,6 +71,17 @@ XCB1 CLK CPB1 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
 XCD1 CPB1 CKD1 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
 XCB2 CLK CPB2 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
 XCD2 CPB2 CKD2 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
+
+* OUTPUT CLOCK
+* The output register samples SO about 10 ns after CLK rise at ss, because
+* there the read ends only about 15 ns before the rise. SO holds until PRE_N
+* falls, and PRE_N waits for CKD3.
+XOD1 CLK OD1 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD2 OD1 OD2 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD3 OD2 OD3 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD4 OD3 CLKD VDD VSS ctrl_inv wn=4 nn=2 wp=8 np=8
+XCB3 CLKD CPB3 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD3 CPB3 CKD3 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
 
 * ADDRESS REGISTER
 XDA0 A0 A0D VDD VSS ctrl_dly
@@ -143,13 +155,15 @@ XWQI WEQB WEQ VDD VSS ctrl_inv wn=4 nn=2 wp=24 np=24
 XWEB WER WERB VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRSN ACT WERB RD0 VDD VSS ctrl_nand2 wn=0.42 nn=1 wp=1 np=1
 XRS1 RD0 RD1 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XRS2 RD1 RD2 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XRS2 RD1 RD1B VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XRS2B RD1B RD1C VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XRS2C RD1C RD2 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRS3 RD2 RD VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 XRS4 RD RDB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 
 * PRECHARGE
 * GCK is the only stage between CLK and the 144 um PRE_N driver, and its
-* fall is an NMOS edge. PRE_N may fall only once WLEN is low and CKD2 is
+* fall is an NMOS edge. PRE_N may fall only once WLEN is low and CKD3 is
 * high, so the output masters have closed before SO collapses.
 XCX CLK CKX VDD VSS ctrl_inv wn=4 nn=2 wp=40 np=52
 XCY CLK CKY VDD VSS ctrl_inv wn=4 nn=2 wp=12 np=16
@@ -160,7 +174,7 @@ XGD2 ng1 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd
 XPU PRE_N GCK VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=192 ad=19.54 as=19.54 pd=196.9 ps=196.9
 XPD1 PRE_N WLENL np1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
 XPD2 np1 GCK np2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
-XPD3 np2 CKD2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD3 np2 CKD3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
 XPD4 PRE_N ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * PRECHARGE REPLICA
@@ -194,20 +208,20 @@ XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 XSO WBB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 
 * OUTPUT REGISTER
-XQ0 SO0 Q0 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ1 SO1 Q1 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ2 SO2 Q2 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ3 SO3 Q3 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ4 SO4 Q4 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ5 SO5 Q5 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ6 SO6 Q6 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ7 SO7 Q7 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ8 SO8 Q8 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ9 SO9 Q9 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ10 SO10 Q10 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ11 SO11 Q11 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ12 SO12 Q12 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ13 SO13 Q13 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ14 SO14 Q14 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
-XQ15 SO15 Q15 RD RDB CLK CPB2 CKD2 VDD VSS ctrl_obit
+XQ0 SO0 Q0 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ1 SO1 Q1 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ2 SO2 Q2 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ3 SO3 Q3 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ4 SO4 Q4 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ5 SO5 Q5 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ6 SO6 Q6 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ7 SO7 Q7 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ8 SO8 Q8 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ9 SO9 Q9 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ10 SO10 Q10 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ11 SO11 Q11 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ12 SO12 Q12 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ13 SO13 Q13 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ14 SO14 Q14 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
+XQ15 SO15 Q15 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit
 .ends ctrl
