@@ -152,6 +152,14 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     return "\n".join(lines)
 
 
+def woken():
+    """A program that starts in standby and spends one cycle waking the macro."""
+    program = Program()
+    program.idle()
+    program.cycle(ce=1)
+    return program
+
+
 def power_up_word(word):
     """Fixed power-up contents, so that no cell starts at its metastable point."""
     return 0x0F0F if word % 2 else 0xF0F0
@@ -172,9 +180,7 @@ def initial_contents():
 
 
 def pattern():
-    program = Program()
-    program.idle()
-    program.cycle(ce=1)
+    program = woken()
     for word in range(16):
         program.write(word, CHECKER if word % 2 == 0 else CHECKER ^ 0xFFFF)
     for word in range(16):
@@ -188,9 +194,7 @@ def pattern():
 
 
 def corners():
-    program = Program()
-    program.idle()
-    program.cycle(ce=1)
+    program = woken()
     program.write(12, 0xFFFF)
     program.write(3, 0x0000)
     program.read(12)
@@ -204,9 +208,7 @@ def corners():
 
 
 def standby():
-    program = Program()
-    program.idle()
-    program.cycle(ce=1)
+    program = woken()
     program.write(10, 0xFFFF)
     program.read(10)
     program.write(5, 0x0000)
@@ -218,9 +220,7 @@ def standby():
 
 
 def power():
-    program = Program()
-    program.idle()
-    program.cycle(ce=1)
+    program = woken()
     windows = []
     for name, data in (("ones", 0xFFFF), ("zeros", 0x0000), ("checker", CHECKER)):
         program.write(1, data)
