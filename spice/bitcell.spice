@@ -18,5 +18,6 @@ XPDR2 X Q VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=
 XNF X QB WWLB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * ACCESS
-XPG BL WL Q VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.324 as=0.324 pd=2.94 ps=2.94
+* 1.8 um so that the slowest of 200 mismatch samples still reads within the phase at fs, 0 C
+XPG BL WL Q VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
 .ends bitcell

@@ -56,3 +56,9 @@ schematic unless an entry says otherwise.
 - Seen in standby (ff, 0.85 V, 70 C) and power (tt, 0.8 V, 27 C).
 - Standby was 7.5 uA against 2 uA. A block breakdown at ff, 70 C gives 46 nA per column, 245 nA per write driver, 0.89 uA for the decoder and 50 nA for the delay line, the rest being ctrl. The write drivers' wide ground switches and plate drivers (up to 32 um) leak with VDD across them.
 - Average current was 49.6 uA writing 0xFFFF, 31.9 uA with a checkerboard and 15.0 uA with 0x0000, against 10 uA. Sixteen WWLB kicks of about 350 fF each cost about 20 uA at one write every 400 ns, and the wide devices of the write drivers and ctrl that toggle every cycle cost most of the rest.
+
+## Mismatch read too slow at fs, and a trimmed write-1 failed at fs, 70 C
+
+- Seen in the first whole CI run. read_mismatch (200 samples at ss and fs, 0 C, wordline 50% to SO 50%) reached 65.9 ns at fs against 55 ns, with 5 of 400 samples outside. write_trimmed failed in 3 of 2000 samples, all at fs, 70 C, where the trim had picked PW 1 and AS 1.
+- Cause: at fs the 1.2 um pass gate works near threshold, so a few millivolts of mismatch change its current by tens of percent (sigma 4.6 ns on a 37 ns read), and the same weak pass gate lifts Q slowly in a short write-1.
+- Fix: PG at 1.8 um. The slowest of 400 reads is now 49.1 ns, and write_trimmed passes all 2000 samples. Read SNM, mean minus 4 sigma, stays far above 30 mV (sf is the worst corner, about 175 mV mean).
