@@ -21,7 +21,7 @@ First review
    * - R1
      - Write-1 at 0.75 V, 0 C with WL at VDD: PG lifts Q to 0.12 to 0.15 V, below any trip point of the Schmitt side
      - blocks
-     - The selected wordline is bootstrapped about 0.3 V above VDD in writes by a MIM on the driver rail (rowdec). Reads keep WL at VDD.
+     - The selected wordline is bootstrapped in writes by a MIM on the rail of its group of four drivers (rowdec), by 0.5 V at 0.75 V because 0.3 V left the write-1 at ss unresolved. Reads keep WL at VDD.
      - rows cell_write1_cold and cell_write0_cold (tt, ss, sf, fs, 0 C, deepest assist, longest pulse), write_trimmed
    * - R2
      - fs is the weak-NMOS corner, so the read and the keeper ratio were budgeted at the wrong corner
@@ -119,10 +119,10 @@ Second review
    * - S4
      - The pins had no hold time, and the internal clock is late at sf
      - blocks
-     - Zero hold and 40 ns setup at the pins, met by the input registers at every corner
+     - Zero hold and 40 ns setup at the pins, met by the input registers at every corner. The model that would also check them is not built yet.
      - pin_hold, and macro_corners, whose inputs change exactly at the CLK rise and settle 40 ns before the next
    * - S5
      - The supply-current row depended on the data, and writing ones costs the most
      - blocks
-     - The power testbench writes 0xFFFF, 0x0000 and a checkerboard at AS 3 and reports the largest average
+     - The power testbench writes 0xFFFF, 0x0000 and a checkerboard at AS 3 and reports the largest average. The row is not met (66.1 uA writing 0xFFFF) and is listed as pending.
      - active_current

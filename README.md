@@ -4,7 +4,7 @@ ram16x16 is a 256-bit SRAM hard macro, 16 words of 16 bits, for near-threshold o
 SKY130 (sky130A). It runs from one 0.8 V rail (0.75 to 0.85 V) over 0 to 70 C with a 5 MHz
 clock. The bit cell is the one-sided Schmitt-trigger 9T cell with a single bitline, a
 column-based WWLA power gate for writing 0 and a negative WWLB assist for writing 1. The
-selected wordline is bootstrapped about 0.4 V above VDD in write cycles. Every block is a
+selected wordline is bootstrapped about 0.5 V above VDD in write cycles. Every block is a
 hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1, simulated in ngspice.
 
 ```
@@ -15,7 +15,41 @@ CLK --------------> ctrl   |                                                    
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic with estimated wire loads (no layout is drawn yet), from
+one whole `signoff run signoff/ram16x16.toml` in CI. The verdict is SIGNOFF OPEN: the rows
+marked unmet and the parts not built yet are listed in signoff/pending.
+
+| row | limit | result | where | testbench | status |
+|---|---|---|---|---|---|
+| function_typical | 0 bit errors | 0 of 320 bits | tt, 0.75 V | macro_pattern | met |
+| function_corners | 0 bit errors | 0 of 80 bits at each corner | all five corners | macro_corners | met |
+| read_access | at most 60 ns | 37.3 ns | ss, 0.75 V, 0 C | read_access | met on the schematic (extraction not built) |
+| read_access_065 (stretch) | at most 150 ns | 57.4 ns | tt, 0.65 V | read_access | met |
+| write_trimmed | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | write_trimmed | met |
+| write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default | met |
+| half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select | met |
+| read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm | met |
+| standby_current | at most 2 uA | 9.18 uA | ff, 0.85 V, 70 C | standby | unmet |
+| active_current | at most 10 uA | 66.1 uA writing 0xFFFF (43.6 checkerboard, 20.6 0x0000) | tt, 0.8 V | power | unmet |
+| assist_floor | at least -350 mV | -325.3 mV | fs, 0.85 V, 70 C | assist | met |
+| pulse_startup | at most 5 % | 3.3 % (from -4.4 to 3.3) | fs | startup | met |
+| model_access | at most 15 % | no model yet | | model | not built |
+| bist rows | | no controller yet | | bist_bench, bist_reset, bist_flow | not built |
+
+Rows of our own:
+
+| row | limit | result | testbench |
+|---|---|---|---|
+| read_mismatch | at most 55 ns, 200 samples | 49.1 ns at fs, 0 C | read_margin |
+| standby_data | 0 bit errors after standby | 0 | standby |
+| pin_hold | 0 wrong captures with inputs moving at the CLK rise | 0 at every corner | ctrl_timing |
+| wake_cycle | no access in the wake-up cycle | 0 at every corner | ctrl_timing |
+| trim_table | trim agrees with trim/codes.toml | agrees at every corner | trim |
+| cell_write1_cold, cell_write0_cold | 0 fails | 0 at tt, ss, sf, fs, 0 C | cell_write1, cell_write0 |
+| pulse_range_slow | at most 55 ns | 53.9 ns at fs | dline_range |
+
+The planted fault (tests/faults/short_grounded_mim.patch, too few grounded MIM units on WWLB)
+is caught by assist_floor.
 
 ## Quick start
 
@@ -27,7 +61,9 @@ installed (the first installs make and NumPy where they are missing, if run as r
 | `make pattern` | the whole macro at tt, 0.75 V: checkerboard into 16 words, inverse into 4, 320 bits compared |
 | `make test` | the Python tests, `signoff run` on each configuration in signoff/, then the pending list |
 
-`.ci/run` installs the packages and runs `make test`. One whole CI run took CI_TIME.
+`.ci/run` installs the packages and runs `make test`. One whole CI run on a clean clone with an
+empty HOME took 34 minutes on 8 cores, 220 core-minutes of CPU, which is above the 200
+core-minute budget and puts a 2-core machine near its 120-minute limit.
 
 `signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are listed in

@@ -53,9 +53,9 @@ schematic unless an entry says otherwise.
 
 ## Standby and active current are far above their limits
 
-- Seen in standby (ff, 0.85 V, 70 C) and power (tt, 0.8 V, 27 C).
-- Standby was 7.5 uA against 2 uA. A block breakdown at ff, 70 C gives 46 nA per column, 245 nA per write driver, 0.89 uA for the decoder and 50 nA for the delay line, the rest being ctrl. The write drivers' wide ground switches and plate drivers (up to 32 um) leak with VDD across them.
-- Average current was 49.6 uA writing 0xFFFF, 31.9 uA with a checkerboard and 15.0 uA with 0x0000, against 10 uA. Sixteen WWLB kicks of about 350 fF each cost about 20 uA at one write every 400 ns, and the wide devices of the write drivers and ctrl that toggle every cycle cost most of the rest.
+- Seen in standby (ff, 0.85 V, 70 C) and power (tt, 0.8 V, 27 C). Both rows stay unmet and listed. No reduction has been attempted yet, so none of the three attempts is used.
+- Standby was 7.5 uA against 2 uA, and 9.2 uA in the last CI run. A block breakdown at ff, 70 C gives 46 nA per column, 245 nA per write driver, 0.89 uA for the decoder and 50 nA for the delay line, the rest being ctrl. The write drivers' wide ground switches and plate drivers (up to 32 um) leak with VDD across them.
+- Average current was 49.6 uA writing 0xFFFF, 31.9 uA with a checkerboard and 15.0 uA with 0x0000, against 10 uA, with the second write driver. With the third write driver and the delayed output clock the last CI run gave 66.1, 43.6 and 20.6 uA. Sixteen WWLB kicks of about 350 fF each cost about 20 uA at one write every 400 ns, and the wide devices of the write drivers and ctrl that toggle every cycle cost most of the rest.
 
 ## Mismatch read too slow at fs, and a trimmed write-1 failed at fs, 70 C
 
