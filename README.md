@@ -53,8 +53,8 @@ is caught by assist_floor.
 
 ## Quick start
 
-Two commands do all of the set-up and the work on a fresh machine with ngspice and `signoff`
-installed (the first installs make and NumPy where they are missing, if run as root):
+Two commands do the work on a fresh machine that has ngspice, the sky130A PDK and `signoff`
+(`.ci/run` first installs make and NumPy from Debian where they are missing):
 
 | command | what it does |
 |---|---|
