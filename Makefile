@@ -4,7 +4,7 @@ CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
 
-.PHONY: all generate pattern test unit signoff pending trim cell-writes corners-macro clean
+.PHONY: all generate pattern test unit signoff pending trim cell-writes clean
 
 all: generate
 

@@ -12,6 +12,7 @@ import tomllib
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
 
 import columnsim  # noqa: E402
+from write_trimmed import trimmed_codes  # noqa: E402
 
 CODES = pathlib.Path(__file__).resolve().parent / "codes.toml"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -67,12 +68,10 @@ def table_text(entries, failed=()):
 
 def committed(corner):
     """The committed codes of a corner, or None where the table has none."""
-    if not CODES.is_file():
+    try:
+        return trimmed_codes(CODES, corner)
+    except columnsim.SimulationError:
         return None
-    entry = tomllib.loads(CODES.read_text()).get("corner", {}).get(corner)
-    if not entry:
-        return None
-    return entry.get("pw"), entry.get("as")
 
 
 def run_corner():
