@@ -62,3 +62,10 @@ schematic unless an entry says otherwise.
 - Seen in the first whole CI run. read_mismatch (200 samples at ss and fs, 0 C, wordline 50% to SO 50%) reached 65.9 ns at fs against 55 ns, with 5 of 400 samples outside. write_trimmed failed in 3 of 2000 samples, all at fs, 70 C, where the trim had picked PW 1 and AS 1.
 - Cause: at fs the 1.2 um pass gate works near threshold, so a few millivolts of mismatch change its current by tens of percent (sigma 4.6 ns on a 37 ns read), and the same weak pass gate lifts Q slowly in a short write-1.
 - Fix: PG at 1.8 um. The slowest of 400 reads is now 49.1 ns, and write_trimmed passes all 2000 samples. Read SNM, mean minus 4 sigma, stays far above 30 mV (sf is the worst corner, about 175 mV mean).
+
+## Whole-macro writes and reads failed at ss and sf after the blocks passed alone
+
+- Seen in macro_corners. At sf every write-1 failed, and at ss every read of a 0 returned 1.
+- Cause at sf: WEQ reaches two select gates in each of the 16 write drivers, about 200 fF, and its 6 um driver left it at 0.58 V in the access phase, so the bitline drivers never turned on. The block testbench had budgeted 50 fF.
+- Cause at ss: the read ends only about 15 ns before CLK rise (CLK fall to WLEN 19 ns, WLEN to wordline 20 ns, wordline to SO 45 ns), and the output register needs about 20 ns from SO through its pass gates.
+- Fix: a 24 um WEQ driver, the control testbench loaded with the real WLEN (300 fF) and WEQ (210 fF), and an output register on its own clock, delayed by four inverters, with PRE_N waiting for that clock so that SO holds until it is taken. macro_corners now reads and writes with 0 errors at every corner.
