@@ -3,8 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
+# Eight whole-macro runs of about 3 GB each may start together, so the number of
+# simulations at once is held to what fits in 20 GB.
+JOBS ?= 6
 
-.PHONY: all generate pattern test unit signoff pending trim cell-writes clean
+.PHONY: all generate pattern test unit signoff pending trim cell-writes crossings clean
 
 all: generate
 
@@ -28,7 +31,7 @@ signoff:
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config; \
+	  $(SIGNOFF) run -j $(JOBS) $$config; \
 	done
 
 pending:
@@ -43,6 +46,24 @@ trim:
 # ONE-CELL WRITE CASES
 cell-writes:
 	$(SIGNOFF) sim $(CONFIG) cell_write1 cell_write0 --corner tt,ss,sf,fs --at vdd=0.75 --at temp=0
+
+# CROSSINGS
+# Each block's shortest testbench at the crossings of the process, supply,
+# temperature and passive ranges. Each entry is corner:vdd:temp, and the corners
+# are defined in bench/crossings.toml.
+CROSSINGS := ff_low_hot:0.75:70 ss_hot:0.75:70 sf_hot:0.75:70 fs_hot:0.75:70 \
+  ff_cold:0.85:0 ss_low_cap:0.75:0 fs_low_cap:0.75:0 ff_high_cap:0.85:70 sf_high_cap:0.75:0
+CROSSING_BENCHES := cell_write1 cell_write0 read_access rowdec_boost wdrv_write dline_range ctrl_timing
+
+crossings:
+	@mkdir -p build/crossings
+	@for entry in $(CROSSINGS); do \
+	  corner=$${entry%%:*}; rest=$${entry#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \
+	  echo "== $$corner vdd=$$vdd temp=$$temp"; \
+	  $(SIGNOFF) sim bench/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	    --at vdd=$$vdd --at temp=$$temp --out build/crossings/$$corner -j 2 \
+	    2>&1 | tee build/crossings/$$corner.log; \
+	done
 
 clean:
 	rm -rf build

@@ -1,10 +1,15 @@
 whole macro at 5 MHz, alternating read and write of 0xFFFF, 0x0000 and a checkerboard, deepest assist, typed out by tools/gen_macro.py
 
 * SUPPLY
-VDD VDD 0 {vdd}
+* one source for each block, all at the same voltage
+VVDDCOL VDDCOL 0 {vdd}
+VVDDROW VDDROW 0 {vdd}
+VVDDWD VDDWD 0 {vdd}
+VVDDDL VDDDL 0 {vdd}
+VVDDCT VDDCT 0 {vdd}
 
 * MACRO
-XRAM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PW0 PW1 PW2 AS0 AS1 VDD 0 ram16x16
+XRAM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PW0 PW1 PW2 AS0 AS1 VDDCOL VDDROW VDDWD VDDDL VDDCT 0 ram16x16_core
 
 * CLOCK AND INPUTS
 * 1 kOhm sources with 2 ns edges
@@ -105,20 +110,99 @@ CQ15 Q15 0 20f
 .option method=gear
 .csparam half={vdd/2}
 
-.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
+.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VVDDCOL) i(VVDDROW) i(VVDDWD) i(VVDDDL) i(VVDDCT)
 .tran 0.5n 4000.0n 0 4n
 
 .control
+set num_threads=1
 run
-meas tran ones_a avg i(VDD) from=800.0n to=1600.0n
-let i_ones_ua = -ones_a*1e6
+meas tran ones_column_a avg i(VVDDCOL) from=800.0n to=1600.0n
+let i_ones_column_ua = -ones_column_a*1e6
+echo "i_ones_column_ua = $&i_ones_column_ua"
+let q_ones_column_pc = i_ones_column_ua*0.4
+echo "q_ones_column_pc = $&q_ones_column_pc"
+meas tran ones_rowdec_a avg i(VVDDROW) from=800.0n to=1600.0n
+let i_ones_rowdec_ua = -ones_rowdec_a*1e6
+echo "i_ones_rowdec_ua = $&i_ones_rowdec_ua"
+let q_ones_rowdec_pc = i_ones_rowdec_ua*0.4
+echo "q_ones_rowdec_pc = $&q_ones_rowdec_pc"
+meas tran ones_wdrv_a avg i(VVDDWD) from=800.0n to=1600.0n
+let i_ones_wdrv_ua = -ones_wdrv_a*1e6
+echo "i_ones_wdrv_ua = $&i_ones_wdrv_ua"
+let q_ones_wdrv_pc = i_ones_wdrv_ua*0.4
+echo "q_ones_wdrv_pc = $&q_ones_wdrv_pc"
+meas tran ones_dline_a avg i(VVDDDL) from=800.0n to=1600.0n
+let i_ones_dline_ua = -ones_dline_a*1e6
+echo "i_ones_dline_ua = $&i_ones_dline_ua"
+let q_ones_dline_pc = i_ones_dline_ua*0.4
+echo "q_ones_dline_pc = $&q_ones_dline_pc"
+meas tran ones_ctrl_a avg i(VVDDCT) from=800.0n to=1600.0n
+let i_ones_ctrl_ua = -ones_ctrl_a*1e6
+echo "i_ones_ctrl_ua = $&i_ones_ctrl_ua"
+let q_ones_ctrl_pc = i_ones_ctrl_ua*0.4
+echo "q_ones_ctrl_pc = $&q_ones_ctrl_pc"
+let i_ones_ua = i_ones_column_ua + i_ones_rowdec_ua + i_ones_wdrv_ua + i_ones_dline_ua + i_ones_ctrl_ua
 echo "i_ones_ua = $&i_ones_ua"
-meas tran zeros_a avg i(VDD) from=1800.0n to=2600.0n
-let i_zeros_ua = -zeros_a*1e6
+let q_ones_pc = i_ones_ua*0.4
+echo "q_ones_pc = $&q_ones_pc"
+meas tran zeros_column_a avg i(VVDDCOL) from=1800.0n to=2600.0n
+let i_zeros_column_ua = -zeros_column_a*1e6
+echo "i_zeros_column_ua = $&i_zeros_column_ua"
+let q_zeros_column_pc = i_zeros_column_ua*0.4
+echo "q_zeros_column_pc = $&q_zeros_column_pc"
+meas tran zeros_rowdec_a avg i(VVDDROW) from=1800.0n to=2600.0n
+let i_zeros_rowdec_ua = -zeros_rowdec_a*1e6
+echo "i_zeros_rowdec_ua = $&i_zeros_rowdec_ua"
+let q_zeros_rowdec_pc = i_zeros_rowdec_ua*0.4
+echo "q_zeros_rowdec_pc = $&q_zeros_rowdec_pc"
+meas tran zeros_wdrv_a avg i(VVDDWD) from=1800.0n to=2600.0n
+let i_zeros_wdrv_ua = -zeros_wdrv_a*1e6
+echo "i_zeros_wdrv_ua = $&i_zeros_wdrv_ua"
+let q_zeros_wdrv_pc = i_zeros_wdrv_ua*0.4
+echo "q_zeros_wdrv_pc = $&q_zeros_wdrv_pc"
+meas tran zeros_dline_a avg i(VVDDDL) from=1800.0n to=2600.0n
+let i_zeros_dline_ua = -zeros_dline_a*1e6
+echo "i_zeros_dline_ua = $&i_zeros_dline_ua"
+let q_zeros_dline_pc = i_zeros_dline_ua*0.4
+echo "q_zeros_dline_pc = $&q_zeros_dline_pc"
+meas tran zeros_ctrl_a avg i(VVDDCT) from=1800.0n to=2600.0n
+let i_zeros_ctrl_ua = -zeros_ctrl_a*1e6
+echo "i_zeros_ctrl_ua = $&i_zeros_ctrl_ua"
+let q_zeros_ctrl_pc = i_zeros_ctrl_ua*0.4
+echo "q_zeros_ctrl_pc = $&q_zeros_ctrl_pc"
+let i_zeros_ua = i_zeros_column_ua + i_zeros_rowdec_ua + i_zeros_wdrv_ua + i_zeros_dline_ua + i_zeros_ctrl_ua
 echo "i_zeros_ua = $&i_zeros_ua"
-meas tran checker_a avg i(VDD) from=2800.0n to=3600.0n
-let i_checker_ua = -checker_a*1e6
+let q_zeros_pc = i_zeros_ua*0.4
+echo "q_zeros_pc = $&q_zeros_pc"
+meas tran checker_column_a avg i(VVDDCOL) from=2800.0n to=3600.0n
+let i_checker_column_ua = -checker_column_a*1e6
+echo "i_checker_column_ua = $&i_checker_column_ua"
+let q_checker_column_pc = i_checker_column_ua*0.4
+echo "q_checker_column_pc = $&q_checker_column_pc"
+meas tran checker_rowdec_a avg i(VVDDROW) from=2800.0n to=3600.0n
+let i_checker_rowdec_ua = -checker_rowdec_a*1e6
+echo "i_checker_rowdec_ua = $&i_checker_rowdec_ua"
+let q_checker_rowdec_pc = i_checker_rowdec_ua*0.4
+echo "q_checker_rowdec_pc = $&q_checker_rowdec_pc"
+meas tran checker_wdrv_a avg i(VVDDWD) from=2800.0n to=3600.0n
+let i_checker_wdrv_ua = -checker_wdrv_a*1e6
+echo "i_checker_wdrv_ua = $&i_checker_wdrv_ua"
+let q_checker_wdrv_pc = i_checker_wdrv_ua*0.4
+echo "q_checker_wdrv_pc = $&q_checker_wdrv_pc"
+meas tran checker_dline_a avg i(VVDDDL) from=2800.0n to=3600.0n
+let i_checker_dline_ua = -checker_dline_a*1e6
+echo "i_checker_dline_ua = $&i_checker_dline_ua"
+let q_checker_dline_pc = i_checker_dline_ua*0.4
+echo "q_checker_dline_pc = $&q_checker_dline_pc"
+meas tran checker_ctrl_a avg i(VVDDCT) from=2800.0n to=3600.0n
+let i_checker_ctrl_ua = -checker_ctrl_a*1e6
+echo "i_checker_ctrl_ua = $&i_checker_ctrl_ua"
+let q_checker_ctrl_pc = i_checker_ctrl_ua*0.4
+echo "q_checker_ctrl_pc = $&q_checker_ctrl_pc"
+let i_checker_ua = i_checker_column_ua + i_checker_rowdec_ua + i_checker_wdrv_ua + i_checker_dline_ua + i_checker_ctrl_ua
 echo "i_checker_ua = $&i_checker_ua"
+let q_checker_pc = i_checker_ua*0.4
+echo "q_checker_pc = $&q_checker_pc"
 let i_avg_ua = i_ones_ua
 if i_zeros_ua > i_avg_ua
 let i_avg_ua = i_zeros_ua

@@ -33,4 +33,9 @@ CWL WL0 0 44f
 .meas tran t_wl when v(wl0)={vdd/2} rise=1
 .meas tran t_so when v(so)={vdd/2} rise=1
 .meas tran t_access_ns param='(t_so-t_wl)*1e9'
+
+* the analysis runs in batch mode after this block
+.control
+set num_threads=1
+.endc
 .end

@@ -14,6 +14,7 @@ VQ xb.q S 0
 .csparam supply={vdd}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=6

@@ -1,10 +1,15 @@
 whole macro in standby after writes of 0x0000 and 0xFFFF, typed out by tools/gen_macro.py
 
 * SUPPLY
-VDD VDD 0 {vdd}
+* one source for each block, all at the same voltage
+VVDDCOL VDDCOL 0 {vdd}
+VVDDROW VDDROW 0 {vdd}
+VVDDWD VDDWD 0 {vdd}
+VVDDDL VDDDL 0 {vdd}
+VVDDCT VDDCT 0 {vdd}
 
 * MACRO
-XRAM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PW0 PW1 PW2 AS0 AS1 VDD 0 ram16x16
+XRAM CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PW0 PW1 PW2 AS0 AS1 VDDCOL VDDROW VDDWD VDDDL VDDCT 0 ram16x16_core
 
 * CLOCK AND INPUTS
 * 1 kOhm sources with 2 ns edges
@@ -105,13 +110,28 @@ CQ15 Q15 0 20f
 .option method=gear
 .csparam half={vdd/2}
 
-.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VDD)
+.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VVDDCOL) i(VVDDROW) i(VVDDWD) i(VVDDDL) i(VVDDCT)
 .tran 0.5n 3200.0n 0 4n
 
 .control
+set num_threads=1
 run
-meas tran standby_a avg i(VDD) from=1400.0n to=2200.0n
-let i_standby_ua = -standby_a*1e6
+meas tran standby_column_a avg i(VVDDCOL) from=1400.0n to=2200.0n
+let i_standby_column_ua = -standby_column_a*1e6
+echo "i_standby_column_ua = $&i_standby_column_ua"
+meas tran standby_rowdec_a avg i(VVDDROW) from=1400.0n to=2200.0n
+let i_standby_rowdec_ua = -standby_rowdec_a*1e6
+echo "i_standby_rowdec_ua = $&i_standby_rowdec_ua"
+meas tran standby_wdrv_a avg i(VVDDWD) from=1400.0n to=2200.0n
+let i_standby_wdrv_ua = -standby_wdrv_a*1e6
+echo "i_standby_wdrv_ua = $&i_standby_wdrv_ua"
+meas tran standby_dline_a avg i(VVDDDL) from=1400.0n to=2200.0n
+let i_standby_dline_ua = -standby_dline_a*1e6
+echo "i_standby_dline_ua = $&i_standby_dline_ua"
+meas tran standby_ctrl_a avg i(VVDDCT) from=1400.0n to=2200.0n
+let i_standby_ctrl_ua = -standby_ctrl_a*1e6
+echo "i_standby_ctrl_ua = $&i_standby_ctrl_ua"
+let i_standby_ua = i_standby_column_ua + i_standby_rowdec_ua + i_standby_wdrv_ua + i_standby_dline_ua + i_standby_ctrl_ua
 echo "i_standby_ua = $&i_standby_ua"
 let errors = 0
 meas tran c0_0 find v(Q0) at=1120.0n

@@ -1,5 +1,5 @@
 * estimated wire loads of the top level, typed out by tools/gen_top.py
-.subckt wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 WWLA0 WWLB0 SO0 D0Q BL1 WWLA1 WWLB1 SO1 D1Q BL2 WWLA2 WWLB2 SO2 D2Q BL3 WWLA3 WWLB3 SO3 D3Q BL4 WWLA4 WWLB4 SO4 D4Q BL5 WWLA5 WWLB5 SO5 D5Q BL6 WWLA6 WWLB6 SO6 D6Q BL7 WWLA7 WWLB7 SO7 D7Q BL8 WWLA8 WWLB8 SO8 D8Q BL9 WWLA9 WWLB9 SO9 D9Q BL10 WWLA10 WWLB10 SO10 D10Q BL11 WWLA11 WWLB11 SO11 D11Q BL12 WWLA12 WWLB12 SO12 D12Q BL13 WWLA13 WWLB13 SO13 D13Q BL14 WWLA14 WWLB14 SO14 D14Q BL15 WWLA15 WWLB15 SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WP WEQ CEQ WBOOST WSTART VSS
+.subckt wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 WWLA0 WWLB0 SO0 D0Q BL1 WWLA1 WWLB1 SO1 D1Q BL2 WWLA2 WWLB2 SO2 D2Q BL3 WWLA3 WWLB3 SO3 D3Q BL4 WWLA4 WWLB4 SO4 D4Q BL5 WWLA5 WWLB5 SO5 D5Q BL6 WWLA6 WWLB6 SO6 D6Q BL7 WWLA7 WWLB7 SO7 D7Q BL8 WWLA8 WWLB8 SO8 D8Q BL9 WWLA9 WWLB9 SO9 D9Q BL10 WWLA10 WWLB10 SO10 D10Q BL11 WWLA11 WWLB11 SO11 D11Q BL12 WWLA12 WWLB12 SO12 D12Q BL13 WWLA13 WWLB13 SO13 D13Q BL14 WWLA14 WWLB14 SO14 D14Q BL15 WWLA15 WWLB15 SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WEN WP ASEL1 ASEL2 ASEL3 WEQ CEQ WBOOST WSTART VSS
 CW_WL0 WL0 VSS 14f
 CW_WL1 WL1 VSS 14f
 CW_WL2 WL2 VSS 14f
@@ -101,9 +101,13 @@ CW_AQ1 AQ1 VSS 8f
 CW_AQ2 AQ2 VSS 8f
 CW_AQ3 AQ3 VSS 8f
 CW_PRE_N PRE_N VSS 14f
-CW_WLEN WLEN VSS 30f
+CW_WLEN WLEN VSS 15f
+CW_WEN WEN VSS 30f
 CW_WP WP VSS 15f
-CW_WEQ WEQ VSS 15f
+CW_ASEL1 ASEL1 VSS 15f
+CW_ASEL2 ASEL2 VSS 15f
+CW_ASEL3 ASEL3 VSS 15f
+CW_WEQ WEQ VSS 5f
 CW_CEQ CEQ VSS 5f
 CW_WBOOST WBOOST VSS 5f
 CW_WSTART WSTART VSS 5f

@@ -2,6 +2,8 @@
 """Types out the whole-macro testbenches in bench/ from their cycle programs."""
 import pathlib
 
+import gen_top
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 16
 PERIOD = 200e-9
@@ -102,14 +104,25 @@ def pwl(points):
 
 
 def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
+    """A whole-macro deck. With windows, each block is fed from its own rail source
+    and the deck prints each block's average current over every window."""
     cycles = program.cycles
     checks = program.expected_reads()
     end = rise(len(cycles)) + PERIOD if checks else rise(len(cycles))
     end = max([end] + [stop for _, _, stop in windows])
-    lines = [title, "", "* SUPPLY", "VDD VDD 0 {vdd}", "", "* MACRO"]
-    pins = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
-            + [f"Q{i}" for i in range(BITS)] + ["PW0", "PW1", "PW2", "AS0", "AS1", "VDD", "0"])
-    lines.append("XRAM " + " ".join(pins) + " ram16x16")
+    split = bool(windows)
+    signals = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
+               + [f"Q{i}" for i in range(BITS)] + ["PW0", "PW1", "PW2", "AS0", "AS1"])
+    lines = [title, "", "* SUPPLY"]
+    if split:
+        lines.append("* one source for each block, all at the same voltage")
+        for rail in gen_top.RAILS:
+            lines.append(f"V{rail} {rail} 0 {{vdd}}")
+        lines += ["", "* MACRO", "XRAM " + " ".join(signals + list(gen_top.RAILS) + ["0"]) + " ram16x16_core"]
+        prefix = "xram"
+    else:
+        lines += ["VDD VDD 0 {vdd}", "", "* MACRO", "XRAM " + " ".join(signals + ["VDD", "0"]) + " ram16x16"]
+        prefix = "xram.xcore"
     lines += ["", "* CLOCK AND INPUTS", "* 1 kOhm sources with 2 ns edges"]
     sources = {"CLK": clock_source(end)}
     sources["CE"] = pin_source([c["ce"] for c in cycles] + [cycles[-1]["ce"]], "early")
@@ -130,16 +143,15 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     for bit in range(BITS):
         lines.append(f"CQ{bit} Q{bit} 0 20f")
     lines += ["", ".include spice/wires.spice", ".include spice/rowdec.spice", ".include spice/ram16x16.spice", ""]
-    lines += initial_contents()
+    lines += initial_contents(prefix)
     lines += [".option method=gear", ".csparam half={vdd/2}", ""]
     saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
-    lines.append(f".save {saves} i(VDD)")
+    currents = " ".join(f"i(V{rail})" for rail in gen_top.RAILS) if split else "i(VDD)"
+    lines.append(f".save {saves} {currents}")
     lines.append(f".tran 0.5n {end * 1e9:.1f}n 0 4n")
-    lines += ["", ".control", "run"]
+    lines += ["", ".control", "set num_threads=1", "run"]
     for name, start, stop in windows:
-        lines.append(f"meas tran {name}_a avg i(VDD) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
-        lines.append(f"let i_{name}_ua = -{name}_a*1e6")
-        lines.append(f"echo \"i_{name}_ua = $&i_{name}_ua\"")
+        lines += window_measures(name, start, stop)
     lines += list(extra)
     lines.append("let errors = 0")
     for number, (time, word) in enumerate(checks):
@@ -150,6 +162,30 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     lines.append(f"echo \"bits_read = {len(checks) * BITS}\"")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def window_measures(name, start, stop):
+    """Average current of each block over one window, in uA, their sum, and for
+    windows of whole write-and-read pairs each block's charge per pair in pC."""
+    lines = []
+    total = []
+    pairs = round((stop - start) / (2 * PERIOD))
+    for rail in gen_top.RAILS:
+        block = gen_top.BLOCK_OF_RAIL[rail]
+        lines.append(f"meas tran {name}_{block}_a avg i(V{rail}) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
+        lines.append(f"let i_{name}_{block}_ua = -{name}_{block}_a*1e6")
+        lines.append(f"echo \"i_{name}_{block}_ua = $&i_{name}_{block}_ua\"")
+        if name != "standby":
+            charge = f"q_{name}_{block}_pc"
+            lines.append(f"let {charge} = i_{name}_{block}_ua*{(stop - start) / pairs * 1e6:.4g}")
+            lines.append(f"echo \"{charge} = $&{charge}\"")
+        total.append(f"i_{name}_{block}_ua")
+    lines.append(f"let i_{name}_ua = {' + '.join(total)}")
+    lines.append(f"echo \"i_{name}_ua = $&i_{name}_ua\"")
+    if name != "standby":
+        lines.append(f"let q_{name}_pc = i_{name}_ua*{(stop - start) / pairs * 1e6:.4g}")
+        lines.append(f"echo \"q_{name}_pc = $&q_{name}_pc\"")
+    return lines
 
 
 def woken():
@@ -165,14 +201,14 @@ def power_up_word(word):
     return 0x0F0F if word % 2 else 0xF0F0
 
 
-def initial_contents():
+def initial_contents(prefix):
     lines = ["* POWER-UP CONTENTS"]
     for word in range(16):
         value = power_up_word(word)
         states = []
         for bit in range(BITS):
             high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
-            cell = f"xram.xcol{bit}.x{word}"
+            cell = f"{prefix}.xcol{bit}.x{word}"
             states.append(f"v({cell}.q)={high} v({cell}.qb)={low}")
         lines.append(".ic " + " ".join(states))
     lines.append("")

@@ -6,6 +6,15 @@ BITS = 16
 WORDS = 16
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# Each block has its own rail in ram16x16_core, so that the power and standby
+# testbenches can feed each one from its own source. ram16x16 ties them to VDD.
+RAILS = ("VDDCOL", "VDDROW", "VDDWD", "VDDDL", "VDDCT")
+BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
+                 "VDDDL": "dline", "VDDCT": "ctrl"}
+
+# Assist select lines from asdec to every write driver
+SELECTS = ("ASEL1", "ASEL2", "ASEL3")
+
 # Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
 # is taken as 4.5 um along the wordline and 3.5 um along the bitline.
 WIRE_FF = {
@@ -15,12 +24,13 @@ WIRE_FF = {
     "WWLB": 10,
     "SO": 8,       # column foot to the output register
     "PRE_N": 14,   # across 16 columns
-    "WLEN": 30,    # to the decoder, 16 write drivers and the delay line
+    "WLEN": 15,    # to the decoder and the delay line
+    "WEN": 30,     # across the 16 write drivers
     "WP": 15,      # delay line to 16 write drivers
-    "WEQ": 15,
+    "ASEL": 15,
     "DQ": 8,
     "AQ": 8,
-    "SHORT": 5,    # CEQ, WBOOST, WSTART
+    "SHORT": 5,    # WEQ, CEQ, WBOOST, WSTART
 }
 
 
@@ -28,7 +38,7 @@ def words(names):
     return " ".join(names)
 
 
-def top():
+def core():
     a = [f"A{i}" for i in range(4)]
     d = [f"D{i}" for i in range(BITS)]
     q = [f"Q{i}" for i in range(BITS)]
@@ -36,30 +46,49 @@ def top():
     aq = [f"AQ{i}" for i in range(4)]
     dq = [f"D{i}Q" for i in range(BITS)]
     wl = [f"WL{i}" for i in range(WORDS)]
-    pins = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1", "VDD", "VSS"]
+    pins = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1"] + list(RAILS) + ["VSS"]
     lines = [
-        "* ram16x16 top level, typed out by tools/gen_top.py",
-        f".subckt ram16x16 {words(pins)}",
+        f".subckt ram16x16_core {words(pins)}",
         "",
         "* CONTROL",
         f"XCTRL CLK CE WE {words(a)} {words(d)} {words(so)} {words(aq)} WEQ {words(dq)} "
-        f"CEQ PRE_N WLEN WBOOST WSTART {words(q)} VDD VSS ctrl",
+        f"CEQ PRE_N WLEN WEN WBOOST WSTART {words(q)} VDDCT VSS ctrl",
         "",
         "* ROW DECODER",
-        f"XROW {words(aq)} WLEN WBOOST {words(wl)} VDD VSS rowdec",
+        f"XROW {words(aq)} WLEN WBOOST {words(wl)} VDDROW VSS rowdec",
         "",
         "* PULSE DELAY LINE",
-        "XDLINE WSTART WLEN PW0 PW1 PW2 CEQ WP VDD VSS dline",
+        "* its bias runs only in write cycles",
+        "XDLINE WSTART WLEN PW0 PW1 PW2 WEQ WP VDDDL VSS dline",
+        "",
+        "* ASSIST DECODE",
+        f"XASDEC AS0 AS1 {words(SELECTS)} VDDWD VSS asdec",
         "",
         "* WRITE DRIVERS AND COLUMNS",
     ]
     for bit in range(BITS):
-        lines.append(f"XWD{bit} D{bit}Q WEQ WLEN WP AS0 AS1 BL{bit} WWLA{bit} WWLB{bit} VDD VSS wdrv")
-        lines.append(f"XCOL{bit} BL{bit} {words(wl)} WWLA{bit} WWLB{bit} PRE_N SO{bit} VDD VSS column")
+        lines.append(f"XWD{bit} D{bit}Q WEN WP {words(SELECTS)} BL{bit} WWLA{bit} WWLB{bit} VDDWD VSS wdrv")
+        lines.append(f"XCOL{bit} BL{bit} {words(wl)} WWLA{bit} WWLB{bit} PRE_N SO{bit} VDDCOL VSS column")
     lines += [
         "",
         "* WIRE LOADS",
         f"XWIRES {words(wire_ports())} VSS wires",
+        ".ends ram16x16_core",
+    ]
+    return lines
+
+
+def top():
+    a = [f"A{i}" for i in range(4)]
+    d = [f"D{i}" for i in range(BITS)]
+    q = [f"Q{i}" for i in range(BITS)]
+    signals = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1"]
+    lines = ["* ram16x16 top level, typed out by tools/gen_top.py", ""]
+    lines += core()
+    lines += [
+        "",
+        f".subckt ram16x16 {words(signals)} VDD VSS",
+        f"XCORE {words(signals)} {words(['VDD'] * len(RAILS))} VSS ram16x16_core",
         ".ends ram16x16",
         "",
     ]
@@ -76,9 +105,11 @@ def wire_nets():
         nets.append((f"D{bit}Q", WIRE_FF["DQ"]))
     for index in range(4):
         nets.append((f"AQ{index}", WIRE_FF["AQ"]))
-    for name in ("PRE_N", "WLEN", "WP", "WEQ"):
+    for name in ("PRE_N", "WLEN", "WEN", "WP"):
         nets.append((name, WIRE_FF[name]))
-    for name in ("CEQ", "WBOOST", "WSTART"):
+    for name in SELECTS:
+        nets.append((name, WIRE_FF["ASEL"]))
+    for name in ("WEQ", "CEQ", "WBOOST", "WSTART"):
         nets.append((name, WIRE_FF["SHORT"]))
     return nets
 
