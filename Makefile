@@ -1,10 +1,11 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
 
-.PHONY: all generate pattern test unit signoff pending trim cell-writes clean
+.PHONY: all generate layout pattern test unit signoff pending trim cell-writes clean
 
 all: generate
 
@@ -14,12 +15,16 @@ generate:
 	$(PYTHON) tools/gen_macro.py
 	$(PYTHON) tools/gen_write.py
 
+# DRAWN COLUMN
+layout:
+	$(LAYOUT_PYTHON) layout/column.py build/gds/column.gds
+
 # TYPICAL MACRO PATTERN
-pattern: generate
+pattern: generate layout
 	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt --at vdd=0.75
 
 # TESTS AND SIGN-OFF
-test: unit signoff pending
+test: layout unit signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -36,7 +41,7 @@ pending:
 	@cat signoff/pending
 
 # TRIM TABLE
-trim:
+trim: layout
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.75 --at temp=27
 	$(PYTHON) trim/trim.py collect $(foreach corner,$(CORNERS),$(SIM).trim/spec/trim/$(corner)_temp_27.0_vdd_0.75)
 
