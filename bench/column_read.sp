@@ -31,8 +31,8 @@ XL12 VLOAD WL0 0 VLOAD VLOAD 0 bitcell
 XL13 VLOAD WL0 0 VLOAD VLOAD 0 bitcell
 XL14 VLOAD WL0 0 VLOAD VLOAD 0 bitcell
 XL15 VLOAD WL0 0 VLOAD VLOAD 0 bitcell
-* wordline wire over the other 15 columns, 2.4 fF each in the column's extraction
-CWL WL0 0 36f
+* wordline wire over the other 15 columns, 2.35 fF each in the column's extraction
+CWL WL0 0 35f
 
 * STORED DATA
 * word 0 holds 0 and words 1 to 15 hold 1, so no other cell helps the discharge

@@ -34,7 +34,7 @@ BITLINE_ROW = GATE_B - NEAR
 GAP_TO_PAD = 0.275      # diffusion edge to the centre of a poly contact beside it
 GAP_TO_PAD_P = 0.33     # the same beside P diffusion (licon.9 with psdm.5a)
 RAIL = 0.3
-WORDLINE = 0.4
+WORDLINE = 0.33
 
 # STRIPS OF THE CELL, LEFT TO RIGHT: (name, width, gap before it)
 STRIPS = [
@@ -76,10 +76,13 @@ def centre(name):
     return sum(X[name]) / 2
 
 
-def contacts(cell, x1, x2, y):
-    """A row of licons across a diffusion from x1 to x2, under one li bar."""
-    count = int((x2 - x1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1
-    first = (x1 + x2) / 2 - (count - 1) * 0.17
+def contacts(cell, x1, x2, y, count=None):
+    """A row of licons across a diffusion from x1 to x2, under one li bar, or count of them from x1."""
+    if count:
+        first = x1 + 0.06 + 0.085
+    else:
+        count = int((x2 - x1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+        first = (x1 + x2) / 2 - (count - 1) * 0.17
     for n in range(count):
         square(cell, LICON, first + n * 0.34, y, 0.17)
     box(cell, LI, first - 0.165, y - 0.085, first + (count - 1) * 0.34 + 0.165, y + 0.085)
@@ -93,8 +96,8 @@ def poly_contact(cell, x, y, npc=True):
         square(cell, NPC, x, y, 0.37)
 
 
-def gate(cell, x1, x2, y, length=0.15):
-    box(cell, POLY, x1, y - length / 2, x2, y + length / 2)
+def gate(cell, x1, x2, y):
+    box(cell, POLY, x1, y - 0.075, x2, y + 0.075)
 
 
 def mcon(cell, x, y):
@@ -135,6 +138,10 @@ RAILS = {
     "WWLA": X["pul"][1] + GAP_TO_PAD_P,
     "VDD": centre("ntap"),
 }
+# WWLB has a second rail beside the PDL2 gate contacts, because a met1 run from there to the NF
+# rail added about 18 fF to WWLB. It keeps 1.7 um from BL, and the two rails join above the
+# last word.
+WWLB_INNER = X["pdl"][1] - 0.60
 
 
 def bit(cell):
@@ -143,7 +150,7 @@ def bit(cell):
 
     # WELLS, TAPS AND IMPLANTS
     box(cell, NWELL, pul[0] - 0.18, 0, WELL_RIGHT, HEIGHT)
-    box(cell, TAP, *ptap[:1], 0, ptap[1], HEIGHT)
+    box(cell, TAP, ptap[0], 0, ptap[1], HEIGHT)
     box(cell, TAP, ntap[0], 0, ntap[1], HEIGHT)
     box(cell, PSDM, ptap[0] - 0.125, 0, (ptap[1] + nf[0]) / 2, HEIGHT)
     box(cell, NSDM, (ptap[1] + nf[0]) / 2, 0, pg[1] + 0.125, HEIGHT)
@@ -160,8 +167,11 @@ def bit(cell):
 
     # CONTACT ROWS
     for strip, y in ((ptap, BOTTOM), (pdr, BOTTOM), (pdl, BOTTOM), (pdr, MIDDLE), (nf, MIDDLE), (pdr, TOP), (nf, TOP),
-                     (pdl, TOP), (pg, BITLINE_ROW), (pg, TOP), (pul, BOTTOM), (pul, TOP), (pur, BOTTOM), (pur, MIDDLE), (ntap, BOTTOM)):
+                     (pdl, TOP), (pg, TOP), (pul, BOTTOM), (pul, TOP), (pur, BOTTOM), (pur, MIDDLE), (ntap, BOTTOM)):
         contacts(cell, *strip, y)
+
+    # Two contacts under the rail keep the bitline's li short beside the wordline gate.
+    contacts(cell, *pg, BITLINE_ROW, count=2)
 
     # GATES
     q_bar = pdr[1] + 0.075
@@ -205,8 +215,8 @@ def bit(cell):
     mcon(cell, centre("nf"), TOP)
     via1(cell, RAILS["WWLB"], TOP, pad=False)
     mcon(cell, pdl_pad, GATE_A)
-    wire(cell, MET1, [(pdl_pad, GATE_A), (RAILS["WWLB"], GATE_A)])
-    via1(cell, RAILS["WWLB"], GATE_A, pad=False)
+    wire(cell, MET1, [(pdl_pad, GATE_A), (WWLB_INNER, GATE_A)])
+    via1(cell, WWLB_INNER, GATE_A, pad=False)
     turn_pdr, turn_pg = pdr[1] - 0.4, pg[1] - 0.3
     for x, y in ((nf_pad, GATE_B), (turn_pdr, TOP), (pdl_pad, GATE_B), (pul_pad, GATE_A), (centre("pur"), MIDDLE)):
         mcon(cell, x, y)
@@ -224,86 +234,119 @@ def bit(cell):
     via1(cell, RAILS["VDD"], BOTTOM, pad=False)
 
     # RAILS AND WORDLINE
-    for x in RAILS.values():
+    for x in (*RAILS.values(), WWLB_INNER):
         rail(cell, x, 0, HEIGHT)
     box(cell, MET3, 0, GATE_B - WORDLINE / 2, WIDTH, GATE_B + WORDLINE / 2)
 
 
 # FOOT OF THE BITLINE
-# Precharge and sense PMOS share one diffusion under the bitline, with the keeper beside them
-# and the sense NMOS outside the well. The rows repeat the cell's five tracks below y = 0.
-FOOT_TOP = -0.50
-F_TOP, F_GATE_B, F_MIDDLE, F_GATE_A = (FOOT_TOP - 0.145 - n * TRACK for n in range(4))
-F_BITLINE = F_GATE_B + NEAR
-F_SENSE = F_GATE_A - NEAR
-FOOT_LOW = F_SENSE - 0.145
-FOOT_EDGE = FOOT_LOW - 0.18 - 0.20
-SENSE_N = (2.30, 2.72)
-KEEPER = (3.50, 3.92)
-SHARED = (4.52, 10.52)
+# The precharge and the sense PMOS are six 1 um fingers each on one diffusion with vertical
+# gates, as their schematic gives them (nf=6): drawn as one 6 um finger, the sense PMOS is
+# binned as a wide device and the read at ss takes about 5 ns longer. The keeper sits beside
+# them in the well and the sense NMOS outside it. The bitline reaches the sense gates on met2.
+FINGERS = 6             # per device, even so that VDD is at both ends
+FINGER = 1.0
+PITCH = 0.44            # contact region 0.29, gate 0.15
+F_TOP = -0.60           # top of the PMOS diffusion
+F_LOW = F_TOP - FINGER
+F_PAD_HIGH = F_TOP + 0.40
+F_PAD_LOW = F_LOW - 0.40
+F_OUT = F_TOP - 0.20     # met1 row of SO and BL on the diffusion
+F_SUPPLY = F_LOW + 0.20  # met1 row of VDD
+FOOT_EDGE = F_PAD_LOW - 0.45
+SENSE_N = 2.00           # left edge of the sense NMOS: VSS, gate BL, SO
+KEEPER = 3.40            # left edge of the keeper: BL, gate SO (L 0.5), VDD
+SHARED = 5.20            # left edge of the finger diffusion
+
+
+def stripe(cell, x, y1, y2):
+    """A column of licons across a diffusion from y1 to y2 at x, under an li strip."""
+    count = int((y2 - y1 - 0.12 - 0.17) / 0.34 + 1e-6) + 1
+    first = (y1 + y2) / 2 - (count - 1) * 0.17
+    for n in range(count):
+        square(cell, LICON, x, first + n * 0.34, 0.17)
+    box(cell, LI, x - 0.085, first - 0.165, x + 0.085, first + (count - 1) * 0.34 + 0.165)
 
 
 def foot(cell):
-    well_left = KEEPER[0] - 0.18
+    well_left = KEEPER - 0.18
+    keeper_low = F_TOP - 0.42
 
     # WELLS, TAPS AND IMPLANTS
-    box(cell, NWELL, well_left, FOOT_LOW - 0.18, WELL_RIGHT, -0.20)
+    box(cell, NWELL, well_left, F_LOW - 0.18, WELL_RIGHT, -0.20)
     box(cell, NWELL, X["pul"][0] - 0.18, -0.20, WELL_RIGHT, 0)
     box(cell, TAP, X["ptap"][0], FOOT_EDGE, X["ptap"][1], 0)
     box(cell, PSDM, X["ptap"][0] - 0.125, FOOT_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, 0)
-    box(cell, NSDM, (X["ptap"][1] + X["nf"][0]) / 2, FOOT_LOW - 0.125, SENSE_N[1] + 0.125, 0)
-    box(cell, PSDM, KEEPER[0] - 0.125, FOOT_LOW - 0.125, SHARED[1] + 0.125, FOOT_TOP + 0.125)
+    box(cell, NSDM, (X["ptap"][1] + X["nf"][0]) / 2, keeper_low - 0.125, SENSE_N + 0.73 + 0.125, 0)
+    end = SHARED + 2 * FINGERS * PITCH + 0.29
+    box(cell, PSDM, KEEPER - 0.125, F_LOW - 0.125, end + 0.125, F_TOP + 0.125)
 
-    # DIFFUSION AND CONTACTS
-    box(cell, DIFF, SHARED[0], FOOT_LOW, SHARED[1], F_BITLINE + 0.145)
-    box(cell, DIFF, KEEPER[0], F_MIDDLE - 0.145, KEEPER[1], FOOT_TOP)
-    box(cell, DIFF, SENSE_N[0], FOOT_LOW, SENSE_N[1], F_MIDDLE + 0.145)
-    for strip, y in ((SHARED, F_BITLINE), (SHARED, F_MIDDLE), (SHARED, F_SENSE), (KEEPER, F_TOP), (KEEPER, F_MIDDLE),
-                     (SENSE_N, F_MIDDLE), (SENSE_N, F_SENSE), (X["ptap"], F_MIDDLE)):
-        contacts(cell, *strip, y)
+    # SENSE NMOS AND KEEPER
+    box(cell, DIFF, SENSE_N, keeper_low, SENSE_N + 0.73, F_TOP)
+    stripe(cell, SENSE_N + 0.145, keeper_low, F_TOP)
+    stripe(cell, SENSE_N + 0.585, keeper_low, F_TOP)
+    box(cell, POLY, SENSE_N + 0.29, F_PAD_LOW, SENSE_N + 0.44, F_TOP + 0.13)
+    poly_contact(cell, SENSE_N + 0.365, F_PAD_LOW)
+    box(cell, DIFF, KEEPER, keeper_low, KEEPER + 1.08, F_TOP)
+    stripe(cell, KEEPER + 0.145, keeper_low, F_TOP)
+    stripe(cell, KEEPER + 0.935, keeper_low, F_TOP)
+    box(cell, POLY, KEEPER + 0.29, keeper_low - 0.13, KEEPER + 0.79, F_PAD_HIGH)
+    poly_contact(cell, KEEPER + 0.54, F_PAD_HIGH)
 
-    # GATES
-    pre_pad = SHARED[1] + GAP_TO_PAD_P
-    gate(cell, SHARED[0] - 0.13, pre_pad, F_GATE_B)                           # precharge
-    gate(cell, SHARED[0] - 0.13, pre_pad, F_GATE_A)                           # sense PMOS
-    poly_contact(cell, pre_pad, F_GATE_B, npc=False)
-    poly_contact(cell, pre_pad, F_GATE_A, npc=False)
-    box(cell, NPC, pre_pad - 0.185, F_GATE_A - 0.185, pre_pad + 0.185, F_GATE_B + 0.185)
-    sense_pad = SENSE_N[0] - GAP_TO_PAD
-    gate(cell, sense_pad, SENSE_N[1] + 0.13, F_GATE_A)                        # sense NMOS
-    poly_contact(cell, sense_pad, F_GATE_A)
-    keeper_pad = KEEPER[0] - GAP_TO_PAD - 0.06
-    gate(cell, keeper_pad - 0.135, KEEPER[1] + 0.13, F_GATE_B, length=0.5)    # keeper
-    poly_contact(cell, keeper_pad, F_GATE_B)
+    # FINGERS
+    # Regions alternate VDD and the drain, SO under the sense gates and BL under the precharge
+    # gates. The sense gates join below the diffusion, the precharge gates above it.
+    box(cell, DIFF, SHARED, F_LOW, end, F_TOP)
+    drains = {"SO": [], "BL": []}
+    for region in range(2 * FINGERS + 1):
+        x = SHARED + region * PITCH + 0.145
+        stripe(cell, x, F_LOW, F_TOP)
+        if region % 2:
+            drains["SO" if region < FINGERS * 2 // 2 + 1 else "BL"].append(x)
+            mcon(cell, x, F_OUT)
+        else:
+            mcon(cell, x, F_SUPPLY)
+    for finger in range(1, 2 * FINGERS + 1):
+        x = SHARED + finger * PITCH - 0.15
+        sense = finger <= FINGERS
+        box(cell, POLY, x, F_LOW - (0.28 if sense else 0.13), x + 0.15, F_TOP + (0.13 if sense else 0.28))
+    sense_end = SHARED + FINGERS * PITCH
+    box(cell, POLY, SHARED + PITCH - 0.15, F_LOW - 0.28, sense_end, F_LOW - 0.13)
+    box(cell, POLY, sense_end + PITCH - 0.15, F_TOP + 0.13, end - 0.29, F_TOP + 0.28)
+    sense_pad = SHARED + FINGERS * PITCH / 2 + 0.07
+    pre_pad = sense_end + FINGERS * PITCH / 2 + 0.07
+    poly_contact(cell, sense_pad, F_PAD_LOW)
+    poly_contact(cell, pre_pad, F_PAD_HIGH)
 
     # LOCAL INTERCONNECT
-    box(cell, LI, KEEPER[1] - 0.1, F_BITLINE - 0.085, SHARED[0] + 0.2, F_TOP + 0.085)           # BL
-    box(cell, LI, KEEPER[0] + 0.1, F_MIDDLE - 0.085, SHARED[0] + 0.2, F_MIDDLE + 0.085)         # VDD
-    box(cell, LI, centre("ptap"), F_MIDDLE - 0.085, SENSE_N[0] + 0.2, F_MIDDLE + 0.085)        # VSS
-    wire(cell, LI, [(keeper_pad, F_GATE_B), (keeper_pad, F_SENSE)], 0.17)                       # SO
-    box(cell, LI, SENSE_N[0] + 0.1, F_SENSE - 0.085, SHARED[0] + 0.2, F_SENSE + 0.085)
+    wire(cell, LI, [(KEEPER + 0.145, F_TOP - 0.21), (KEEPER + 0.145, F_PAD_LOW)], 0.17)       # BL
+    wire(cell, LI, [(KEEPER + 0.935, F_TOP - 0.21), (KEEPER + 0.935, F_SUPPLY)], 0.17)       # VDD
 
     # MET1
-    mcon(cell, RAILS["BL"], F_BITLINE)
-    via1(cell, RAILS["BL"], F_BITLINE, pad=False)
-    mcon(cell, pre_pad, F_GATE_A)
-    wire(cell, MET1, [(RAILS["BL"], F_GATE_A), (pre_pad, F_GATE_A)])
-    via1(cell, RAILS["BL"], F_GATE_A, pad=False)
-    # The sense NMOS gate reaches the bitline on met2, under which the SO contact has room.
-    mcon(cell, sense_pad, F_GATE_A)
-    via1(cell, sense_pad, F_GATE_A)
-    wire(cell, MET2, [(sense_pad, F_GATE_A), (RAILS["BL"], F_GATE_A)], RAIL)
-    via1(cell, RAILS["BL"], F_GATE_A, pad=False)
-    vdd_tap = SHARED[1] - 0.3
-    mcon(cell, vdd_tap, F_MIDDLE)
-    wire(cell, MET1, [(vdd_tap, F_MIDDLE), (RAILS["VDD"], F_MIDDLE)])
-    via1(cell, RAILS["VDD"], F_MIDDLE, pad=False)
-    mcon(cell, centre("ptap"), F_MIDDLE)
-    via1(cell, RAILS["VSS"], F_MIDDLE, pad=False)
-    mcon(cell, pre_pad, F_GATE_B)
-    label(cell, MET1, "PRE_N", pre_pad, F_GATE_B)
-    mcon(cell, keeper_pad, F_SENSE)
-    label(cell, MET1, "SO", keeper_pad, F_SENSE)
+    so_right, bl_left, bl_right = drains["SO"][-1], drains["BL"][0], drains["BL"][-1]
+    wire(cell, MET1, [(SENSE_N + 0.585, F_OUT), (so_right, F_OUT)])                          # SO
+    mcon(cell, SENSE_N + 0.585, F_OUT)
+    mcon(cell, KEEPER + 0.54, F_PAD_HIGH)
+    wire(cell, MET1, [(KEEPER + 0.54, F_PAD_HIGH), (KEEPER + 0.54, F_OUT)])
+    label(cell, MET1, "SO", (KEEPER + SHARED) / 2, F_OUT)
+    wire(cell, MET1, [(bl_left, F_OUT), (bl_right, F_OUT)])                                  # BL
+    via1(cell, RAILS["BL"], F_OUT, pad=False)
+    mcon(cell, KEEPER + 0.935, F_SUPPLY)
+    wire(cell, MET1, [(KEEPER + 0.935, F_SUPPLY), (RAILS["VDD"], F_SUPPLY)])                  # VDD
+    via1(cell, RAILS["VDD"], F_SUPPLY, pad=False)
+    mcon(cell, SENSE_N + 0.145, F_OUT)
+    contacts(cell, *X["ptap"], F_OUT)
+    mcon(cell, centre("ptap"), F_OUT)
+    wire(cell, MET1, [(centre("ptap"), F_OUT), (SENSE_N + 0.145, F_OUT)])                      # VSS
+    via1(cell, RAILS["VSS"], F_OUT, pad=False)
+    mcon(cell, pre_pad, F_PAD_HIGH)
+    label(cell, MET1, "PRE_N", pre_pad, F_PAD_HIGH)
+
+    # MET2 BRANCH OF THE BITLINE TO THE SENSE GATES
+    for x in (SENSE_N + 0.365, KEEPER + 0.145, sense_pad):
+        mcon(cell, x, F_PAD_LOW)
+        via1(cell, x, F_PAD_LOW)
+    wire(cell, MET2, [(SENSE_N + 0.365, F_PAD_LOW), (RAILS["BL"], F_PAD_LOW)], RAIL)
 
     for x in RAILS.values():
         rail(cell, x, FOOT_EDGE, 0)
@@ -318,11 +361,12 @@ def column(path):
         label(top, MET3, f"WL{word}", WIDTH / 2, word * HEIGHT + GATE_B)
     foot(top)
     box(top, NWELL, X["pul"][0] - 0.18, WORDS * HEIGHT, WELL_RIGHT, WORDS * HEIGHT + 0.20)
+    box(top, MET2, RAILS["WWLB"] - RAIL / 2, WORDS * HEIGHT, WWLB_INNER + RAIL / 2, WORDS * HEIGHT + RAIL)
     for name, x in RAILS.items():
         label(top, MET2, name, x, FOOT_EDGE + 0.3)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    width, height = WIDTH, WORDS * HEIGHT + 0.20 - FOOT_EDGE
+    width, height = WIDTH, WORDS * HEIGHT + RAIL - FOOT_EDGE
     print(f"wrote {path}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, cell pitch {HEIGHT:.2f} um")
 
 
