@@ -270,27 +270,27 @@ def stripe(cell, x, y1, y2):
 
 def foot(cell):
     well_left = KEEPER - 0.18
-    keeper_low = F_TOP - 0.42
+    narrow_low = F_TOP - 0.42    # bottom of the 0.42 um devices
 
     # WELLS, TAPS AND IMPLANTS
     box(cell, NWELL, well_left, F_LOW - 0.18, WELL_RIGHT, -0.20)
     box(cell, NWELL, X["pul"][0] - 0.18, -0.20, WELL_RIGHT, 0)
     box(cell, TAP, X["ptap"][0], FOOT_EDGE, X["ptap"][1], 0)
     box(cell, PSDM, X["ptap"][0] - 0.125, FOOT_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, 0)
-    box(cell, NSDM, (X["ptap"][1] + X["nf"][0]) / 2, keeper_low - 0.125, SENSE_N + 0.73 + 0.125, 0)
+    box(cell, NSDM, (X["ptap"][1] + X["nf"][0]) / 2, narrow_low - 0.125, SENSE_N + 0.73 + 0.125, 0)
     end = SHARED + 2 * FINGERS * PITCH + 0.29
     box(cell, PSDM, KEEPER - 0.125, F_LOW - 0.125, end + 0.125, F_TOP + 0.125)
 
     # SENSE NMOS AND KEEPER
-    box(cell, DIFF, SENSE_N, keeper_low, SENSE_N + 0.73, F_TOP)
-    stripe(cell, SENSE_N + 0.145, keeper_low, F_TOP)
-    stripe(cell, SENSE_N + 0.585, keeper_low, F_TOP)
+    box(cell, DIFF, SENSE_N, narrow_low, SENSE_N + 0.73, F_TOP)
+    stripe(cell, SENSE_N + 0.145, narrow_low, F_TOP)
+    stripe(cell, SENSE_N + 0.585, narrow_low, F_TOP)
     box(cell, POLY, SENSE_N + 0.29, F_PAD_LOW, SENSE_N + 0.44, F_TOP + 0.13)
     poly_contact(cell, SENSE_N + 0.365, F_PAD_LOW)
-    box(cell, DIFF, KEEPER, keeper_low, KEEPER + 1.08, F_TOP)
-    stripe(cell, KEEPER + 0.145, keeper_low, F_TOP)
-    stripe(cell, KEEPER + 0.935, keeper_low, F_TOP)
-    box(cell, POLY, KEEPER + 0.29, keeper_low - 0.13, KEEPER + 0.79, F_PAD_HIGH)
+    box(cell, DIFF, KEEPER, narrow_low, KEEPER + 1.08, F_TOP)
+    stripe(cell, KEEPER + 0.145, narrow_low, F_TOP)
+    stripe(cell, KEEPER + 0.935, narrow_low, F_TOP)
+    box(cell, POLY, KEEPER + 0.29, narrow_low - 0.13, KEEPER + 0.79, F_PAD_HIGH)
     poly_contact(cell, KEEPER + 0.54, F_PAD_HIGH)
 
     # FINGERS
@@ -302,7 +302,7 @@ def foot(cell):
         x = SHARED + region * PITCH + 0.145
         stripe(cell, x, F_LOW, F_TOP)
         if region % 2:
-            drains["SO" if region < FINGERS * 2 // 2 + 1 else "BL"].append(x)
+            drains["SO" if region < FINGERS else "BL"].append(x)
             mcon(cell, x, F_OUT)
         else:
             mcon(cell, x, F_SUPPLY)
