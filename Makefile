@@ -20,7 +20,7 @@ layout:
 	$(LAYOUT_PYTHON) layout/column.py build/gds/column.gds
 
 # TYPICAL MACRO PATTERN
-pattern: generate layout
+pattern: generate
 	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt --at vdd=0.75
 
 # TESTS AND SIGN-OFF
@@ -41,7 +41,7 @@ pending:
 	@cat signoff/pending
 
 # TRIM TABLE
-trim: layout
+trim:
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.75 --at temp=27
 	$(PYTHON) trim/trim.py collect $(foreach corner,$(CORNERS),$(SIM).trim/spec/trim/$(corner)_temp_27.0_vdd_0.75)
 
