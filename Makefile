@@ -1,4 +1,5 @@
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
@@ -7,7 +8,7 @@ SIM := build/signoff/ram16x16.sim
 # simulations at once is held to what fits in 20 GB.
 JOBS ?= 6
 
-.PHONY: all generate pattern test unit signoff pending trim cell-writes crossings clean
+.PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings clean
 
 all: generate
 
@@ -17,12 +18,16 @@ generate:
 	$(PYTHON) tools/gen_macro.py
 	$(PYTHON) tools/gen_write.py
 
+# DRAWN COLUMN
+layout:
+	$(LAYOUT_PYTHON) layout/column.py build/gds/column.gds
+
 # TYPICAL MACRO PATTERN
-pattern: generate
+pattern: generate layout
 	$(SIGNOFF) sim $(CONFIG) macro_pattern --corner tt --at vdd=0.75
 
 # TESTS AND SIGN-OFF
-test: unit signoff pending
+test: layout unit signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -39,12 +44,12 @@ pending:
 	@cat signoff/pending
 
 # TRIM TABLE
-trim:
+trim: layout
 	-$(SIGNOFF) sim $(CONFIG) trim --corner tt,ss,ff,sf,fs --at vdd=0.75 --at temp=27
 	$(PYTHON) trim/trim.py collect $(foreach corner,$(CORNERS),$(SIM).trim/spec/trim/$(corner)_temp_27.0_vdd_0.75)
 
 # ONE-CELL WRITE CASES
-cell-writes:
+cell-writes: layout
 	$(SIGNOFF) sim $(CONFIG) cell_write1 cell_write0 --corner tt,ss,sf,fs --at vdd=0.75 --at temp=0
 
 # CROSSINGS
@@ -55,7 +60,7 @@ CROSSINGS := ff_low_hot:0.75:70 ss_hot:0.75:70 sf_hot:0.75:70 fs_hot:0.75:70 \
   ff_cold:0.85:0 ss_low_cap:0.75:0 fs_low_cap:0.75:0 ff_high_cap:0.85:70 sf_high_cap:0.75:0
 CROSSING_BENCHES := cell_write1 cell_write0 read_access rowdec_boost wdrv_write dline_range ctrl_timing
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for entry in $(CROSSINGS); do \
 	  corner=$${entry%%:*}; rest=$${entry#*:}; vdd=$${rest%%:*}; temp=$${rest#*:}; \

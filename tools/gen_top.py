@@ -15,13 +15,10 @@ BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
 # Assist select lines from asdec to every write driver
 SELECTS = ("ASEL1", "ASEL2", "ASEL3")
 
-# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
-# is taken as 4.5 um along the wordline and 3.5 um along the bitline.
+# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. The
+# bitline, WWLA, WWLB and the wordlines over the array are in the extracted column.
 WIRE_FF = {
-    "WL": 14,      # 16 cells of 4.5 um plus the driver strap
-    "BL": 10,      # 16 cells of 3.5 um plus precharge and sense
-    "WWLA": 10,
-    "WWLB": 10,
+    "WL": 3,       # driver strap from the decoder to the first column
     "SO": 8,       # column foot to the output register
     "PRE_N": 14,   # across 16 columns
     "WLEN": 15,    # to the decoder and the delay line
@@ -100,8 +97,7 @@ def wire_nets():
     for word in range(WORDS):
         nets.append((f"WL{word}", WIRE_FF["WL"]))
     for bit in range(BITS):
-        for name in ("BL", "WWLA", "WWLB", "SO"):
-            nets.append((f"{name}{bit}", WIRE_FF[name]))
+        nets.append((f"SO{bit}", WIRE_FF["SO"]))
         nets.append((f"D{bit}Q", WIRE_FF["DQ"]))
     for index in range(4):
         nets.append((f"AQ{index}", WIRE_FF["AQ"]))
