@@ -42,11 +42,10 @@ def body(pw, assist, others, figures):
     boost = [(0, 0), (start1 + BOOST_DELAY, 1), (stop1, 0), (start2 + BOOST_DELAY, 1), (stop2, 0)]
     begin = [(0, 0), (start1 + START_DELAY, 1), (stop1, 0), (start2 + START_DELAY, 1), (stop2, 0)]
     data = [(0, 1), (stop1 + 50, 0)]
-    for name, events in (("PRE_N", pre), ("WLEN", enable), ("WBOOST", boost),
+    for name, events in (("PRE_N", pre), ("WLEN", enable), ("WEN", enable), ("WBOOST", boost),
                          ("WSTART", begin), ("D", data)):
         lines.append(f"V{name} {name}_SRC 0 pwl({ramp(events)})")
         lines.append(f"R{name} {name}_SRC {name} 1k")
-    lines.append("VWE WE 0 {vdd}")
     lines.append("VCE CE 0 {vdd}")
     lines.append("")
     lines.append("* TRIM CODES")
@@ -63,7 +62,8 @@ def body(pw, assist, others, figures):
         "* twelve wordlines held low",
         f"XROW VDD 0 0 0 VDD WLEN WBOOST {group} VDD 0 wlgroup",
         "XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline",
-        "XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv",
+        "XAS AS0 AS1 AR0 AR1 VDD 0 asdec",
+        "XWD D WEN WP AR0 AR1 BL WWLA WWLB VDD 0 wdrv",
         f"XCOL BL {wordlines} WWLA WWLB PRE_N SO VDD 0 column",
         "",
         "* LOADS",
@@ -115,6 +115,7 @@ def body(pw, assist, others, figures):
         for swing in swings[1:]:
             expression = f"max({expression}, {swing})"
         lines.append(f".meas tran disturb_mv param='({expression})*1e3'")
+    lines += ["", ".control", "set num_threads=1", ".endc"]
     return "\n".join(lines) + "\n"
 
 
