@@ -12,47 +12,47 @@ XZPE Z WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps
 XZPD Z d_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XZNE Z WEN z_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XZND z_mid d_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XW1P w1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XW1N w1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 * long PMOS, because w0 rests low and its edge is not critical
 XW0P w0 Z VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
 XW0N w0 Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * BITLINE DRIVER
-XBLP BL A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
+XBLP BL A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=3 ad=0.45 as=0.45 pd=4.413 ps=4.413
 XBLN BL w0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
 
 * PULSE INPUT
 XWPP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XWPN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWBP wpb wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.17 nf=2 ad=0.27 as=0.27 pd=3.08 ps=3.08
+XWBP wpb wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
 XWBN wpb wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * WWLA PULSE
 XZAP zero_n w0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
 XZBP zero_n wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XZAN zero_n w0 zero_mid VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XZBN zero_mid wpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+XZAN zero_n w0 zero_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XZBN zero_mid wpb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.16 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
 
 * GROUND SWITCH GATE
 * The ground switch stays on through the start of WP until WWLB is low, so
 * that a late ground phase delays the kick instead of losing it.
-XLP low WWLB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.17 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XLP low WWLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XLN low WWLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XXAP x wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
 XXBP x low VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XXAN x wpb x_mid VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XXBN x_mid low VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+XXAN x wpb x_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XXBN x_mid low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XW1P w1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XW1N w1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XGAP gn w1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
 XGBP gn x VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
 XGAN gn w1 gn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XGBN gn_mid x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XGP g gn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XGN g gn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XBP B g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XBN B g VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+XBP B g VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
+XBN B g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * PULL-UP GATE
 * P rises with A, two stages before the ground switch turns on, and falls only
@@ -63,18 +63,18 @@ XPNB p_mid B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 
 
 * WWLB SWITCHES
 XPU WWLB P VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=5 ad=0.729 as=0.729 pd=7.02 ps=7.02
-XG WWLB g VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=5 ad=0.729 as=0.729 pd=7.02 ps=7.02
+XG WWLB g VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=0.81 as=0.81 pd=7.62 ps=7.62
 
 * KICK
-* kick_n is set once WP has turned the ground switch off with WWLB low, and is
-* cleared only when the write ends, so that the plates stay low while the
-* ground switch restores WWLB. It is held by its own charge in between.
-XKR kick_n w1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XKSA kick_n w1 kick_a VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XKSB kick_a low kick_b VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XKSC kick_b B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XKP kick kick_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XKN kick kick_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* Set once WP has turned the ground switch off with WWLB low, two stages before
+* the plates fall, and cleared only when the write ends, so that the plates
+* stay low while the ground switch restores WWLB. It is held by its own charge
+* in between.
+XKPA kick_a A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
+XKPB kick_b x kick_a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
+XKPC kick g kick_b VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XKNA kick A kick_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XKNB kick_c B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * PLATE DRIVERS
 XPLBP plate_base kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
