@@ -27,11 +27,11 @@ XWBP wpb wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2
 XWBN wpb wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * WWLA PULSE
-XZAP zero_n w0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XZBP zero_n wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XZAN zero_n w0 zero_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XZBN zero_mid wpb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.16 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XZAP zero_n w0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+XZBP zero_n wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
+XZAN zero_n w0 zero_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
+XZBN zero_mid wpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
+XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.16 ad=0.324 as=0.324 pd=2.94 ps=2.94
 XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
 
 * GROUND SWITCH GATE
