@@ -15,4 +15,8 @@ RB WWLB_SRC WWLB 1k
 .meas tran qb_end find v(xc.QB) at=169n
 .meas tran q_mid find v(xc.Q) at=40n
 .meas tran fails param='(q_end < vdd/2)'
+
+.control
+set num_threads=1
+.endc
 .end
