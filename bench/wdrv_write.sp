@@ -1,8 +1,10 @@
 Write 1 then 0 into cell 0 of a column storing 0 and of a column storing 1, deepest assist code
-.param as0=1 as1=1 wpw=25n
+.param as0=1 as1=1 wpw=36n
 
 * SUPPLY AND INPUTS
-* Each write driver has its own supply so that its leakage and charge can be measured.
+* Each write driver has its own supply so that its leakage and charge can be
+* measured. WP is 36 ns wide, about PW 7 at tt. D changes at 250 ns, outside
+* both charge windows, so that each figure is one write with unchanged data.
 VDD VDD 0 {vdd}
 VDDZ VDDZ 0 {vdd}
 VDDO VDDO 0 {vdd}
@@ -56,6 +58,8 @@ CWBS1 WWLBS1 0 100f
 * WORDLINE
 * the other 15 columns of word 0
 CWL WL0 0 44f
+
+* STORED DATA
 .ic v(xcz.x0.q)=0 v(xcz.x0.qb)={vdd} v(xco.x0.q)=0 v(xco.x0.qb)={vdd}
 .ic v(xcz.x1.q)=0 v(xcz.x1.qb)={vdd} v(xco.x1.q)={vdd} v(xco.x1.qb)=0
 .ic v(xcz.x2.q)=0 v(xcz.x2.qb)={vdd} v(xco.x2.q)={vdd} v(xco.x2.qb)=0
@@ -117,14 +121,14 @@ meas tran idle_d0 avg i(vdds0) from=20n to=98n
 meas tran idle_d1 avg i(vdds1) from=20n to=98n
 meas tran idle_z avg i(vddz) from=20n to=98n
 meas tran idle_o avg i(vddo) from=20n to=98n
-meas tran charge_w1 integ i(vddz) from=100n to=300n
+meas tran charge_w1 integ i(vddz) from=100n to=245n
 meas tran charge_w0 integ i(vddz) from=300n to=500n
-meas tran charge_ones_w1 integ i(vddo) from=100n to=300n
+meas tran charge_ones_w1 integ i(vddo) from=100n to=245n
 let ileak_d1_na = -1e9*idle_d1
 let ileak_d0_na = -1e9*idle_d0
-let q_w1_fc = -1e15*(charge_w1 - 200n*idle_z)
+let q_w1_fc = -1e15*(charge_w1 - 145n*idle_z)
 let q_w0_fc = -1e15*(charge_w0 - 200n*idle_z)
-let q_w1_ones_fc = -1e15*(charge_ones_w1 - 200n*idle_o)
+let q_w1_ones_fc = -1e15*(charge_ones_w1 - 145n*idle_o)
 echo "q_after_w1 = $&q_after_w1"
 echo "q_after_w0 = $&q_after_w0"
 echo "wwlb_min_mv = $&wwlb_min_mv"
