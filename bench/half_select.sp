@@ -35,11 +35,9 @@ XWD D WEN WP AR0 AR1 BL WWLA WWLB VDD 0 wdrv
 XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 
 * LOADS
-* the other 15 columns on word 0 are lumped as their pass-gate capacitance
-CWL0 WL0 0 44f
-CBL BL 0 10f
-CWWLA WWLA 0 10f
-CWWLB WWLB 0 10f
+* the other 15 columns on word 0, lumped: a 1.8 um pass gate (about 3.4 fF)
+* and 2.35 fF of wordline over each drawn column
+CWL0 WL0 0 86f
 CWP WP 0 40f
 CSO SO 0 10f
 

@@ -33,17 +33,11 @@ XAS AS0 AS1 AR0 AR1 VDD 0 asdec
 * OTHER CELLS STORING 0
 XWZ D WEN WP AR0 AR1 BLZ WWLAZ WWLBZ VDDZ 0 wdrv
 XCZ BLZ WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLAZ WWLBZ PRE_N SOZ VDD 0 column
-CBLZ BLZ 0 10f
-CWAZ WWLAZ 0 10f
-CWBZ WWLBZ 0 10f
 CSOZ SOZ 0 5f
 
 * OTHER CELLS STORING 1
 XWO D WEN WP AR0 AR1 BLO WWLAO WWLBO VDDO 0 wdrv
 XCO BLO WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLAO WWLBO PRE_N SOO VDD 0 column
-CBLO BLO 0 10f
-CWAO WWLAO 0 10f
-CWBO WWLBO 0 10f
 CSOO SOO 0 5f
 
 * STANDBY

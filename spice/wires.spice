@@ -1,5 +1,5 @@
 * estimated wire loads of the top level, typed out by tools/gen_top.py
-.subckt wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SO0 D0Q SO1 D1Q SO2 D2Q SO3 D3Q SO4 D4Q SO5 D5Q SO6 D6Q SO7 D7Q SO8 D8Q SO9 D9Q SO10 D10Q SO11 D11Q SO12 D12Q SO13 D13Q SO14 D14Q SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WEN WP ASEL1 ASEL2 ASEL3 WEQ CEQ WBOOST WSTART VSS
+.subckt wires WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 SO0 D0Q SO1 D1Q SO2 D2Q SO3 D3Q SO4 D4Q SO5 D5Q SO6 D6Q SO7 D7Q SO8 D8Q SO9 D9Q SO10 D10Q SO11 D11Q SO12 D12Q SO13 D13Q SO14 D14Q SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WEN WP AR0 AR1 WEQ CEQ WBOOST WSTART VSS
 CW_WL0 WL0 VSS 3f
 CW_WL1 WL1 VSS 3f
 CW_WL2 WL2 VSS 3f
@@ -56,9 +56,8 @@ CW_PRE_N PRE_N VSS 14f
 CW_WLEN WLEN VSS 15f
 CW_WEN WEN VSS 30f
 CW_WP WP VSS 15f
-CW_ASEL1 ASEL1 VSS 15f
-CW_ASEL2 ASEL2 VSS 15f
-CW_ASEL3 ASEL3 VSS 15f
+CW_AR0 AR0 VSS 15f
+CW_AR1 AR1 VSS 15f
 CW_WEQ WEQ VSS 5f
 CW_CEQ CEQ VSS 5f
 CW_WBOOST WBOOST VSS 5f

@@ -41,6 +41,11 @@ def parse_measures(text, wanted):
     return values
 
 
+def extracted_names(body):
+    """Cell nodes of the column by their names in its flat extraction (xcol.x0.q is xcol.x0_q)."""
+    return re.sub(r"\b(xcol\.x\d+)\.", r"\1_", body)
+
+
 def simulate(pw, assist, tag):
     """Writes 1 then 0 into cell 0 at the codes and returns the measures."""
     if pw not in PW_CODES or assist not in AS_CODES:
@@ -49,10 +54,12 @@ def simulate(pw, assist, tag):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     deck = folder / f"{tag}_pw{pw}_as{assist}.sp"
+    body = gen_write.body(pw, assist, [0] * 15, "write")
+    if "extracted by Magic" in pathlib.Path(netlist).read_text():
+        body = extracted_names(body)
     deck.write_text(
         f"column write at PW {pw} and AS {assist}\n"
-        f".include {header}\n.include {netlist}\n\n"
-        + gen_write.body(pw, assist, [0] * 15, "write") + ".end\n")
+        f".include {header}\n.include {netlist}\n\n" + body + ".end\n")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                             text=True, timeout=600)

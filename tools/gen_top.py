@@ -13,7 +13,7 @@ BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
                  "VDDDL": "dline", "VDDCT": "ctrl"}
 
 # Assist select lines from asdec to every write driver
-SELECTS = ("ASEL1", "ASEL2", "ASEL3")
+SELECTS = ("AR0", "AR1")
 
 # Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. The
 # bitline, WWLA, WWLB and the wordlines over the array are in the extracted column.

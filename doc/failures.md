@@ -69,3 +69,22 @@ schematic unless an entry says otherwise.
 - Cause at sf: WEQ reaches two select gates in each of the 16 write drivers, about 200 fF, and its 6 um driver left it at 0.58 V in the access phase, so the bitline drivers never turned on. The block testbench had budgeted 50 fF.
 - Cause at ss: the read ends only about 15 ns before CLK rise (CLK fall to WLEN 19 ns, WLEN to wordline 20 ns, wordline to SO 45 ns), and the output register needs about 20 ns from SO through its pass gates.
 - Fix: a 24 um WEQ driver, the control testbench loaded with the real WLEN (300 fF) and WEQ (210 fF), and an output register on its own clock, delayed by four inverters, with PRE_N waiting for that clock so that SO holds until it is taken. macro_corners now reads and writes with 0 errors at every corner.
+
+## The write driver without grounded MIM stalled at sf and fs
+
+- Seen in wdrv_write and write_trimmed at 0.75 V, 0 C, while the write driver was rebuilt without the grounded MIM and with far smaller devices (schematic).
+- A NOR decode with 1 um series PMOS took about 80 ns to rise at sf, so WWLB never left VDD. A PMOS at sf carries about 0.35 uA/um in 1 um fingers and far less when narrow. Fix: a NAND decode, and every critical PMOS edge on single 1 um fingers.
+- A 0.42 um NMOS on WEN took about 30 ns to fall at fs, WP arrived first and the kick fired from VDD (WWLB only reached 0.48 V). Fix: 1 um fingers, and a detector on WWLB that holds the ground switch on into WP until WWLB is near ground, so that a late ground phase delays the kick instead of losing it.
+- The plates rose again at the end of WP while the ground switch held WWLB, which charged the coupling units a second time. Holding the plates low until WEN falls brought a write-1 on the column storing 1s from 259 to about 195 fC at tt, 0.8 V.
+- write_trimmed failed 1 of 20 samples at sf, 0 C (a write-1 left Q at 0.28 V), because BL drooped while WWLB was grounded after WL rose. Fix: the BL pull-up at 2.5 um. It also failed 1 of 20 at fs, 0 C (a write-0), because WWLA rose about 25 ns late through 0.42 to 0.6 um NMOS. Fix: 0.8 um. Both corners then passed 200 of 200.
+- Two attempts fell short and were reverted. A split ground switch with a NOR gate drive still rose at about 20 mV/ns at sf, and the nominal write-1 there failed. Delaying the plate rise to the fall of WEN raised the write-1 charge from 154 to 159 fC.
+- Coupling units of 1.4 um put the floor at -341.3 mV at ss, 70 C, past the -340 mV design target. Units of 1.37 um give -334.5 mV.
+- Still open: at ss and sf, 0 C the kick path has five PMOS rising edges and WWLB does not go below ground within WP. Those writes pass on the ground phase and the 0.45 V boost alone.
+
+## The first extraction of the column read far slower than its schematic
+
+- Seen in read_access at ss, 0.75 V, 0 C: 58.3 ns on the extracted column against 37.3 ns on the schematic.
+- Causes: the wordline wire was 2.4 fF per column, about 38 fF per row against the 14 fF estimate (6.6 ns). The pass gate's bitline contact sat on the 0.46 um track grid, which left a 0.53 um junction on the bitline in every cell (6.5 ns). The precharge and sense PMOS were drawn as one 6 um finger, and the kit's models bin by finger width, so that alone slowed the column's read at ss by 5.0 ns (27.6 to 32.7 ns on the schematic).
+- Fix: the bitline contact row 0.22 um from the gate with two contacts per cell, the precharge and sense PMOS in six 1 um fingers, and a 0.33 um wordline on met3. read_access is now 45.3 ns at ss on the extraction.
+- WWLB first carried 27.5 fF of wire, from a 7 um met1 run per cell between the PDL2 gate contact and the NF rail. A second WWLB rail, joined at the top, brought it to 19.4 fF (the estimate was 10 fF).
+- Inner nodes of the column are flat once it is extracted (xcol.x0.q becomes xcol.x0_q), and signoff renames them only for instances written in the deck itself. The whole-macro testbenches and the column write script now name them as in the extraction.
