@@ -115,8 +115,9 @@ XLB2 ENP ENN VDD VSS ctrl_inv wn=4 nn=2 wp=8 np=8
 * REGISTER SUPPLY
 * The input delays, the input registers and the clock NOR sit on
 * VDDC, which is off in standby, so their off PMOS do not leak. The register
-* outputs are then held low, and VDDC comes back in the wake cycle.
-XHD VDDC ENN VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=128 ad=17.28 as=17.55 pd=162.56 ps=165.1
+* outputs are then held low, and VDDC comes back in the wake cycle. The header
+* collapses VDDC in standby, so it is long to leak little with VDD across it.
+XHD VDDC ENN VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.17 nf=192 ad=38.88 as=39.15 pd=395.6 ps=398.2
 
 * REGISTER CLOCKS
 XCB1 CLK ENN CPB1 VDDC VSS ctrl_nor2 wn=8 nn=4 wp=48 np=48
