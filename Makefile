@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
-# Eight whole-macro runs of about 3 GB each may start together, so the number of
-# simulations at once is held to what fits in 20 GB.
-JOBS ?= 6
+# A whole-macro run holds about 3.8 GiB, and eight of them may start together,
+# so the number of simulations at once is held to what fits in 20 GB.
+JOBS ?= 5
 
 .PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings clean
 

@@ -20,7 +20,8 @@ XROW 0 0 0 0 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 
 * WORDLINE LOADS
 * The four wordlines of the boosted group carry the 1.8 um pass gates of the
 * 16 columns, half of them on cells storing 0. The other twelve stay low, so
-* their pass gates are lumped. Every wordline has 14 fF of wire.
+* their pass gates are lumped. Every wordline has 41 fF of wire (2.35 fF over each drawn
+* column and the strap from the decoder).
 XPG0_0 BL WL0 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
 XPG0_1 BL WL0 BL 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
 XPG0_2 BL WL0 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
@@ -85,22 +86,22 @@ XPG3_12 BL WL3 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.1
 XPG3_13 BL WL3 BL 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
 XPG3_14 BL WL3 0 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
 XPG3_15 BL WL3 BL 0 sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 ad=0.486 as=0.486 pd=4.14 ps=4.14
-CW0 WL0 0 14f
-CW1 WL1 0 14f
-CW2 WL2 0 14f
-CW3 WL3 0 14f
-CW4 WL4 0 14f
-CW5 WL5 0 14f
-CW6 WL6 0 14f
-CW7 WL7 0 14f
-CW8 WL8 0 14f
-CW9 WL9 0 14f
-CW10 WL10 0 14f
-CW11 WL11 0 14f
-CW12 WL12 0 14f
-CW13 WL13 0 14f
-CW14 WL14 0 14f
-CW15 WL15 0 14f
+CW0 WL0 0 41f
+CW1 WL1 0 41f
+CW2 WL2 0 41f
+CW3 WL3 0 41f
+CW4 WL4 0 41f
+CW5 WL5 0 41f
+CW6 WL6 0 41f
+CW7 WL7 0 41f
+CW8 WL8 0 41f
+CW9 WL9 0 41f
+CW10 WL10 0 41f
+CW11 WL11 0 41f
+CW12 WL12 0 41f
+CW13 WL13 0 41f
+CW14 WL14 0 41f
+CW15 WL15 0 41f
 CG4 WL4 0 40f
 CG5 WL5 0 40f
 CG6 WL6 0 40f

@@ -88,3 +88,26 @@ schematic unless an entry says otherwise.
 - Fix: the bitline contact row 0.22 um from the gate with two contacts per cell, the precharge and sense PMOS in six 1 um fingers, and a 0.33 um wordline on met3. read_access is now 45.3 ns at ss on the extraction.
 - WWLB first carried 27.5 fF of wire, from a 7 um met1 run per cell between the PDL2 gate contact and the NF rail. A second WWLB rail, joined at the top, brought it to 19.4 fF (the estimate was 10 fF).
 - Inner nodes of the column are flat once it is extracted (xcol.x0.q becomes xcol.x0_q), and signoff renames them only for instances written in the deck itself. The whole-macro testbenches and the column write script now name them as in the extraction.
+
+## The MOS-only delay line lost its short codes at fs
+
+- Seen in dline_range at 0.75 V, 0 C (schematic). The first MOS-only detector, a PMOS load against an NMOS detector, gave no pulse at codes 0 to 3 at fs and 51 to 62 ns at sf, because the ratio of PMOS to NMOS current differs about 150 times between fs and sf.
+- Fix: the ramp is now a 0.42/1 um NMOS with its gate at VDD, discharging the code capacitors (1.4, 2.8 and 5.6 um2 units), and the detector is a 13 um NMOS against a 1.6 um PMOS load. There is no bias branch left, so nothing has to settle or start up when WEQ rises. Code 7 is 46.4 ns at ss, 42.8 ns at sf and 25.2 ns at fs, and codes 0 to 7 span 6.3 to 9.9 ns at tt.
+- Still open: the delay line takes 190 fC per write at code 7 and tt (detector crowbar, the ramp node's full swing and the 47 fF of WP) against 100 fC.
+
+## ctrl kept most of its charge and missed CLK fall to WLEN
+
+- Seen in ctrl_timing (schematic). With WEN added, PRE_N resting high, a latch clock gate on the registered CE and the input registers on a switched supply, ctrl still takes 3.47 pC per write-and-read pair at tt, 0.8 V against 0.45 pC, draws 0.59 uA in standby at ff, 0.85 V, 70 C against 0.25 uA, and CLK fall to WLEN is 21.8 ns at ss and 23.1 ns at sf against 15 ns (17.6 and 15.5 ns before).
+- Cause of the charge: about 1.2 pF switches every cycle. The register and output clocks with the first build's flop sizes are about 550 fF, the CKX and GCK stages of the 96 um PRE_N driver about 250 fF, PRE_N about 150 fF, WG and WLEN about 200 fF, and the input delays add about 0.2 pC when the inputs toggle.
+- Cause of the WLEN delay: three PMOS edges in the path (CKX, PRE_N and its replica RDY, WLEN), and WLEN's driver now sits behind its header. At sf the stages take 3.3, 3.7, 2.5, 5.3 and 7.7 ns.
+- Attempt 1 on the WLEN delay: the WG stack and the WLEN driver widened to 64 and 192 um. CLK fall to WLEN stayed at 22.1 ns at ss and 23.2 ns at sf, so the sizes were reverted.
+- Attempt on the charge: minimum flops (0.42 to 1 um) with L 0.18 PMOS. Setup failed at ss and sf, because the delay stages took 10 to 15 ns and the gated clock opened the masters 70 ns after CLK fall. The first build's flops and input delays were kept, on the switched supply, with the register clock NOR driven by 48 um PMOS.
+- A pfet with w=4, nf=4 carries 7.8 uA at ss, about five times the current per micrometre of other layouts of the same width in the kit's models, and the first build's 4 um flop inverters relied on it. Used on the master inverter it set a 0.7 V trip point at sf, so rising data was lost. That inverter is now 2 um in two fingers.
+- The clock-gate latch passed plain ngspice but failed setup in the hsa compatibility mode that signoff uses, because its node was coupled through the CLK pass gate. The enable is now buffered.
+- The switched register supply falls to 0.07 V in standby, so an L 0.15 header leaked 275 nA at ff. At L 0.17 and 384 um ctrl's standby fell from 0.79 to 0.59 uA. L 0.18 broke setup at sf.
+
+## The decoder's standby could not be cut inside the decoder
+
+- Seen in rowdec_boost at ff, 0.85 V, 70 C: 0.89 uA against 0.15 uA, from the 16 wordline-driver PMOS (10 um each) and the four 32 um kick PMOS, which rest off with VDD across them. The decoder also takes 0.477 pC per pair at tt against 0.45 pC.
+- Attempt 1: one WLEN gate per group of four wordlines, to cut the WLEN load from about 80 to 20 fF. At sf a wordline stayed at 0.7 V through the precharge after a write, and WLEN to wordline at ss went from 15 to 23 ns. Reverted.
+- Attempt 2: the group rail floated as a standby header. Reads waited for the rail (WLEN to wordline at tt went from 3 to 13 ns, and the cold reads failed), and standby only fell from 0.89 to 0.71 uA. Reverted.
