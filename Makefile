@@ -58,7 +58,7 @@ cell-writes: layout
 # are defined in bench/crossings.toml.
 CROSSINGS := ff_low_hot:0.75:70 ss_hot:0.75:70 sf_hot:0.75:70 fs_hot:0.75:70 \
   ff_cold:0.85:0 ss_low_cap:0.75:0 fs_low_cap:0.75:0 ff_high_cap:0.85:70 sf_high_cap:0.75:0
-CROSSING_BENCHES := cell_write1 cell_write0 read_access rowdec_boost wdrv_write dline_range ctrl_timing
+CROSSING_BENCHES := cell_write1 cell_write0 read_access rowdec_boost assist dline_range ctrl_timing
 
 crossings: layout
 	@mkdir -p build/crossings

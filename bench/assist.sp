@@ -4,30 +4,35 @@ Lowest node voltage at the deepest assist, column of ones and column of zeros
 * SUPPLY AND INPUTS
 VDD VDD 0 {vdd}
 VD d_src 0 {vdd}
+VWE we_src 0 {vdd}
 VA0 as0_src 0 {as0*vdd}
 VA1 as1_src 0 {as1*vdd}
 VPRE pre_src 0 {vdd}
-VEN en_src 0 pwl(0 0 10n 0 12n {vdd} 90n {vdd} 92n 0)
+VLEN len_src 0 pwl(0 0 10n 0 12n {vdd} 90n {vdd} 92n 0)
 VWP wp_src 0 pwl(0 0 20n 0 22n {vdd} 70n {vdd} 72n 0)
 RD d_src D 1k
+RWE we_src WE 1k
 RA0 as0_src AS0 1k
 RA1 as1_src AS1 1k
 RPRE pre_src PRE_N 1k
-REN en_src WEN 1k
+RLEN len_src WLEN 1k
 RWP wp_src WP 1k
-
-* ASSIST DECODE
-XAS AS0 AS1 AR0 AR1 VDD 0 asdec
 
 * ALL ONES
 * Every wordline is held low so that the stored data stay as set.
-XWONE D WEN WP AR0 AR1 BL_ONE WWLA_ONE WWLB_ONE VDD 0 wdrv
+XWONE D WE WLEN WP AS0 AS1 BL_ONE WWLA_ONE WWLB_ONE VDD 0 wdrv
 XCONE BL_ONE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA_ONE WWLB_ONE PRE_N SO_ONE VDD 0 column
+CBL_ONE BL_ONE 0 10f
+CWA_ONE WWLA_ONE 0 10f
+CWB_ONE WWLB_ONE 0 10f
 CSO_ONE SO_ONE 0 5f
 
 * ALL ZEROS
-XWZERO D WEN WP AR0 AR1 BL_ZERO WWLA_ZERO WWLB_ZERO VDD 0 wdrv
+XWZERO D WE WLEN WP AS0 AS1 BL_ZERO WWLA_ZERO WWLB_ZERO VDD 0 wdrv
 XCZERO BL_ZERO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA_ZERO WWLB_ZERO PRE_N SO_ZERO VDD 0 column
+CBL_ZERO BL_ZERO 0 10f
+CWA_ZERO WWLA_ZERO 0 10f
+CWB_ZERO WWLB_ZERO 0 10f
 CSO_ZERO SO_ZERO 0 5f
 
 .ic v(xcone.x0.q)={vdd} v(xcone.x0.qb)=0 v(xczero.x0.q)=0 v(xczero.x0.qb)={vdd}
@@ -49,7 +54,7 @@ CSO_ZERO SO_ZERO 0 5f
 
 .control
 set num_threads=1
-save wwlb_one wwlb_zero xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.low xwzero.low ar0 ar1
+save wwlb_one wwlb_zero xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.plate0_mid xwzero.plate0_mid xwone.plate1_mid xwzero.plate1_mid
 save xcone.x0.x xcone.x0.n2 xcone.x1.x xcone.x1.n2 xcone.x2.x xcone.x2.n2 xcone.x3.x xcone.x3.n2 xcone.x4.x xcone.x4.n2 xcone.x5.x xcone.x5.n2 xcone.x6.x xcone.x6.n2 xcone.x7.x xcone.x7.n2 xcone.x8.x xcone.x8.n2 xcone.x9.x xcone.x9.n2 xcone.x10.x xcone.x10.n2 xcone.x11.x xcone.x11.n2 xcone.x12.x xcone.x12.n2 xcone.x13.x xcone.x13.n2 xcone.x14.x xcone.x14.n2 xcone.x15.x xcone.x15.n2
 save xczero.x0.x xczero.x0.n2 xczero.x1.x xczero.x1.n2 xczero.x2.x xczero.x2.n2 xczero.x3.x xczero.x3.n2 xczero.x4.x xczero.x4.n2 xczero.x5.x xczero.x5.n2 xczero.x6.x xczero.x6.n2 xczero.x7.x xczero.x7.n2 xczero.x8.x xczero.x8.n2 xczero.x9.x xczero.x9.n2 xczero.x10.x xczero.x10.n2 xczero.x11.x xczero.x11.n2 xczero.x12.x xczero.x12.n2 xczero.x13.x xczero.x13.n2 xczero.x14.x xczero.x14.n2 xczero.x15.x xczero.x15.n2
 tran 0.1n 120n
@@ -59,7 +64,7 @@ let lowest = vecmin(v(wwlb_one))
 if depth_zeros_mv < depth_ones_mv
   let lowest = vecmin(v(wwlb_zero))
 end
-foreach node xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.low xwzero.low ar0 ar1
+foreach node xwone.plate_base xwzero.plate_base xwone.plate0 xwzero.plate0 xwone.plate1 xwzero.plate1 xwone.ground xwzero.ground xwone.plate0_mid xwzero.plate0_mid xwone.plate1_mid xwzero.plate1_mid
   let level = vecmin(v($node))
   if level < lowest
     let lowest = level

@@ -1,4 +1,4 @@
-ctrl timing: wake, write, read, setup and zero-hold cases, CE dropped after a write rise, charge and standby
+ctrl timing: wake, write, read, setup and zero-hold cases, CE dropped after a write rise, standby
 
 * SUPPLY AND CLOCK
 VDD VDD 0 {vdd}
@@ -65,17 +65,15 @@ RS15 SDG SO15 10k
 XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15
 + AQ0 AQ1 AQ2 AQ3 WEQ D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q D8Q D9Q D10Q D11Q D12Q D13Q D14Q D15Q
-+ CEQ PRE_N WLEN WEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 ctrl
++ CEQ PRE_N WLEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD 0 ctrl
 
 * LOADS
-* WLEN reaches the 16 wordline drivers of rowdec, the delay line and 30 fF of
-* wire. WEN reaches one minimum gate in each of the 16 write drivers.
-CWLEN WLEN 0 115f
-CPRE PRE_N 0 110f
-CWEN WEN 0 62f
-CWEQ WEQ 0 20f
+* WLEN reaches 16 decoder select gates, two gates in each of 16 write drivers and the delay line
+CWLEN WLEN 0 300f
+CPRE PRE_N 0 150f
+CWEQ WEQ 0 210f
 CCEQ CEQ 0 10f
-CWB WBOOST 0 45f
+CWB WBOOST 0 15f
 CWS WSTART 0 10f
 CA0 AQ0 0 15f
 CA1 AQ1 0 15f
@@ -137,10 +135,10 @@ CQ15 Q15 0 20f
 .ic v(xdut.xq15.xf.m)={vdd} v(xdut.xq15.xf.s)=0
 
 .option method=gear klu
-.save i(VDD) v(clk) v(wlen) v(wen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
+.save i(VDD) v(clk) v(wlen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
 .save v(d0q) v(d1q) v(d2q) v(d3q) v(d4q) v(d5q) v(d6q) v(d7q) v(d8q) v(d9q) v(d10q) v(d11q) v(d12q) v(d13q) v(d14q) v(d15q)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 1n 2060n
+.tran 1n 1660n
 
 * WRITE CYCLE FROM 600 NS
 .meas tran tcw trig v(clk) val={vdd/2} fall=1 td=650n targ v(wlen) val={vdd/2} rise=1 td=650n
@@ -161,13 +159,11 @@ CQ15 Q15 0 20f
 .meas tran twp trig v(wlen) val={vdd/2} fall=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 .meas tran tcp trig v(clk) val={vdd/2} rise=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 
-* CHARGE AND STANDBY
-.meas tran qpair integ i(VDD) from=600n to=1000n
-.meas tran istb avg i(VDD) from=1860n to=2060n
+* STANDBY
+.meas tran istb avg i(VDD) from=1410n to=1610n
 
 .meas tran t_clkfall_wlen_ns param='tcw*1e9'
 .meas tran t_clkfall_wlen_read_ns param='tcr*1e9'
-.meas tran clk_to_wlen_ns param='max(tcw,tcr)*1e9'
 .meas tran t_pre_wlen_ns param='tpw*1e9'
 .meas tran t_pre90_wlen10_ns param='min(tpw_edge,tpr_edge)*1e9'
 .meas tran t_wlen_wboost_ns param='twb*1e9'
@@ -178,7 +174,6 @@ CQ15 Q15 0 20f
 .meas tran t_clkrise_wlen_ns param='max(tcl,tclw)*1e9'
 .meas tran t_wlen_pre_ns param='min(twp,twpw)*1e9'
 .meas tran t_clkrise_pre_ns param='tcp*1e9'
-.meas tran charge_pair_pc param='-qpair*1e12'
 .meas tran standby_ua param='-istb*1e6'
 
 .csparam vh={vdd/2}
@@ -194,10 +189,9 @@ let ce_errors = 0
 let q_errors = 0
 
 * power-up and wake cycle
-foreach n wlen wen wboost wstart weq
+foreach n wlen pre_n wboost wstart weq
   let wake_errors = wake_errors + (vecmax(v($n)[10,600]) gt vh)
 end
-let wake_errors = wake_errors + (vecmin(v(pre_n)[10,600]) lt vh)
 
 * registers after the write rise at 600 ns and the setup case at 800 ns
 foreach n aq0 aq2 d0q d2q d4q d6q d8q d10q d12q d14q
@@ -224,19 +218,16 @@ let hold_errors = hold_errors + (v(weq)[1095] gt vh) + (v(weq)[1190] gt vh)
 let hold_errors = hold_errors + (v(weq)[1295] lt vh) + (v(weq)[1390] lt vh)
 
 * no write state in the access phases of the reads
-foreach n wboost wstart wen
+foreach n wboost wstart
   let read_errors = read_errors + (vecmax(v($n)[900,1200]) gt vh)
 end
 let read_errors = read_errors + (vecmax(v(weq)[900,1190]) gt vh)
 
 * CE dropped at the 1200 ns rise: the write still runs, then standby
-let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh) + (vecmax(v(wstart)[1300,1400]) lt vh) + (vecmax(v(wen)[1300,1400]) lt vh)
-foreach n wlen wen wboost wstart weq ceq
-  let ce_errors = ce_errors + (vecmax(v($n)[1480,2050]) gt vh)
+let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh) + (vecmax(v(wstart)[1300,1400]) lt vh)
+foreach n wlen pre_n wboost wstart weq ceq
+  let ce_errors = ce_errors + (vecmax(v($n)[1480,1650]) gt vh)
 end
-* The bitlines are precharged once after the last write, so PRE_N is checked
-* from the first CLK fall in standby.
-let ce_errors = ce_errors + (vecmin(v(pre_n)[1520,2050]) lt vh)
 
 * Q after each rise: wake, write, read, read, write, standby
 foreach n q0 q2 q4 q6 q8 q10 q12 q14

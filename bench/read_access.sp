@@ -15,7 +15,7 @@ XROW 0 0 0 0 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 
 * COLUMN UNDER TEST
 XCOL BL WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA VDD PRE_N SO VDD 0 column
 VWWLA WWLA 0 0
-* SO runs on to the output register; the bitline wire is in the column's extraction
+CBL BL 0 10f
 CSO SO 0 10f
 
 * OTHER COLUMNS ON THE WORDLINE
@@ -34,8 +34,7 @@ XL12 VDD WL0 0 VDD VDD 0 bitcell
 XL13 VDD WL0 0 VDD VDD 0 bitcell
 XL14 VDD WL0 0 VDD VDD 0 bitcell
 XL15 VDD WL0 0 VDD VDD 0 bitcell
-* wordline wire over the other 15 columns, 2.35 fF each in the column's extraction
-CWL WL0 0 35f
+CWL WL0 0 14f
 
 * STORED DATA
 * word 0 holds 0 and words 1 to 15 hold 1, so no other cell helps the discharge
@@ -50,19 +49,16 @@ CWL WL0 0 35f
 + v(xcol.x15.q)={vdd} v(xcol.x15.qb)=0
 
 .option method=gear
-.save v(wl0) v(so) v(wlen) v(bl) v(vdd)
+.save v(wl0) v(so) v(wlen) v(bl)
 .tran 0.2n 200n
+.meas tran t_wl when v(wl0)={vdd/2} rise=1
+.meas tran t_so when v(so)={vdd/2} rise=1
+.meas tran t_en when v(wlen)={vdd/2} rise=1
+.meas tran t_access_ns param='(t_so-t_wl)*1e9'
+.meas tran t_wlen_so_ns param='(t_so-t_en)*1e9'
 
+* the analysis runs in batch mode after this block
 .control
 set num_threads=1
-run
-let half = v(vdd)[0]/2
-meas tran t_wl when v(wl0)=$&half rise=1
-meas tran t_so when v(so)=$&half rise=1
-meas tran t_en when v(wlen)=$&half rise=1
-let t_access_ns = (t_so - t_wl)*1e9
-let t_wlen_so_ns = (t_so - t_en)*1e9
-echo "t_access_ns = $&t_access_ns"
-echo "t_wlen_so_ns = $&t_wlen_so_ns"
 .endc
 .end

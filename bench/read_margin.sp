@@ -11,6 +11,7 @@ RWL WL_SRC WL0 1k
 * COLUMN UNDER TEST
 XCOL BL WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA VDD PRE_N SO VDD 0 column
 VWWLA WWLA 0 0
+CBL BL 0 10f
 CSO SO 0 10f
 CWL WL0 0 44f
 

@@ -8,14 +8,13 @@ VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 7n {0*vdd} 9n {1*vdd} 113n {1*vdd} 115n {0*vdd}
 RPRE_N PRE_N_SRC PRE_N 1k
 VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
 RWLEN WLEN_SRC WLEN 1k
-VWEN WEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
-RWEN WEN_SRC WEN 1k
 VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 25n {0*vdd} 27n {1*vdd} 110n {1*vdd} 112n {0*vdd} 225n {0*vdd} 227n {1*vdd} 310n {1*vdd} 312n {0*vdd})
 RWBOOST WBOOST_SRC WBOOST 1k
 VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 28n {0*vdd} 30n {1*vdd} 110n {1*vdd} 112n {0*vdd} 228n {0*vdd} 230n {1*vdd} 310n {1*vdd} 312n {0*vdd})
 RWSTART WSTART_SRC WSTART 1k
 VD D_SRC 0 pwl(0 {1*vdd} 160n {1*vdd} 162n {0*vdd})
 RD D_SRC D 1k
+VWE WE 0 {vdd}
 VCE CE 0 {vdd}
 
 * TRIM CODES
@@ -30,14 +29,15 @@ VAS1 AS1 0 {1*vdd}
 * twelve wordlines held low
 XROW VDD 0 0 0 VDD WLEN WBOOST WL0 WL1 WL2 WL3 VDD 0 wlgroup
 XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline
-XAS AS0 AS1 AR0 AR1 VDD 0 asdec
-XWD D WEN WP AR0 AR1 BL WWLA WWLB VDD 0 wdrv
+XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
 XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 
 * LOADS
-* the other 15 columns on word 0, lumped: a 1.8 um pass gate (about 3.4 fF)
-* and 2.35 fF of wordline over each drawn column
-CWL0 WL0 0 86f
+* the other 15 columns on word 0 are lumped as their pass-gate capacitance
+CWL0 WL0 0 44f
+CBL BL 0 10f
+CWWLA WWLA 0 10f
+CWWLB WWLB 0 10f
 CWP WP 0 40f
 CSO SO 0 10f
 

@@ -142,33 +142,33 @@ Review of the first build
    * - P1
      - Writing 0xFFFF at AS 3 cost 26 pC per write-and-read pair against 4.0 pC. Each write-1 spent 1.34 pC a column in wide gates, crowbar current in the restore and current between the end of WP and the fall of WLEN, and WLEN alone (a gate in every write driver) cost 0.57 pC.
      - blocks
-     - The write driver drops the grounded MIM and floats the plates of unselected units, restores WWLB through the ground switch first, keeps the pull-up and the ground switch break-before-make and takes a write-only enable WEN at a minimum gate. AS is decoded once (asdec) and WP is buffered once (dline). WLEN drives only the decoder and the delay line, whose bias runs only in write cycles.
-     - power, which feeds every block from its own source and prints each block's charge per pair
+     - Not fixed in this build. A write driver without grounded MIM, with floating unselected plates, a two-step restore and a write-only enable, and a control block with that enable, were built and met most block budgets, but failed the whole macro at ss and sf (doc/failures.md). The row stays listed with one attempt recorded.
+     - power, which now feeds every block from its own source and prints each block's charge per pair
    * - P2
      - Without the grounded MIM a column storing 0 gets about half the depth, and the trim picked on the nominal die failed at fs, 0 C
      - blocks
-     - The boost stays at 0.45 V or more at the cold corners, the codes are sized on the column with its other cells storing 0 at 0.75 V, and code 3 is checked on the floor case (all 1s, 0.85 V, high capacitors)
-     - write_trimmed (other cells storing 0), assist (all 1s), rowdec_boost with the 1.8 um pass-gate load and its row boost_cold
+     - The grounded MIM stays in this build. The boost was checked with its real rail load: 510, 456 and 470 mV at ss, sf and fs, 0 C.
+     - rowdec_boost with 16 pass gates of 1.8 um and the drawn wordline wire, and its row boost_cold
    * - P3
      - Standby was 9.2 uA against 2 uA at ff, 0.85 V, 70 C, set by short PMOS resting off in the write drivers, the decoder and ctrl
      - blocks
-     - Wide drivers rest with their PMOS on or behind a long-channel header switched by CE, PRE_N rests high so the keepers hold the bitlines, and ctrl's clock is gated by a latch on the registered CE
-     - standby, with a source per block, and standby_data (the words read back afterwards)
+     - Not fixed in this build, as P1. The reworked blocks came to about 2.5 uA in their block testbenches.
+     - standby, which now feeds every block from its own source, and standby_data
    * - P4
      - Six whole-macro runs of 3.9 GB each left 200 MB of 24 GB, and one was killed for memory in CI
      - blocks
-     - Fewer MOS in the write drivers and ctrl, one thread per ngspice run, and `signoff run -j 6`, so that the whole-macro runs that may overlap fit in 20 GB
-     - the peak memory of a whole CI run, sampled from /proc/meminfo and recorded in the README
+     - One thread per ngspice run in every deck, and `signoff run -j 5`, so that at most five whole-macro runs of about 4.0 GB are at once. A sampled run of the reworked build peaked at 20.2 GB, above the 20 GB budget. Fewer MOS in the periphery is still needed.
+     - the peak memory sampled from /proc/meminfo during a clean-clone run, recorded in the README
    * - P5
      - CI took 220 core-minutes against 200
      - margin
-     - As P4
-     - the CI time recorded in the README
+     - Not fixed. The extracted column doubles the time of the column testbenches, so CI takes longer than before.
+     - the CI time that CI prints
    * - P6
      - The delay-line bias used a poly resistor, outside the device set
      - blocks
-     - The bias is built from MOS and MIM only, and the longest code is checked at the slow corners
-     - dline_range and pulse_range_slow at ss, sf and fs, 0 C, startup, write_trimmed
+     - Not fixed in this build. A delay line with no bias branch (a 0.42/1 um NMOS ramp, longest code 46.4 ns at ss, 0 C) was built, but the whole macro with the extracted column failed at ss with either delay line, and it is not yet run in the macro with the schematic column. The resistor is listed in signoff/pending.
+     - dline_range and pulse_range_slow at ss, sf and fs, 0 C, startup
    * - P7
      - startup printed a signed error, so a first pulse 40 % short would have passed a 5 % maximum
      - blocks
@@ -177,5 +177,5 @@ Review of the first build
    * - P8
      - CLK fall to WLEN took 17.6 ns at ss against a 15 ns budget
      - margin
-     - The WLEN driver is resized for its smaller load, with the critical edge on NMOS
-     - ctrl_timing and its row clk_to_wlen at ss and sf, macro_corners
+     - Not fixed in this build. The reworked control block took 21.8 ns at ss.
+     - ctrl_timing and macro_corners

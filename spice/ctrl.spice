@@ -1,7 +1,7 @@
 * GATES
 * Junction areas follow the finger count, so that one line serves any width.
-.subckt ctrl_inv A Y VDD VSS wn=1 nn=1 wp=2 np=2 lp=0.15
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lp} nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
+.subckt ctrl_inv A Y VDD VSS wn=1 nn=1 wp=2 np=2
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
 .ends ctrl_inv
 
@@ -21,23 +21,16 @@ XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1
 XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
 .ends ctrl_nand3
 
-.subckt ctrl_nor2 A B Y VDD VSS wn=1 nn=1 wp=2 np=2
-XPA Y A n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-.ends ctrl_nor2
-
 * REGISTER
 * Positive-edge master-slave flop. The slave NMOS is on the pin clock CP and
 * the master PMOS on CKD (CP through two inverters), so that at CLK fall the
 * slave is shut before the master opens. Keepers run on CPB and CKD to keep
 * the pin load down.
-.subckt ctrl_dff D Q CP CPB CKD VDD VSS lm=0.15
+.subckt ctrl_dff D Q CP CPB CKD VDD VSS
 XMN D CPB M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XMP D CKD M VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
-XMI M MB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XMK MB MK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1 lp={lm}
+XMI M MB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
+XMK MB MK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
 XMKN MK CKD M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XMKP MK CPB M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
@@ -45,8 +38,8 @@ XMKP MK CPB M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1
 * trip point of XSI, and CLK to Q stretches to tens of ns.
 XSN MB CP S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSP MB CPB S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
-XSI S Q VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4 lp={lm}
-XSK Q SK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1 lp={lm}
+XSI S Q VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
+XSK Q SK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
 XSKN SK CPB S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XSKP SK CKD S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends ctrl_dff
@@ -68,25 +61,80 @@ XSN SOB RD X VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81
 XSP SOB RDB X VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
 XHN Q RDB X VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XHP Q RD X VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* The flop holds Q through standby, so its keepers and output PMOS are long.
-* Their speed sets only CLK to Q.
-XF X Q CP CPB CKD VDD VSS ctrl_dff lm=0.18
+XF X Q CP CPB CKD VDD VSS ctrl_dff
 .ends ctrl_obit
 
-.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 AQ0 AQ1 AQ2 AQ3 WEQ D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q D8Q D9Q D10Q D11Q D12Q D13Q D14Q D15Q CEQ PRE_N WLEN WEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+.subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 AQ0 AQ1 AQ2 AQ3 WEQ D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q D8Q D9Q D10Q D11Q D12Q D13Q D14Q D15Q CEQ PRE_N WLEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
-* CLOCK INPUT
-* In standby only this stage, the CE and ACT flops and the clock gate latch
-* switch.
-XCB2 CLK CPB2 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XCD2 CPB2 CKD2 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+* CLOCK BUFFERS
+XCB1 CLK CPB1 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD1 CPB1 CKD1 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
+XCB2 CLK CPB2 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD2 CPB2 CKD2 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
+
+* OUTPUT CLOCK
+* The output register samples SO about 10 ns after CLK rise at ss, because
+* there the read ends only about 15 ns before the rise. SO holds until PRE_N
+* falls, and PRE_N waits for CKD3.
+XOD1 CLK OD1 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD2 OD1 OD2 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD3 OD2 OD3 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XOD4 OD3 CLKD VDD VSS ctrl_inv wn=4 nn=2 wp=8 np=8
+XCB3 CLKD CPB3 VDD VSS ctrl_inv wn=8 nn=4 wp=16 np=20
+XCD3 CPB3 CKD3 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
+
+* ADDRESS REGISTER
+XDA0 A0 A0D VDD VSS ctrl_dly
+XDA1 A1 A1D VDD VSS ctrl_dly
+XDA2 A2 A2D VDD VSS ctrl_dly
+XDA3 A3 A3D VDD VSS ctrl_dly
+XRA0 A0D AQ0 CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRA1 A1D AQ1 CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRA2 A2D AQ2 CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRA3 A3D AQ3 CLK CPB1 CKD1 VDD VSS ctrl_dff
+
+* DATA REGISTER
+XDD0 D0 D0D VDD VSS ctrl_dly
+XDD1 D1 D1D VDD VSS ctrl_dly
+XDD2 D2 D2D VDD VSS ctrl_dly
+XDD3 D3 D3D VDD VSS ctrl_dly
+XDD4 D4 D4D VDD VSS ctrl_dly
+XDD5 D5 D5D VDD VSS ctrl_dly
+XDD6 D6 D6D VDD VSS ctrl_dly
+XDD7 D7 D7D VDD VSS ctrl_dly
+XDD8 D8 D8D VDD VSS ctrl_dly
+XDD9 D9 D9D VDD VSS ctrl_dly
+XDD10 D10 D10D VDD VSS ctrl_dly
+XDD11 D11 D11D VDD VSS ctrl_dly
+XDD12 D12 D12D VDD VSS ctrl_dly
+XDD13 D13 D13D VDD VSS ctrl_dly
+XDD14 D14 D14D VDD VSS ctrl_dly
+XDD15 D15 D15D VDD VSS ctrl_dly
+XRD0 D0D D0Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD1 D1D D1Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD2 D2D D2Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD3 D3D D3Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD4 D4D D4Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD5 D5D D5Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD6 D6D D6Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD7 D7D D7Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD8 D8D D8Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD9 D9D D9Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD10 D10D D10Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD11 D11D D11Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD12 D12D D12Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD13 D13D D13Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD14 D14D D14Q CLK CPB1 CKD1 VDD VSS ctrl_dff
+XRD15 D15D D15Q CLK CPB1 CKD1 VDD VSS ctrl_dff
 
 * ENABLE REGISTERS
 XCE1 CE CE1 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
 XCE2 CE1 CE2 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
 XCE3 CE2 CE3 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
 XCE4 CE3 CE4 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XRCE CE4 CEQ CLK CPB2 CKD2 VDD VSS ctrl_dff
+XRCE CE4 CEQ CLK CPB1 CKD1 VDD VSS ctrl_dff
+XDWE WE WED VDD VSS ctrl_dly
+XRWE WED WER CLK CPB1 CKD1 VDD VSS ctrl_dff
 
 * ACTIVE STATE
 * ACT is CE at this rise and the last one. CEQ is still the old sample when
@@ -95,120 +143,12 @@ XACN CE2 CEQ ACTDB VDD VSS ctrl_nand2 wn=0.42 nn=1 wp=1 np=1
 XACI ACTDB ACTD VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRAC ACTD ACT CLK CPB2 CKD2 VDD VSS ctrl_dff
 XACB ACT ACTB VDD VSS ctrl_inv wn=2 nn=1 wp=3 np=4
-XACH ACT WHG VDD VSS ctrl_inv wn=2 nn=1 wp=8 np=10
-XACP ACTB ACTP VDD VSS ctrl_inv wn=2 nn=1 wp=3 np=4
-
-* CLOCK GATE
-* The latch is open while CLK is high, and the gated clocks are CLK or not EL,
-* so they stop high with every master closed. CEQ moves only in the high
-* phase, which gives no runt pulse at sleep and a full first edge at wake.
-XLN CEQ CKD2 EL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XLP CEQ CPB2 EL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XLI EL ELB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XLF ELB ELK VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XLKN ELK CPB2 EL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XLKP ELK CKD2 EL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* the latch node drives only its own gates, away from the clock swing
-XLB1 ELB ENP VDD VSS ctrl_inv wn=2 nn=1 wp=4 np=4
-XLB2 ENP ENN VDD VSS ctrl_inv wn=4 nn=2 wp=8 np=8
-
-* REGISTER SUPPLY
-* The input delays, the input registers and the clock NOR sit on
-* VDDC, which is off in standby, so their off PMOS do not leak. The register
-* outputs are then held low, and VDDC comes back in the wake cycle. The header
-* collapses VDDC in standby, so it is long to leak little with VDD across it.
-XHD VDDC ENN VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.17 nf=192 ad=38.88 as=39.15 pd=395.6 ps=398.2
-
-* REGISTER CLOCKS
-XCB1 CLK ENN CPB1 VDDC VSS ctrl_nor2 wn=8 nn=4 wp=48 np=48
-XCD1 CPB1 CKD1 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
-XCPN CLK ENP CP1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XCPP CLK ENN CP1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XCPH CP1 ENP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-
-* OUTPUT CLOCK
-* The output register samples SO about 10 ns after CLK rise at ss, because
-* there the read ends only about 15 ns before the rise. SO holds until PRE_N
-* falls, and PRE_N waits for CKD3.
-XOD1 CLK ENN OD1 VDD VSS ctrl_nor2 wn=1 nn=1 wp=2 np=2
-XOD2 OD1 OD2 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XOD3 OD2 OD3 VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XOD4 OD3 CLKD VDD VSS ctrl_inv wn=4 nn=2 wp=8 np=8
-XCB3 CLKD CPB3 VDDC VSS ctrl_inv wn=8 nn=4 wp=16 np=20
-XCD3 CPB3 CKD3 VDD VSS ctrl_inv wn=2 nn=1 wp=16 np=20
-
-* ADDRESS REGISTER
-XDA0 A0 A0D VDDC VSS ctrl_dly
-XDA1 A1 A1D VDDC VSS ctrl_dly
-XDA2 A2 A2D VDDC VSS ctrl_dly
-XDA3 A3 A3D VDDC VSS ctrl_dly
-XRA0 A0D AQ0 CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRA1 A1D AQ1 CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRA2 A2D AQ2 CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRA3 A3D AQ3 CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-
-* DATA REGISTER
-XDD0 D0 D0D VDDC VSS ctrl_dly
-XDD1 D1 D1D VDDC VSS ctrl_dly
-XDD2 D2 D2D VDDC VSS ctrl_dly
-XDD3 D3 D3D VDDC VSS ctrl_dly
-XDD4 D4 D4D VDDC VSS ctrl_dly
-XDD5 D5 D5D VDDC VSS ctrl_dly
-XDD6 D6 D6D VDDC VSS ctrl_dly
-XDD7 D7 D7D VDDC VSS ctrl_dly
-XDD8 D8 D8D VDDC VSS ctrl_dly
-XDD9 D9 D9D VDDC VSS ctrl_dly
-XDD10 D10 D10D VDDC VSS ctrl_dly
-XDD11 D11 D11D VDDC VSS ctrl_dly
-XDD12 D12 D12D VDDC VSS ctrl_dly
-XDD13 D13 D13D VDDC VSS ctrl_dly
-XDD14 D14 D14D VDDC VSS ctrl_dly
-XDD15 D15 D15D VDDC VSS ctrl_dly
-XRD0 D0D D0Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD1 D1D D1Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD2 D2D D2Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD3 D3D D3Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD4 D4D D4Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD5 D5D D5Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD6 D6D D6Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD7 D7D D7Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD8 D8D D8Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD9 D9D D9Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD10 D10D D10Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD11 D11D D11Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD12 D12D D12Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD13 D13D D13Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD14 D14D D14Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XRD15 D15D D15Q CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-
-* REGISTER CLAMPS
-XKA0 AQ0 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKA1 AQ1 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKA2 AQ2 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKA3 AQ3 ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD0 D0Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD1 D1Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD2 D2Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD3 D3Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD4 D4Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD5 D5Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD6 D6Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD7 D7Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD8 D8Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD9 D9Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD10 D10Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD11 D11Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD12 D12Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD13 D13Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD14 D14Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKD15 D15Q ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKW WER ENN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * WRITE STATE
-XDWE WE WED VDDC VSS ctrl_dly
-XRWE WED WER CP1 CPB1 CKD1 VDDC VSS ctrl_dff
-XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=1 nn=1 wp=2 np=2
-XWQI WEQB WEQ VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=2 nn=1 wp=4 np=4
+* WEQ carries two select gates in each of the 16 write drivers, about 200 fF,
+* and must settle within the high phase at sf
+XWQI WEQB WEQ VDD VSS ctrl_inv wn=4 nn=2 wp=24 np=24
 
 * READ SELECT
 * RD is late on purpose: it must not move before the output masters close.
@@ -222,64 +162,50 @@ XRS3 RD2 RD VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 XRS4 RD RDB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
 
 * PRECHARGE
-* GCK is high only while CLK is high in an access, so PRE_N rests high in
-* standby and the keepers hold the bitlines. Its fall at CLK fall is an NMOS
-* edge from CKX. PRE_N may fall only once WLEN is low and CKD3 is high, so
-* the output masters have closed before SO collapses.
-XCXP CKX CLK VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=48 ad=6.48 as=6.75 pd=60.96 ps=63.5
-XCXA CKX ACTP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
-XCXN CKX CLK cx VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
-XCXM cx ACTP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
-* GCK rests low, so its pull-up is slightly long to leak less. Its rise is
-* not critical.
-XGU GCK CKX VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.16 nf=16 ad=2.16 as=2.43 pd=20.32 ps=22.86
-XGD GCK CKX VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd=31.35 ps=31.35
-XPU PRE_N GCK VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=96 ad=12.96 as=13.23 pd=121.92 ps=124.46
-XPD1 PRE_N WLENL np1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.35 as=1.35 pd=11.35 ps=11.35
-XPD2 np1 GCK np2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.35 as=1.35 pd=11.35 ps=11.35
-XPD3 np2 CKD3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.35 as=1.35 pd=11.35 ps=11.35
+* GCK is the only stage between CLK and the 144 um PRE_N driver, and its
+* fall is an NMOS edge. PRE_N may fall only once WLEN is low and CKD3 is
+* high, so the output masters have closed before SO collapses.
+XCX CLK CKX VDD VSS ctrl_inv wn=4 nn=2 wp=40 np=52
+XCY CLK CKY VDD VSS ctrl_inv wn=4 nn=2 wp=12 np=16
+XGU GCK CKY VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=40 ad=4.428 as=4.428 pd=43.87 ps=43.87
+XGA GCK ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XGD1 GCK CKX ng1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd=31.35 ps=31.35
+XGD2 ng1 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.05 as=4.05 pd=31.35 ps=31.35
+XPU PRE_N GCK VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=192 ad=19.54 as=19.54 pd=196.9 ps=196.9
+XPD1 PRE_N WLENL np1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD2 np1 GCK np2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD3 np2 CKD3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XPD4 PRE_N ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * PRECHARGE REPLICA
 * RDY is a copy of the PRE_N driver on the same gate. WG waits for RDY and
 * PRE_N, which keeps PRE_N above 90% of VDD before WLEN passes 10%.
-XYU RDY GCK VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.24 as=3.51 pd=30.48 ps=33.02
-XYN RDY GCK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XYU RDY GCK VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=46 ad=4.966 as=4.966 pd=49.47 ps=49.47
+XYD1 RDY CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XYD2 RDY ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * WORDLINE ENABLE
-* CKN is high only while CLK is low in an access. At CLK rise it cuts the
-* pull-down of WG at once, so XEU3 turns the driver off before XWC pulls
-* WLEN down and the two overlap only briefly. Its fall at CLK fall runs beside
-* GCK and RDY and is not on the critical path.
-XCNP CKN CLK cn VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.24 as=3.51 pd=30.48 ps=33.02
-XCNA cn ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.24 as=3.51 pd=30.48 ps=33.02
-XCNN CKN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XCNM CKN ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XEU1 WG RDY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=10 ad=1.08 as=1.08 pd=11 ps=11
+* At CLK rise XWC pulls WLEN down straight from the pin at sf, and XEU3
+* turns the driver off early at fs, where XWC alone loses to the PMOS.
+XEU1 WG RDY VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
 XEU2 WG PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XEU3 WG CKX VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.81 as=1.08 pd=7.62 ps=10.16
-XEU4 WG ACTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XED1 WG RDY ne1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.43 as=2.43 pd=18.81 ps=18.81
-XED2 ne1 PRE_N ne2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.43 as=2.43 pd=18.81 ps=18.81
-XED3 ne2 CKN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.43 as=2.43 pd=18.81 ps=18.81
-* WLEN rests low, so its pull-up sits under a header that only an access
-* turns on, and the two off PMOS in series leak little in standby. The
-* write enables, which rest low too, share the header.
-XWH WH WHG VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=160 ad=17.28 as=17.28 pd=172.8 ps=172.8
-XWU WLEN WG WH VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=60 ad=6.48 as=6.48 pd=64.8 ps=64.8
-XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWK WLEN ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XEU3 WG CKY VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=10 ad=1.188 as=1.188 pd=11.77 ps=11.77
+XED1 WG RDY ne1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XED2 ne1 PRE_N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XWU WLEN WG VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=128 ad=13.06 as=13.06 pd=131.6 ps=131.6
+XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
+XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=2.43 as=2.43 pd=18.81 ps=18.81
 XWLL WLEN WLENL VDD VSS ctrl_inv wn=0.42 nn=1 wp=3 np=4
 
-* WRITE ENABLES
-* WBOOST, WSTART and WEN are WLEN and WEQ, each on its own driver
+* WRITE BOOST
 XBN WLEN WEQ WBB VDD VSS ctrl_nand2 wn=2 nn=1 wp=2 np=2
-XBOP WBOOST WBB WH VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.81 as=1.08 pd=7.62 ps=10.16
-XBON WBOOST WBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XSOP WSTART WBB WH VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XSON WSTART WBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XENP WEN WBB WH VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=6 ad=0.81 as=1.08 pd=7.62 ps=10.16
-XENN WEN WBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
+
+* WRITE START
+* WSTART rises with WBOOST. The delay line and the write driver take 10 to 20 ns
+* at the cold corners before WWLB or WWLA moves, by which time the boosted
+* wordline is up, and a replica of the wordline rise made the pulse too late at sf.
+XSO WBB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
 
 * OUTPUT REGISTER
 XQ0 SO0 Q0 RD RDB CLKD CPB3 CKD3 VDD VSS ctrl_obit

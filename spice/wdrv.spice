@@ -1,98 +1,152 @@
 * column write driver with the negative WWLB assist generator
-.subckt wdrv D WEN WP AR0 AR1 BL WWLA WWLB VDD VSS
+
+* LOGIC CELLS
+* PMOS in 1 um fingers, because a narrow PMOS carries almost nothing at sf, 0 C
+.subckt wdrv_inv A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+.ends wdrv_inv
+
+.subckt wdrv_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+.ends wdrv_nand2
+
+.subckt wdrv_inv_strong A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+.ends wdrv_inv_strong
+
+.subckt wdrv_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+.ends wdrv_nand3
+
+.subckt wdrv D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD VSS
 
 * WRITE DECODE
-XAPE A WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XAPD A D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XANE A WEN a_mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XAND a_mid D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XDP d_n D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.17 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XDN d_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XZPE Z WEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XZPD Z d_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XZNE Z WEN z_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XZND z_mid d_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XW1P w1 A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XW1N w1 A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-* w0 rests low, so its pull-up has a longer channel to leak less at ff, 70 C
-XW0P w0 Z VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XW0N w0 Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* The write-1 select has wide NMOS, because at fs its fall starts the ground phase.
+XUPA up_n WE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUPB up_n WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUPC up_n D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XUNA up_n WE up_mid1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XUNB up_mid1 WLEN up_mid2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XUNC up_mid2 D VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XOP one up_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XON one up_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XOBP up_b one VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XOBN up_b one VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+Xdata D d_n VDD VSS wdrv_inv
+Xdown WE WLEN d_n down_n VDD VSS wdrv_nand3
+Xdown_buf down_n down VDD VSS wdrv_inv
+Xsel0 AS0 as0_n VDD VSS wdrv_inv
+Xsel1 AS1 as1_n VDD VSS wdrv_inv
 
 * BITLINE DRIVER
-XBLP BL A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=3 ad=0.45 as=0.45 pd=4.413 ps=4.413
-XBLN BL w0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
+* pull-up only has to hold BL against the selected cell until WWLB cuts its read path
+XBLP BL up_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.08 as=1.35 pd=10.16 ps=12.7
+* pull-down sized for write-0 through PG at fs and sf
+XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=6.54 ps=13.08
 
-* PULSE INPUT
-XWPP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWPN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XWBP wpb wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.17 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XWBN wpb wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* LOCAL PULSE BUFFER
+* WP is shared by the 16 write drivers, so each one buffers it for its own
+* gates. Without it the delay line sees about 600 fF and WP comes after WLEN at ss.
+XWIP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * WWLA PULSE
-XZAP zero_n w0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
-XZBP zero_n wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.135 as=0.135 pd=1.54 ps=1.54
-XZAN zero_n w0 zero_mid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
-XZBN zero_mid wpb VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
-* L 0.16 trades the standby leakage of this resting-off PMOS against its rise at sf
-XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.16 ad=0.324 as=0.324 pd=2.94 ps=2.94
-XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.216 as=0.216 pd=2.14 ps=2.14
+Xzero wp_local down zero_n VDD VSS wdrv_nand2
+* 16 PUL2 gates and the wire, about 30 fF
+XWAP WWLA zero_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
+XWAN WWLA zero_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
-* GROUND SWITCH GATE
-* low rises once WWLB is near ground. The ground switch stays on into WP until
-* then, so that a late ground phase at fs delays the kick instead of losing it.
-XLP low WWLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XLN low WWLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XXAP x wpb VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XXBP x low VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XXAN x wpb x_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XXBN x_mid low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XGAP gn w1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XGBP gn x VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XGAN gn w1 gn_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XGBN gn_mid x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XGP g gn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XGN g gn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XBP B g VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.162 as=0.162 pd=1.74 ps=1.74
-XBN B g VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* WWLB PULL-UP
+* Off for the whole access phase of a write-1 and back on when WLEN falls, so
+* the slow PMOS edges of the restore fall in the precharge phase.
+XMPU WWLB one VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 pd=40.64 ps=43.18
 
-* PULL-UP GATE
-* P rises with A, two stages before the ground switch turns on, and falls only
-* once B shows the ground switch off. In between it is held by its own charge.
-XPP P A VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.16 ad=0.324 as=0.324 pd=2.94 ps=2.94
-XPNA P A p_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPNB p_mid B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+* GROUND SWITCH
+* WWLB is grounded from WLEN rise until the kick fires. The gate is a NOR, so
+* that at the kick its pull-down never fights a pull-up that is still on.
+XGPA ground_mid up_b VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
+XGPB ground fire ground_mid VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
+XGNA ground up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XGNB ground fire VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+* With its gate at 0 and WWLB at -0.3 V this device leaks about 10 nA/um at ff,
+* 70 C. It is 48 um because the ground phase is NMOS-limited at fs.
+XMG WWLB ground VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=7.02 as=7.02 pd=55.51 ps=55.51
 
-* WWLB SWITCHES
-XPU WWLB P VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=5 ad=0.729 as=0.729 pd=7.02 ps=7.02
-XG WWLB g VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=0.81 as=0.81 pd=7.62 ps=7.62
+* GROUND REPLICA
+* R copies the WWLB discharge at a third of its speed (2 um against 48 um, 45 fF
+* against about 350 fF), so that when the inverter on R trips, at any corner,
+* WWLB is already at ground and the kick is not lost.
+XRP replica one VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XRN replica ground VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XRC replica VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XRDP grounded replica VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XRDN grounded replica VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
-* KICK
-* Set once the ground switch is off with WWLB low and WP high, two stages
-* before the plates fall. Cleared only when the write ends, so that the plates
-* stay low while the ground switch restores WWLB, and held by its own charge
-* in between.
-XKPA kick_a A VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XKPB kick_b x kick_a VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2025 as=0.2025 pd=2.04 ps=2.04
-XKPC kick g kick_b VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XKNA kick A kick_c VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XKNB kick_c B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* FIRE
+* wide NMOS, because at fs this edge sets when the kick starts
+XFPA fire_n wp_local VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XFPB fire_n grounded VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XFNA fire_n wp_local fire_mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XFNB fire_mid grounded VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XKP fire fire_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XKN fire fire_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* The plates follow two stages later, so that the ground switch is off before
+* they fall. Otherwise part of the kick drains through it.
+XK2P fire_b fire VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XK2N fire_b fire VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XK3P plate_fire fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XK3N plate_fire fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * PLATE DRIVERS
-* A plate pull-down whose rail (AR0, AR1) is high stays off, so that plate
-* floats during the kick and loads WWLB with its junctions only.
-XPLBP plate_base kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPLBN plate_base kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPL0P plate0 kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPL0N plate0 kick AR0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPL1P plate1 kick VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPL1N plate1 kick AR1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2 as=0.4 pd=2.3 ps=4.6
+* Selected plates sit at VDD and fall with fire. Plates that are not selected
+* stay at ground. WWLB falls long before the kick, so the plate pull-ups have
+* time to recover the dip that it couples onto them.
+XPBP plate_base plate_fire VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XPBN plate_base plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
+XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP0B plate0 plate_fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP0N plate0 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.215 as=1.215 pd=9.81 ps=9.81
+XP0S plate0 as0_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
+XP1B plate1 plate_fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
+XP1N plate1 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
+XP1S plate1 as1_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
 * COUPLING UNITS
-* two units always, one more with AS0 and three more with AS1
-XCB1 WWLB plate_base sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
-XCB2 WWLB plate_base sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
-XC01 WWLB plate0 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
-XC11 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
-XC12 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
-XC13 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37
+* Code n kicks 3 + 2n of the 20 units on WWLB. Units that are not selected keep their plate at
+* ground, so the total MIM is the same at every code and the ratio does not follow the MIM corner.
+XCB1 WWLB plate_base sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCB2 WWLB plate_base sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCB3 WWLB plate_base sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC01 WWLB plate0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC02 WWLB plate0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC11 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC12 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC13 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XC14 WWLB plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+
+* GROUNDED UNITS
+XCG1 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG2 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG3 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG4 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG5 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG6 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG7 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG8 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG9 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG10 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
+XCG11 WWLB VSS sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45
 .ends wdrv

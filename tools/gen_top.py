@@ -12,22 +12,22 @@ RAILS = ("VDDCOL", "VDDROW", "VDDWD", "VDDDL", "VDDCT")
 BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
                  "VDDDL": "dline", "VDDCT": "ctrl"}
 
-# Assist select lines from asdec to every write driver
-SELECTS = ("AR0", "AR1")
 
-# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. The
-# bitline, WWLA, WWLB and the wordlines over the array are in the extracted column.
+# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
+# is taken as 4.5 um along the wordline and 3.5 um along the bitline.
 WIRE_FF = {
-    "WL": 3,       # driver strap from the decoder to the first column
+    "WL": 14,      # 16 cells of 4.5 um plus the driver strap
+    "BL": 10,      # 16 cells of 3.5 um plus precharge and sense
+    "WWLA": 10,
+    "WWLB": 10,
     "SO": 8,       # column foot to the output register
     "PRE_N": 14,   # across 16 columns
-    "WLEN": 15,    # to the decoder and the delay line
-    "WEN": 30,     # across the 16 write drivers
+    "WLEN": 30,    # to the decoder, 16 write drivers and the delay line
     "WP": 15,      # delay line to 16 write drivers
-    "ASEL": 15,
+    "WEQ": 15,
     "DQ": 8,
     "AQ": 8,
-    "SHORT": 5,    # WEQ, CEQ, WBOOST, WSTART
+    "SHORT": 5,    # CEQ, WBOOST, WSTART
 }
 
 
@@ -49,22 +49,18 @@ def core():
         "",
         "* CONTROL",
         f"XCTRL CLK CE WE {words(a)} {words(d)} {words(so)} {words(aq)} WEQ {words(dq)} "
-        f"CEQ PRE_N WLEN WEN WBOOST WSTART {words(q)} VDDCT VSS ctrl",
+        f"CEQ PRE_N WLEN WBOOST WSTART {words(q)} VDDCT VSS ctrl",
         "",
         "* ROW DECODER",
         f"XROW {words(aq)} WLEN WBOOST {words(wl)} VDDROW VSS rowdec",
         "",
         "* PULSE DELAY LINE",
-        "* its bias runs only in write cycles",
-        "XDLINE WSTART WLEN PW0 PW1 PW2 WEQ WP VDDDL VSS dline",
-        "",
-        "* ASSIST DECODE",
-        f"XASDEC AS0 AS1 {words(SELECTS)} VDDWD VSS asdec",
+        "XDLINE WSTART WLEN PW0 PW1 PW2 CEQ WP VDDDL VSS dline",
         "",
         "* WRITE DRIVERS AND COLUMNS",
     ]
     for bit in range(BITS):
-        lines.append(f"XWD{bit} D{bit}Q WEN WP {words(SELECTS)} BL{bit} WWLA{bit} WWLB{bit} VDDWD VSS wdrv")
+        lines.append(f"XWD{bit} D{bit}Q WEQ WLEN WP AS0 AS1 BL{bit} WWLA{bit} WWLB{bit} VDDWD VSS wdrv")
         lines.append(f"XCOL{bit} BL{bit} {words(wl)} WWLA{bit} WWLB{bit} PRE_N SO{bit} VDDCOL VSS column")
     lines += [
         "",
@@ -97,15 +93,14 @@ def wire_nets():
     for word in range(WORDS):
         nets.append((f"WL{word}", WIRE_FF["WL"]))
     for bit in range(BITS):
-        nets.append((f"SO{bit}", WIRE_FF["SO"]))
+        for name in ("BL", "WWLA", "WWLB", "SO"):
+            nets.append((f"{name}{bit}", WIRE_FF[name]))
         nets.append((f"D{bit}Q", WIRE_FF["DQ"]))
     for index in range(4):
         nets.append((f"AQ{index}", WIRE_FF["AQ"]))
-    for name in ("PRE_N", "WLEN", "WEN", "WP"):
+    for name in ("PRE_N", "WLEN", "WP", "WEQ"):
         nets.append((name, WIRE_FF[name]))
-    for name in SELECTS:
-        nets.append((name, WIRE_FF["ASEL"]))
-    for name in ("WEQ", "CEQ", "WBOOST", "WSTART"):
+    for name in ("CEQ", "WBOOST", "WSTART"):
         nets.append((name, WIRE_FF["SHORT"]))
     return nets
 

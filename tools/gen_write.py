@@ -42,10 +42,11 @@ def body(pw, assist, others, figures):
     boost = [(0, 0), (start1 + BOOST_DELAY, 1), (stop1, 0), (start2 + BOOST_DELAY, 1), (stop2, 0)]
     begin = [(0, 0), (start1 + START_DELAY, 1), (stop1, 0), (start2 + START_DELAY, 1), (stop2, 0)]
     data = [(0, 1), (stop1 + 50, 0)]
-    for name, events in (("PRE_N", pre), ("WLEN", enable), ("WEN", enable), ("WBOOST", boost),
+    for name, events in (("PRE_N", pre), ("WLEN", enable), ("WBOOST", boost),
                          ("WSTART", begin), ("D", data)):
         lines.append(f"V{name} {name}_SRC 0 pwl({ramp(events)})")
         lines.append(f"R{name} {name}_SRC {name} 1k")
+    lines.append("VWE WE 0 {vdd}")
     lines.append("VCE CE 0 {vdd}")
     lines.append("")
     lines.append("* TRIM CODES")
@@ -62,14 +63,15 @@ def body(pw, assist, others, figures):
         "* twelve wordlines held low",
         f"XROW VDD 0 0 0 VDD WLEN WBOOST {group} VDD 0 wlgroup",
         "XDLINE WSTART WLEN PW0 PW1 PW2 CE WP VDD 0 dline",
-        "XAS AS0 AS1 AR0 AR1 VDD 0 asdec",
-        "XWD D WEN WP AR0 AR1 BL WWLA WWLB VDD 0 wdrv",
+        "XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv",
         f"XCOL BL {wordlines} WWLA WWLB PRE_N SO VDD 0 column",
         "",
         "* LOADS",
-        "* the other 15 columns on word 0, lumped: a 1.8 um pass gate (about 3.4 fF)",
-        "* and 2.35 fF of wordline over each drawn column",
-        "CWL0 WL0 0 86f",
+        "* the other 15 columns on word 0 are lumped as their pass-gate capacitance",
+        "CWL0 WL0 0 44f",
+        "CBL BL 0 10f",
+        "CWWLA WWLA 0 10f",
+        "CWWLB WWLB 0 10f",
         "CWP WP 0 40f",
         "CSO SO 0 10f",
         "",
