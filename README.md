@@ -34,8 +34,8 @@ CI on this build prints every row again.
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | CI, schematic | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | CI, schematic | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | CI, schematic cell | met |
-| standby_current | at most 2 uA | 9.18 uA | ff, 0.85 V, 70 C | CI, schematic | unmet |
-| active_current | at most 10 uA | 66.1 uA writing 0xFFFF | tt, 0.8 V | CI, schematic | unmet |
+| standby_current | at most 2 uA | 9.18 uA | ff, 0.85 V, 70 C | standby, schematic | unmet |
+| active_current | at most 10 uA | 66.1 uA writing 0xFFFF | tt, 0.8 V | power, schematic | unmet |
 | assist_floor | at least -350 mV | -325.3 mV | fs, 0.85 V, 70 C | assist, schematic | met |
 | pulse_startup | at most 5 % | 4.4 % | sf (the figure is now the magnitude) | startup | met |
 | model_access | at most 15 % | no model yet | | model | not built |
@@ -67,6 +67,36 @@ Planted faults:
 | tests/faults/short_grounded_mim.patch | too few grounded MIM units on WWLB | assist_floor |
 | tests/faults/bitline_contacts_on_track.patch | the pass gate's bitline contacts drawn one track from the gate, which adds junction on the bitline | column_read (35.7 ns at fs) |
 
+## Power by block
+
+The standby testbench feeds each block from its own source (ff, 0.85 V, 70 C, CLK running,
+CE low), and these figures are from its run on this build (schematic, `signoff sim`). The
+budgets are the plan's.
+
+| block | standby | budget |
+|---|---|---|
+| column x16 | 0.74 uA | 0.75 uA |
+| rowdec | 0.90 uA | 0.15 uA |
+| wdrv x16 | 3.48 uA | 0.30 uA |
+| dline | 0.05 uA | 0.05 uA |
+| ctrl | 4.01 uA | 0.25 uA |
+| total | 9.18 uA | 1.5 uA (limit 2 uA) |
+
+The power testbench does the same at tt, 0.8 V, 27 C, PW 7, AS 3, and gives each block's
+charge per write-and-read pair for each data pattern (schematic, `signoff sim` on this build).
+10 uA is 4.0 pC per pair.
+
+| block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
+|---|---|---|---|---|
+| column x16 | 0.00 pC | 1.81 pC | 0.88 pC | 0.1, 1.4 pC |
+| rowdec | 0.50 pC | 0.51 pC | 0.50 pC | 0.45 pC |
+| wdrv x16 | 20.93 pC | 1.33 pC | 11.16 pC | 2.5, 0.6 pC |
+| dline | 0.41 pC | 0.41 pC | 0.41 pC | 0.1 pC |
+| ctrl | 4.61 pC | 4.17 pC | 4.51 pC | 0.45 pC |
+| total | 26.45 pC (66.1 uA) | 8.22 pC (20.6 uA) | 17.46 pC (43.6 uA) | 3.6, 3.0 pC |
+
+The same run read back every word with 0 bit errors, and macro_corners at ss on this build
+read 0 of 80 bits wrong.
 ## Layout
 
 | figure | value |
