@@ -111,8 +111,7 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     end = rise(len(cycles)) + PERIOD if checks else rise(len(cycles))
     end = max([end] + [stop for _, _, stop in windows])
     split = bool(windows)
-    signals = (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
-               + [f"Q{i}" for i in range(BITS)] + ["PW0", "PW1", "PW2", "AS0", "AS1"])
+    signals = gen_top.signal_pins()
     lines = [title, "", "* SUPPLY"]
     if split:
         lines.append("* one source for each block, all at the same voltage")
@@ -169,7 +168,7 @@ def window_measures(name, start, stop):
     windows of whole write-and-read pairs each block's charge per pair in pC."""
     lines = []
     total = []
-    pairs = round((stop - start) / (2 * PERIOD))
+    pair_us = (stop - start) / round((stop - start) / (2 * PERIOD)) * 1e6
     for rail in gen_top.RAILS:
         block = gen_top.BLOCK_OF_RAIL[rail]
         lines.append(f"meas tran {name}_{block}_a avg i(V{rail}) from={start * 1e9:.1f}n to={stop * 1e9:.1f}n")
@@ -177,13 +176,13 @@ def window_measures(name, start, stop):
         lines.append(f"echo \"i_{name}_{block}_ua = $&i_{name}_{block}_ua\"")
         if name != "standby":
             charge = f"q_{name}_{block}_pc"
-            lines.append(f"let {charge} = i_{name}_{block}_ua*{(stop - start) / pairs * 1e6:.4g}")
+            lines.append(f"let {charge} = i_{name}_{block}_ua*{pair_us:.4g}")
             lines.append(f"echo \"{charge} = $&{charge}\"")
         total.append(f"i_{name}_{block}_ua")
     lines.append(f"let i_{name}_ua = {' + '.join(total)}")
     lines.append(f"echo \"i_{name}_ua = $&i_{name}_ua\"")
     if name != "standby":
-        lines.append(f"let q_{name}_pc = i_{name}_ua*{(stop - start) / pairs * 1e6:.4g}")
+        lines.append(f"let q_{name}_pc = i_{name}_ua*{pair_us:.4g}")
         lines.append(f"echo \"q_{name}_pc = $&q_{name}_pc\"")
     return lines
 

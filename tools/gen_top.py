@@ -8,9 +8,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Each block has its own rail in ram16x16_core, so that the power and standby
 # testbenches can feed each one from its own source. ram16x16 ties them to VDD.
-RAILS = ("VDDCOL", "VDDROW", "VDDWD", "VDDDL", "VDDCT")
 BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
                  "VDDDL": "dline", "VDDCT": "ctrl"}
+RAILS = tuple(BLOCK_OF_RAIL)
 
 
 # Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
@@ -35,6 +35,12 @@ def words(names):
     return " ".join(names)
 
 
+def signal_pins():
+    """The macro's signal pins in port order, ahead of its supplies."""
+    return (["CLK", "CE", "WE"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]
+            + [f"Q{i}" for i in range(BITS)] + ["PW0", "PW1", "PW2", "AS0", "AS1"])
+
+
 def core():
     a = [f"A{i}" for i in range(4)]
     d = [f"D{i}" for i in range(BITS)]
@@ -43,7 +49,7 @@ def core():
     aq = [f"AQ{i}" for i in range(4)]
     dq = [f"D{i}Q" for i in range(BITS)]
     wl = [f"WL{i}" for i in range(WORDS)]
-    pins = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1"] + list(RAILS) + ["VSS"]
+    pins = signal_pins() + list(RAILS) + ["VSS"]
     lines = [
         f".subckt ram16x16_core {words(pins)}",
         "",
@@ -72,10 +78,7 @@ def core():
 
 
 def top():
-    a = [f"A{i}" for i in range(4)]
-    d = [f"D{i}" for i in range(BITS)]
-    q = [f"Q{i}" for i in range(BITS)]
-    signals = ["CLK", "CE", "WE"] + a + d + q + ["PW0", "PW1", "PW2", "AS0", "AS1"]
+    signals = signal_pins()
     lines = ["* ram16x16 top level, typed out by tools/gen_top.py", ""]
     lines += core()
     lines += [
