@@ -132,7 +132,10 @@ of them may start together, so `make test` runs `signoff run -j 5`. The last who
 sampled in this session was made on a clean clone with an empty HOME, on commit f17812c (the
 reworked periphery), and was stopped after 30 minutes once macro_corners had failed at ss
 and sf. Its peak was 20.2 GB with five whole-macro runs at once, sampled from MemAvailable
-every 5 s, which is above the 20 GB budget. The first build's whole run took 34 minutes on
+every 5 s, which is above the 20 GB budget. A clean-clone run of this build (commit d9aa9e8) was
+sampled the same way for its first 11 minutes, with five whole-macro runs at once, and
+peaked at 20.1 GB used of 24.7 GB. It was ended with the session before it finished, so its
+time is not recorded here. The first build's whole run took 34 minutes on
 8 cores and 220 core-minutes, and this build runs the same simulations with one thread each
 and at most five at once. CI prints its own time (`CI took N s`). The extracted column
 doubles the time of a column testbench (2.6 s against 1.5 s for one write at tt), which
