@@ -1,9 +1,10 @@
-dline pulse width at every code, bias current, WLEN cut and standby leakage
+dline pulse width at every code, idle current, charge per write, WLEN cut and standby leakage
 
 * SUPPLIES
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
 VDDL VDDL 0 {vdd}
+VDDP VDDP 0 {vdd}
 VLO LO 0 0
 VHI HI 0 {vdd}
 
@@ -21,7 +22,7 @@ VWS WSS 0 pwl(0 0 128n 0 130n {vdd} 200n {vdd} 202n 0)
 RWS WSS WSTART 1k
 
 * GENERATORS
-* code 0 and the standby copy have their own supplies for the current figures
+* codes 0 and 7 and the standby copy have their own supplies for the current figures
 X0 WSTART WLEN LO LO LO CE WP0 VDDB 0 dline
 X1 WSTART WLEN HI LO LO CE WP1 VDD 0 dline
 X2 WSTART WLEN LO HI LO CE WP2 VDD 0 dline
@@ -29,23 +30,24 @@ X3 WSTART WLEN HI HI LO CE WP3 VDD 0 dline
 X4 WSTART WLEN LO LO HI CE WP4 VDD 0 dline
 X5 WSTART WLEN HI LO HI CE WP5 VDD 0 dline
 X6 WSTART WLEN LO HI HI CE WP6 VDD 0 dline
-X7 WSTART WLEN HI HI HI CE WP7 VDD 0 dline
+X7 WSTART WLEN HI HI HI CE WP7 VDDP 0 dline
 XC WSTART WLCUT HI HI HI CE WPC VDD 0 dline
 XL LO LO HI HI HI CEOFF WPL VDDL 0 dline
 
 * LOADS
-CL0 WP0 0 40f
-CL1 WP1 0 40f
-CL2 WP2 0 40f
-CL3 WP3 0 40f
-CL4 WP4 0 40f
-CL5 WP5 0 40f
-CL6 WP6 0 40f
-CL7 WP7 0 40f
-CLC WPC 0 40f
-CLL WPL 0 40f
+* 16 minimum write-driver gates and 15 fF of wire
+CL0 WP0 0 47f
+CL1 WP1 0 47f
+CL2 WP2 0 47f
+CL3 WP3 0 47f
+CL4 WP4 0 47f
+CL5 WP5 0 47f
+CL6 WP6 0 47f
+CL7 WP7 0 47f
+CLC WPC 0 47f
+CLL WPL 0 47f
 
-.save v(VDD) v(WSTART) v(WLCUT) v(WP0) v(WP1) v(WP2) v(WP3) v(WP4) v(WP5) v(WP6) v(WP7) v(WPC) i(VDDB) i(VDDL)
+.save v(VDD) v(WSTART) v(WLCUT) v(WP0) v(WP1) v(WP2) v(WP3) v(WP4) v(WP5) v(WP6) v(WP7) v(WPC) i(VDDB) i(VDDL) i(VDDP)
 .tran 0.1n 240n
 
 .control
@@ -54,14 +56,17 @@ run
 let half = v(VDD)[0]/2
 meas tran ibias avg i(VDDB) from=40n to=95n
 meas tran ileak avg i(VDDL) from=40n to=240n
+meas tran qwrite integ i(VDDP) from=0n to=240n
 meas tran start trig v(WSTART) val=$&half rise=1 targ v(WP0) val=$&half rise=1
 meas tran cut trig v(WLCUT) val=$&half fall=1 targ v(WPC) val=$&half fall=1
 let ibias_ua = -ibias*1e6
 let ileak_na = -ileak*1e9
+let charge_fc = -qwrite*1e15
 let wp_start_ns = start*1e9
 let wp_cut_ns = cut*1e9
 echo "ibias_ua = $&ibias_ua"
 echo "ileak_na = $&ileak_na"
+echo "charge_fc = $&charge_fc"
 echo "wp_start_ns = $&wp_start_ns"
 echo "wp_cut_ns = $&wp_cut_ns"
 meas tran w0 trig v(WP0) val=$&half rise=1 targ v(WP0) val=$&half fall=1

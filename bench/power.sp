@@ -90,22 +90,22 @@ CQ15 Q15 0 20f
 .include spice/ram16x16.spice
 
 * POWER-UP CONTENTS
-.ic v(xram.xcol0.x0.q)=0 v(xram.xcol0.x0.qb)={vdd} v(xram.xcol1.x0.q)=0 v(xram.xcol1.x0.qb)={vdd} v(xram.xcol2.x0.q)=0 v(xram.xcol2.x0.qb)={vdd} v(xram.xcol3.x0.q)=0 v(xram.xcol3.x0.qb)={vdd} v(xram.xcol4.x0.q)={vdd} v(xram.xcol4.x0.qb)=0 v(xram.xcol5.x0.q)={vdd} v(xram.xcol5.x0.qb)=0 v(xram.xcol6.x0.q)={vdd} v(xram.xcol6.x0.qb)=0 v(xram.xcol7.x0.q)={vdd} v(xram.xcol7.x0.qb)=0 v(xram.xcol8.x0.q)=0 v(xram.xcol8.x0.qb)={vdd} v(xram.xcol9.x0.q)=0 v(xram.xcol9.x0.qb)={vdd} v(xram.xcol10.x0.q)=0 v(xram.xcol10.x0.qb)={vdd} v(xram.xcol11.x0.q)=0 v(xram.xcol11.x0.qb)={vdd} v(xram.xcol12.x0.q)={vdd} v(xram.xcol12.x0.qb)=0 v(xram.xcol13.x0.q)={vdd} v(xram.xcol13.x0.qb)=0 v(xram.xcol14.x0.q)={vdd} v(xram.xcol14.x0.qb)=0 v(xram.xcol15.x0.q)={vdd} v(xram.xcol15.x0.qb)=0
-.ic v(xram.xcol0.x1.q)={vdd} v(xram.xcol0.x1.qb)=0 v(xram.xcol1.x1.q)={vdd} v(xram.xcol1.x1.qb)=0 v(xram.xcol2.x1.q)={vdd} v(xram.xcol2.x1.qb)=0 v(xram.xcol3.x1.q)={vdd} v(xram.xcol3.x1.qb)=0 v(xram.xcol4.x1.q)=0 v(xram.xcol4.x1.qb)={vdd} v(xram.xcol5.x1.q)=0 v(xram.xcol5.x1.qb)={vdd} v(xram.xcol6.x1.q)=0 v(xram.xcol6.x1.qb)={vdd} v(xram.xcol7.x1.q)=0 v(xram.xcol7.x1.qb)={vdd} v(xram.xcol8.x1.q)={vdd} v(xram.xcol8.x1.qb)=0 v(xram.xcol9.x1.q)={vdd} v(xram.xcol9.x1.qb)=0 v(xram.xcol10.x1.q)={vdd} v(xram.xcol10.x1.qb)=0 v(xram.xcol11.x1.q)={vdd} v(xram.xcol11.x1.qb)=0 v(xram.xcol12.x1.q)=0 v(xram.xcol12.x1.qb)={vdd} v(xram.xcol13.x1.q)=0 v(xram.xcol13.x1.qb)={vdd} v(xram.xcol14.x1.q)=0 v(xram.xcol14.x1.qb)={vdd} v(xram.xcol15.x1.q)=0 v(xram.xcol15.x1.qb)={vdd}
-.ic v(xram.xcol0.x2.q)=0 v(xram.xcol0.x2.qb)={vdd} v(xram.xcol1.x2.q)=0 v(xram.xcol1.x2.qb)={vdd} v(xram.xcol2.x2.q)=0 v(xram.xcol2.x2.qb)={vdd} v(xram.xcol3.x2.q)=0 v(xram.xcol3.x2.qb)={vdd} v(xram.xcol4.x2.q)={vdd} v(xram.xcol4.x2.qb)=0 v(xram.xcol5.x2.q)={vdd} v(xram.xcol5.x2.qb)=0 v(xram.xcol6.x2.q)={vdd} v(xram.xcol6.x2.qb)=0 v(xram.xcol7.x2.q)={vdd} v(xram.xcol7.x2.qb)=0 v(xram.xcol8.x2.q)=0 v(xram.xcol8.x2.qb)={vdd} v(xram.xcol9.x2.q)=0 v(xram.xcol9.x2.qb)={vdd} v(xram.xcol10.x2.q)=0 v(xram.xcol10.x2.qb)={vdd} v(xram.xcol11.x2.q)=0 v(xram.xcol11.x2.qb)={vdd} v(xram.xcol12.x2.q)={vdd} v(xram.xcol12.x2.qb)=0 v(xram.xcol13.x2.q)={vdd} v(xram.xcol13.x2.qb)=0 v(xram.xcol14.x2.q)={vdd} v(xram.xcol14.x2.qb)=0 v(xram.xcol15.x2.q)={vdd} v(xram.xcol15.x2.qb)=0
-.ic v(xram.xcol0.x3.q)={vdd} v(xram.xcol0.x3.qb)=0 v(xram.xcol1.x3.q)={vdd} v(xram.xcol1.x3.qb)=0 v(xram.xcol2.x3.q)={vdd} v(xram.xcol2.x3.qb)=0 v(xram.xcol3.x3.q)={vdd} v(xram.xcol3.x3.qb)=0 v(xram.xcol4.x3.q)=0 v(xram.xcol4.x3.qb)={vdd} v(xram.xcol5.x3.q)=0 v(xram.xcol5.x3.qb)={vdd} v(xram.xcol6.x3.q)=0 v(xram.xcol6.x3.qb)={vdd} v(xram.xcol7.x3.q)=0 v(xram.xcol7.x3.qb)={vdd} v(xram.xcol8.x3.q)={vdd} v(xram.xcol8.x3.qb)=0 v(xram.xcol9.x3.q)={vdd} v(xram.xcol9.x3.qb)=0 v(xram.xcol10.x3.q)={vdd} v(xram.xcol10.x3.qb)=0 v(xram.xcol11.x3.q)={vdd} v(xram.xcol11.x3.qb)=0 v(xram.xcol12.x3.q)=0 v(xram.xcol12.x3.qb)={vdd} v(xram.xcol13.x3.q)=0 v(xram.xcol13.x3.qb)={vdd} v(xram.xcol14.x3.q)=0 v(xram.xcol14.x3.qb)={vdd} v(xram.xcol15.x3.q)=0 v(xram.xcol15.x3.qb)={vdd}
-.ic v(xram.xcol0.x4.q)=0 v(xram.xcol0.x4.qb)={vdd} v(xram.xcol1.x4.q)=0 v(xram.xcol1.x4.qb)={vdd} v(xram.xcol2.x4.q)=0 v(xram.xcol2.x4.qb)={vdd} v(xram.xcol3.x4.q)=0 v(xram.xcol3.x4.qb)={vdd} v(xram.xcol4.x4.q)={vdd} v(xram.xcol4.x4.qb)=0 v(xram.xcol5.x4.q)={vdd} v(xram.xcol5.x4.qb)=0 v(xram.xcol6.x4.q)={vdd} v(xram.xcol6.x4.qb)=0 v(xram.xcol7.x4.q)={vdd} v(xram.xcol7.x4.qb)=0 v(xram.xcol8.x4.q)=0 v(xram.xcol8.x4.qb)={vdd} v(xram.xcol9.x4.q)=0 v(xram.xcol9.x4.qb)={vdd} v(xram.xcol10.x4.q)=0 v(xram.xcol10.x4.qb)={vdd} v(xram.xcol11.x4.q)=0 v(xram.xcol11.x4.qb)={vdd} v(xram.xcol12.x4.q)={vdd} v(xram.xcol12.x4.qb)=0 v(xram.xcol13.x4.q)={vdd} v(xram.xcol13.x4.qb)=0 v(xram.xcol14.x4.q)={vdd} v(xram.xcol14.x4.qb)=0 v(xram.xcol15.x4.q)={vdd} v(xram.xcol15.x4.qb)=0
-.ic v(xram.xcol0.x5.q)={vdd} v(xram.xcol0.x5.qb)=0 v(xram.xcol1.x5.q)={vdd} v(xram.xcol1.x5.qb)=0 v(xram.xcol2.x5.q)={vdd} v(xram.xcol2.x5.qb)=0 v(xram.xcol3.x5.q)={vdd} v(xram.xcol3.x5.qb)=0 v(xram.xcol4.x5.q)=0 v(xram.xcol4.x5.qb)={vdd} v(xram.xcol5.x5.q)=0 v(xram.xcol5.x5.qb)={vdd} v(xram.xcol6.x5.q)=0 v(xram.xcol6.x5.qb)={vdd} v(xram.xcol7.x5.q)=0 v(xram.xcol7.x5.qb)={vdd} v(xram.xcol8.x5.q)={vdd} v(xram.xcol8.x5.qb)=0 v(xram.xcol9.x5.q)={vdd} v(xram.xcol9.x5.qb)=0 v(xram.xcol10.x5.q)={vdd} v(xram.xcol10.x5.qb)=0 v(xram.xcol11.x5.q)={vdd} v(xram.xcol11.x5.qb)=0 v(xram.xcol12.x5.q)=0 v(xram.xcol12.x5.qb)={vdd} v(xram.xcol13.x5.q)=0 v(xram.xcol13.x5.qb)={vdd} v(xram.xcol14.x5.q)=0 v(xram.xcol14.x5.qb)={vdd} v(xram.xcol15.x5.q)=0 v(xram.xcol15.x5.qb)={vdd}
-.ic v(xram.xcol0.x6.q)=0 v(xram.xcol0.x6.qb)={vdd} v(xram.xcol1.x6.q)=0 v(xram.xcol1.x6.qb)={vdd} v(xram.xcol2.x6.q)=0 v(xram.xcol2.x6.qb)={vdd} v(xram.xcol3.x6.q)=0 v(xram.xcol3.x6.qb)={vdd} v(xram.xcol4.x6.q)={vdd} v(xram.xcol4.x6.qb)=0 v(xram.xcol5.x6.q)={vdd} v(xram.xcol5.x6.qb)=0 v(xram.xcol6.x6.q)={vdd} v(xram.xcol6.x6.qb)=0 v(xram.xcol7.x6.q)={vdd} v(xram.xcol7.x6.qb)=0 v(xram.xcol8.x6.q)=0 v(xram.xcol8.x6.qb)={vdd} v(xram.xcol9.x6.q)=0 v(xram.xcol9.x6.qb)={vdd} v(xram.xcol10.x6.q)=0 v(xram.xcol10.x6.qb)={vdd} v(xram.xcol11.x6.q)=0 v(xram.xcol11.x6.qb)={vdd} v(xram.xcol12.x6.q)={vdd} v(xram.xcol12.x6.qb)=0 v(xram.xcol13.x6.q)={vdd} v(xram.xcol13.x6.qb)=0 v(xram.xcol14.x6.q)={vdd} v(xram.xcol14.x6.qb)=0 v(xram.xcol15.x6.q)={vdd} v(xram.xcol15.x6.qb)=0
-.ic v(xram.xcol0.x7.q)={vdd} v(xram.xcol0.x7.qb)=0 v(xram.xcol1.x7.q)={vdd} v(xram.xcol1.x7.qb)=0 v(xram.xcol2.x7.q)={vdd} v(xram.xcol2.x7.qb)=0 v(xram.xcol3.x7.q)={vdd} v(xram.xcol3.x7.qb)=0 v(xram.xcol4.x7.q)=0 v(xram.xcol4.x7.qb)={vdd} v(xram.xcol5.x7.q)=0 v(xram.xcol5.x7.qb)={vdd} v(xram.xcol6.x7.q)=0 v(xram.xcol6.x7.qb)={vdd} v(xram.xcol7.x7.q)=0 v(xram.xcol7.x7.qb)={vdd} v(xram.xcol8.x7.q)={vdd} v(xram.xcol8.x7.qb)=0 v(xram.xcol9.x7.q)={vdd} v(xram.xcol9.x7.qb)=0 v(xram.xcol10.x7.q)={vdd} v(xram.xcol10.x7.qb)=0 v(xram.xcol11.x7.q)={vdd} v(xram.xcol11.x7.qb)=0 v(xram.xcol12.x7.q)=0 v(xram.xcol12.x7.qb)={vdd} v(xram.xcol13.x7.q)=0 v(xram.xcol13.x7.qb)={vdd} v(xram.xcol14.x7.q)=0 v(xram.xcol14.x7.qb)={vdd} v(xram.xcol15.x7.q)=0 v(xram.xcol15.x7.qb)={vdd}
-.ic v(xram.xcol0.x8.q)=0 v(xram.xcol0.x8.qb)={vdd} v(xram.xcol1.x8.q)=0 v(xram.xcol1.x8.qb)={vdd} v(xram.xcol2.x8.q)=0 v(xram.xcol2.x8.qb)={vdd} v(xram.xcol3.x8.q)=0 v(xram.xcol3.x8.qb)={vdd} v(xram.xcol4.x8.q)={vdd} v(xram.xcol4.x8.qb)=0 v(xram.xcol5.x8.q)={vdd} v(xram.xcol5.x8.qb)=0 v(xram.xcol6.x8.q)={vdd} v(xram.xcol6.x8.qb)=0 v(xram.xcol7.x8.q)={vdd} v(xram.xcol7.x8.qb)=0 v(xram.xcol8.x8.q)=0 v(xram.xcol8.x8.qb)={vdd} v(xram.xcol9.x8.q)=0 v(xram.xcol9.x8.qb)={vdd} v(xram.xcol10.x8.q)=0 v(xram.xcol10.x8.qb)={vdd} v(xram.xcol11.x8.q)=0 v(xram.xcol11.x8.qb)={vdd} v(xram.xcol12.x8.q)={vdd} v(xram.xcol12.x8.qb)=0 v(xram.xcol13.x8.q)={vdd} v(xram.xcol13.x8.qb)=0 v(xram.xcol14.x8.q)={vdd} v(xram.xcol14.x8.qb)=0 v(xram.xcol15.x8.q)={vdd} v(xram.xcol15.x8.qb)=0
-.ic v(xram.xcol0.x9.q)={vdd} v(xram.xcol0.x9.qb)=0 v(xram.xcol1.x9.q)={vdd} v(xram.xcol1.x9.qb)=0 v(xram.xcol2.x9.q)={vdd} v(xram.xcol2.x9.qb)=0 v(xram.xcol3.x9.q)={vdd} v(xram.xcol3.x9.qb)=0 v(xram.xcol4.x9.q)=0 v(xram.xcol4.x9.qb)={vdd} v(xram.xcol5.x9.q)=0 v(xram.xcol5.x9.qb)={vdd} v(xram.xcol6.x9.q)=0 v(xram.xcol6.x9.qb)={vdd} v(xram.xcol7.x9.q)=0 v(xram.xcol7.x9.qb)={vdd} v(xram.xcol8.x9.q)={vdd} v(xram.xcol8.x9.qb)=0 v(xram.xcol9.x9.q)={vdd} v(xram.xcol9.x9.qb)=0 v(xram.xcol10.x9.q)={vdd} v(xram.xcol10.x9.qb)=0 v(xram.xcol11.x9.q)={vdd} v(xram.xcol11.x9.qb)=0 v(xram.xcol12.x9.q)=0 v(xram.xcol12.x9.qb)={vdd} v(xram.xcol13.x9.q)=0 v(xram.xcol13.x9.qb)={vdd} v(xram.xcol14.x9.q)=0 v(xram.xcol14.x9.qb)={vdd} v(xram.xcol15.x9.q)=0 v(xram.xcol15.x9.qb)={vdd}
-.ic v(xram.xcol0.x10.q)=0 v(xram.xcol0.x10.qb)={vdd} v(xram.xcol1.x10.q)=0 v(xram.xcol1.x10.qb)={vdd} v(xram.xcol2.x10.q)=0 v(xram.xcol2.x10.qb)={vdd} v(xram.xcol3.x10.q)=0 v(xram.xcol3.x10.qb)={vdd} v(xram.xcol4.x10.q)={vdd} v(xram.xcol4.x10.qb)=0 v(xram.xcol5.x10.q)={vdd} v(xram.xcol5.x10.qb)=0 v(xram.xcol6.x10.q)={vdd} v(xram.xcol6.x10.qb)=0 v(xram.xcol7.x10.q)={vdd} v(xram.xcol7.x10.qb)=0 v(xram.xcol8.x10.q)=0 v(xram.xcol8.x10.qb)={vdd} v(xram.xcol9.x10.q)=0 v(xram.xcol9.x10.qb)={vdd} v(xram.xcol10.x10.q)=0 v(xram.xcol10.x10.qb)={vdd} v(xram.xcol11.x10.q)=0 v(xram.xcol11.x10.qb)={vdd} v(xram.xcol12.x10.q)={vdd} v(xram.xcol12.x10.qb)=0 v(xram.xcol13.x10.q)={vdd} v(xram.xcol13.x10.qb)=0 v(xram.xcol14.x10.q)={vdd} v(xram.xcol14.x10.qb)=0 v(xram.xcol15.x10.q)={vdd} v(xram.xcol15.x10.qb)=0
-.ic v(xram.xcol0.x11.q)={vdd} v(xram.xcol0.x11.qb)=0 v(xram.xcol1.x11.q)={vdd} v(xram.xcol1.x11.qb)=0 v(xram.xcol2.x11.q)={vdd} v(xram.xcol2.x11.qb)=0 v(xram.xcol3.x11.q)={vdd} v(xram.xcol3.x11.qb)=0 v(xram.xcol4.x11.q)=0 v(xram.xcol4.x11.qb)={vdd} v(xram.xcol5.x11.q)=0 v(xram.xcol5.x11.qb)={vdd} v(xram.xcol6.x11.q)=0 v(xram.xcol6.x11.qb)={vdd} v(xram.xcol7.x11.q)=0 v(xram.xcol7.x11.qb)={vdd} v(xram.xcol8.x11.q)={vdd} v(xram.xcol8.x11.qb)=0 v(xram.xcol9.x11.q)={vdd} v(xram.xcol9.x11.qb)=0 v(xram.xcol10.x11.q)={vdd} v(xram.xcol10.x11.qb)=0 v(xram.xcol11.x11.q)={vdd} v(xram.xcol11.x11.qb)=0 v(xram.xcol12.x11.q)=0 v(xram.xcol12.x11.qb)={vdd} v(xram.xcol13.x11.q)=0 v(xram.xcol13.x11.qb)={vdd} v(xram.xcol14.x11.q)=0 v(xram.xcol14.x11.qb)={vdd} v(xram.xcol15.x11.q)=0 v(xram.xcol15.x11.qb)={vdd}
-.ic v(xram.xcol0.x12.q)=0 v(xram.xcol0.x12.qb)={vdd} v(xram.xcol1.x12.q)=0 v(xram.xcol1.x12.qb)={vdd} v(xram.xcol2.x12.q)=0 v(xram.xcol2.x12.qb)={vdd} v(xram.xcol3.x12.q)=0 v(xram.xcol3.x12.qb)={vdd} v(xram.xcol4.x12.q)={vdd} v(xram.xcol4.x12.qb)=0 v(xram.xcol5.x12.q)={vdd} v(xram.xcol5.x12.qb)=0 v(xram.xcol6.x12.q)={vdd} v(xram.xcol6.x12.qb)=0 v(xram.xcol7.x12.q)={vdd} v(xram.xcol7.x12.qb)=0 v(xram.xcol8.x12.q)=0 v(xram.xcol8.x12.qb)={vdd} v(xram.xcol9.x12.q)=0 v(xram.xcol9.x12.qb)={vdd} v(xram.xcol10.x12.q)=0 v(xram.xcol10.x12.qb)={vdd} v(xram.xcol11.x12.q)=0 v(xram.xcol11.x12.qb)={vdd} v(xram.xcol12.x12.q)={vdd} v(xram.xcol12.x12.qb)=0 v(xram.xcol13.x12.q)={vdd} v(xram.xcol13.x12.qb)=0 v(xram.xcol14.x12.q)={vdd} v(xram.xcol14.x12.qb)=0 v(xram.xcol15.x12.q)={vdd} v(xram.xcol15.x12.qb)=0
-.ic v(xram.xcol0.x13.q)={vdd} v(xram.xcol0.x13.qb)=0 v(xram.xcol1.x13.q)={vdd} v(xram.xcol1.x13.qb)=0 v(xram.xcol2.x13.q)={vdd} v(xram.xcol2.x13.qb)=0 v(xram.xcol3.x13.q)={vdd} v(xram.xcol3.x13.qb)=0 v(xram.xcol4.x13.q)=0 v(xram.xcol4.x13.qb)={vdd} v(xram.xcol5.x13.q)=0 v(xram.xcol5.x13.qb)={vdd} v(xram.xcol6.x13.q)=0 v(xram.xcol6.x13.qb)={vdd} v(xram.xcol7.x13.q)=0 v(xram.xcol7.x13.qb)={vdd} v(xram.xcol8.x13.q)={vdd} v(xram.xcol8.x13.qb)=0 v(xram.xcol9.x13.q)={vdd} v(xram.xcol9.x13.qb)=0 v(xram.xcol10.x13.q)={vdd} v(xram.xcol10.x13.qb)=0 v(xram.xcol11.x13.q)={vdd} v(xram.xcol11.x13.qb)=0 v(xram.xcol12.x13.q)=0 v(xram.xcol12.x13.qb)={vdd} v(xram.xcol13.x13.q)=0 v(xram.xcol13.x13.qb)={vdd} v(xram.xcol14.x13.q)=0 v(xram.xcol14.x13.qb)={vdd} v(xram.xcol15.x13.q)=0 v(xram.xcol15.x13.qb)={vdd}
-.ic v(xram.xcol0.x14.q)=0 v(xram.xcol0.x14.qb)={vdd} v(xram.xcol1.x14.q)=0 v(xram.xcol1.x14.qb)={vdd} v(xram.xcol2.x14.q)=0 v(xram.xcol2.x14.qb)={vdd} v(xram.xcol3.x14.q)=0 v(xram.xcol3.x14.qb)={vdd} v(xram.xcol4.x14.q)={vdd} v(xram.xcol4.x14.qb)=0 v(xram.xcol5.x14.q)={vdd} v(xram.xcol5.x14.qb)=0 v(xram.xcol6.x14.q)={vdd} v(xram.xcol6.x14.qb)=0 v(xram.xcol7.x14.q)={vdd} v(xram.xcol7.x14.qb)=0 v(xram.xcol8.x14.q)=0 v(xram.xcol8.x14.qb)={vdd} v(xram.xcol9.x14.q)=0 v(xram.xcol9.x14.qb)={vdd} v(xram.xcol10.x14.q)=0 v(xram.xcol10.x14.qb)={vdd} v(xram.xcol11.x14.q)=0 v(xram.xcol11.x14.qb)={vdd} v(xram.xcol12.x14.q)={vdd} v(xram.xcol12.x14.qb)=0 v(xram.xcol13.x14.q)={vdd} v(xram.xcol13.x14.qb)=0 v(xram.xcol14.x14.q)={vdd} v(xram.xcol14.x14.qb)=0 v(xram.xcol15.x14.q)={vdd} v(xram.xcol15.x14.qb)=0
-.ic v(xram.xcol0.x15.q)={vdd} v(xram.xcol0.x15.qb)=0 v(xram.xcol1.x15.q)={vdd} v(xram.xcol1.x15.qb)=0 v(xram.xcol2.x15.q)={vdd} v(xram.xcol2.x15.qb)=0 v(xram.xcol3.x15.q)={vdd} v(xram.xcol3.x15.qb)=0 v(xram.xcol4.x15.q)=0 v(xram.xcol4.x15.qb)={vdd} v(xram.xcol5.x15.q)=0 v(xram.xcol5.x15.qb)={vdd} v(xram.xcol6.x15.q)=0 v(xram.xcol6.x15.qb)={vdd} v(xram.xcol7.x15.q)=0 v(xram.xcol7.x15.qb)={vdd} v(xram.xcol8.x15.q)={vdd} v(xram.xcol8.x15.qb)=0 v(xram.xcol9.x15.q)={vdd} v(xram.xcol9.x15.qb)=0 v(xram.xcol10.x15.q)={vdd} v(xram.xcol10.x15.qb)=0 v(xram.xcol11.x15.q)={vdd} v(xram.xcol11.x15.qb)=0 v(xram.xcol12.x15.q)=0 v(xram.xcol12.x15.qb)={vdd} v(xram.xcol13.x15.q)=0 v(xram.xcol13.x15.qb)={vdd} v(xram.xcol14.x15.q)=0 v(xram.xcol14.x15.qb)={vdd} v(xram.xcol15.x15.q)=0 v(xram.xcol15.x15.qb)={vdd}
+.ic v(xram.xcol0.x0_q)=0 v(xram.xcol0.x0_qb)={vdd} v(xram.xcol1.x0_q)=0 v(xram.xcol1.x0_qb)={vdd} v(xram.xcol2.x0_q)=0 v(xram.xcol2.x0_qb)={vdd} v(xram.xcol3.x0_q)=0 v(xram.xcol3.x0_qb)={vdd} v(xram.xcol4.x0_q)={vdd} v(xram.xcol4.x0_qb)=0 v(xram.xcol5.x0_q)={vdd} v(xram.xcol5.x0_qb)=0 v(xram.xcol6.x0_q)={vdd} v(xram.xcol6.x0_qb)=0 v(xram.xcol7.x0_q)={vdd} v(xram.xcol7.x0_qb)=0 v(xram.xcol8.x0_q)=0 v(xram.xcol8.x0_qb)={vdd} v(xram.xcol9.x0_q)=0 v(xram.xcol9.x0_qb)={vdd} v(xram.xcol10.x0_q)=0 v(xram.xcol10.x0_qb)={vdd} v(xram.xcol11.x0_q)=0 v(xram.xcol11.x0_qb)={vdd} v(xram.xcol12.x0_q)={vdd} v(xram.xcol12.x0_qb)=0 v(xram.xcol13.x0_q)={vdd} v(xram.xcol13.x0_qb)=0 v(xram.xcol14.x0_q)={vdd} v(xram.xcol14.x0_qb)=0 v(xram.xcol15.x0_q)={vdd} v(xram.xcol15.x0_qb)=0
+.ic v(xram.xcol0.x1_q)={vdd} v(xram.xcol0.x1_qb)=0 v(xram.xcol1.x1_q)={vdd} v(xram.xcol1.x1_qb)=0 v(xram.xcol2.x1_q)={vdd} v(xram.xcol2.x1_qb)=0 v(xram.xcol3.x1_q)={vdd} v(xram.xcol3.x1_qb)=0 v(xram.xcol4.x1_q)=0 v(xram.xcol4.x1_qb)={vdd} v(xram.xcol5.x1_q)=0 v(xram.xcol5.x1_qb)={vdd} v(xram.xcol6.x1_q)=0 v(xram.xcol6.x1_qb)={vdd} v(xram.xcol7.x1_q)=0 v(xram.xcol7.x1_qb)={vdd} v(xram.xcol8.x1_q)={vdd} v(xram.xcol8.x1_qb)=0 v(xram.xcol9.x1_q)={vdd} v(xram.xcol9.x1_qb)=0 v(xram.xcol10.x1_q)={vdd} v(xram.xcol10.x1_qb)=0 v(xram.xcol11.x1_q)={vdd} v(xram.xcol11.x1_qb)=0 v(xram.xcol12.x1_q)=0 v(xram.xcol12.x1_qb)={vdd} v(xram.xcol13.x1_q)=0 v(xram.xcol13.x1_qb)={vdd} v(xram.xcol14.x1_q)=0 v(xram.xcol14.x1_qb)={vdd} v(xram.xcol15.x1_q)=0 v(xram.xcol15.x1_qb)={vdd}
+.ic v(xram.xcol0.x2_q)=0 v(xram.xcol0.x2_qb)={vdd} v(xram.xcol1.x2_q)=0 v(xram.xcol1.x2_qb)={vdd} v(xram.xcol2.x2_q)=0 v(xram.xcol2.x2_qb)={vdd} v(xram.xcol3.x2_q)=0 v(xram.xcol3.x2_qb)={vdd} v(xram.xcol4.x2_q)={vdd} v(xram.xcol4.x2_qb)=0 v(xram.xcol5.x2_q)={vdd} v(xram.xcol5.x2_qb)=0 v(xram.xcol6.x2_q)={vdd} v(xram.xcol6.x2_qb)=0 v(xram.xcol7.x2_q)={vdd} v(xram.xcol7.x2_qb)=0 v(xram.xcol8.x2_q)=0 v(xram.xcol8.x2_qb)={vdd} v(xram.xcol9.x2_q)=0 v(xram.xcol9.x2_qb)={vdd} v(xram.xcol10.x2_q)=0 v(xram.xcol10.x2_qb)={vdd} v(xram.xcol11.x2_q)=0 v(xram.xcol11.x2_qb)={vdd} v(xram.xcol12.x2_q)={vdd} v(xram.xcol12.x2_qb)=0 v(xram.xcol13.x2_q)={vdd} v(xram.xcol13.x2_qb)=0 v(xram.xcol14.x2_q)={vdd} v(xram.xcol14.x2_qb)=0 v(xram.xcol15.x2_q)={vdd} v(xram.xcol15.x2_qb)=0
+.ic v(xram.xcol0.x3_q)={vdd} v(xram.xcol0.x3_qb)=0 v(xram.xcol1.x3_q)={vdd} v(xram.xcol1.x3_qb)=0 v(xram.xcol2.x3_q)={vdd} v(xram.xcol2.x3_qb)=0 v(xram.xcol3.x3_q)={vdd} v(xram.xcol3.x3_qb)=0 v(xram.xcol4.x3_q)=0 v(xram.xcol4.x3_qb)={vdd} v(xram.xcol5.x3_q)=0 v(xram.xcol5.x3_qb)={vdd} v(xram.xcol6.x3_q)=0 v(xram.xcol6.x3_qb)={vdd} v(xram.xcol7.x3_q)=0 v(xram.xcol7.x3_qb)={vdd} v(xram.xcol8.x3_q)={vdd} v(xram.xcol8.x3_qb)=0 v(xram.xcol9.x3_q)={vdd} v(xram.xcol9.x3_qb)=0 v(xram.xcol10.x3_q)={vdd} v(xram.xcol10.x3_qb)=0 v(xram.xcol11.x3_q)={vdd} v(xram.xcol11.x3_qb)=0 v(xram.xcol12.x3_q)=0 v(xram.xcol12.x3_qb)={vdd} v(xram.xcol13.x3_q)=0 v(xram.xcol13.x3_qb)={vdd} v(xram.xcol14.x3_q)=0 v(xram.xcol14.x3_qb)={vdd} v(xram.xcol15.x3_q)=0 v(xram.xcol15.x3_qb)={vdd}
+.ic v(xram.xcol0.x4_q)=0 v(xram.xcol0.x4_qb)={vdd} v(xram.xcol1.x4_q)=0 v(xram.xcol1.x4_qb)={vdd} v(xram.xcol2.x4_q)=0 v(xram.xcol2.x4_qb)={vdd} v(xram.xcol3.x4_q)=0 v(xram.xcol3.x4_qb)={vdd} v(xram.xcol4.x4_q)={vdd} v(xram.xcol4.x4_qb)=0 v(xram.xcol5.x4_q)={vdd} v(xram.xcol5.x4_qb)=0 v(xram.xcol6.x4_q)={vdd} v(xram.xcol6.x4_qb)=0 v(xram.xcol7.x4_q)={vdd} v(xram.xcol7.x4_qb)=0 v(xram.xcol8.x4_q)=0 v(xram.xcol8.x4_qb)={vdd} v(xram.xcol9.x4_q)=0 v(xram.xcol9.x4_qb)={vdd} v(xram.xcol10.x4_q)=0 v(xram.xcol10.x4_qb)={vdd} v(xram.xcol11.x4_q)=0 v(xram.xcol11.x4_qb)={vdd} v(xram.xcol12.x4_q)={vdd} v(xram.xcol12.x4_qb)=0 v(xram.xcol13.x4_q)={vdd} v(xram.xcol13.x4_qb)=0 v(xram.xcol14.x4_q)={vdd} v(xram.xcol14.x4_qb)=0 v(xram.xcol15.x4_q)={vdd} v(xram.xcol15.x4_qb)=0
+.ic v(xram.xcol0.x5_q)={vdd} v(xram.xcol0.x5_qb)=0 v(xram.xcol1.x5_q)={vdd} v(xram.xcol1.x5_qb)=0 v(xram.xcol2.x5_q)={vdd} v(xram.xcol2.x5_qb)=0 v(xram.xcol3.x5_q)={vdd} v(xram.xcol3.x5_qb)=0 v(xram.xcol4.x5_q)=0 v(xram.xcol4.x5_qb)={vdd} v(xram.xcol5.x5_q)=0 v(xram.xcol5.x5_qb)={vdd} v(xram.xcol6.x5_q)=0 v(xram.xcol6.x5_qb)={vdd} v(xram.xcol7.x5_q)=0 v(xram.xcol7.x5_qb)={vdd} v(xram.xcol8.x5_q)={vdd} v(xram.xcol8.x5_qb)=0 v(xram.xcol9.x5_q)={vdd} v(xram.xcol9.x5_qb)=0 v(xram.xcol10.x5_q)={vdd} v(xram.xcol10.x5_qb)=0 v(xram.xcol11.x5_q)={vdd} v(xram.xcol11.x5_qb)=0 v(xram.xcol12.x5_q)=0 v(xram.xcol12.x5_qb)={vdd} v(xram.xcol13.x5_q)=0 v(xram.xcol13.x5_qb)={vdd} v(xram.xcol14.x5_q)=0 v(xram.xcol14.x5_qb)={vdd} v(xram.xcol15.x5_q)=0 v(xram.xcol15.x5_qb)={vdd}
+.ic v(xram.xcol0.x6_q)=0 v(xram.xcol0.x6_qb)={vdd} v(xram.xcol1.x6_q)=0 v(xram.xcol1.x6_qb)={vdd} v(xram.xcol2.x6_q)=0 v(xram.xcol2.x6_qb)={vdd} v(xram.xcol3.x6_q)=0 v(xram.xcol3.x6_qb)={vdd} v(xram.xcol4.x6_q)={vdd} v(xram.xcol4.x6_qb)=0 v(xram.xcol5.x6_q)={vdd} v(xram.xcol5.x6_qb)=0 v(xram.xcol6.x6_q)={vdd} v(xram.xcol6.x6_qb)=0 v(xram.xcol7.x6_q)={vdd} v(xram.xcol7.x6_qb)=0 v(xram.xcol8.x6_q)=0 v(xram.xcol8.x6_qb)={vdd} v(xram.xcol9.x6_q)=0 v(xram.xcol9.x6_qb)={vdd} v(xram.xcol10.x6_q)=0 v(xram.xcol10.x6_qb)={vdd} v(xram.xcol11.x6_q)=0 v(xram.xcol11.x6_qb)={vdd} v(xram.xcol12.x6_q)={vdd} v(xram.xcol12.x6_qb)=0 v(xram.xcol13.x6_q)={vdd} v(xram.xcol13.x6_qb)=0 v(xram.xcol14.x6_q)={vdd} v(xram.xcol14.x6_qb)=0 v(xram.xcol15.x6_q)={vdd} v(xram.xcol15.x6_qb)=0
+.ic v(xram.xcol0.x7_q)={vdd} v(xram.xcol0.x7_qb)=0 v(xram.xcol1.x7_q)={vdd} v(xram.xcol1.x7_qb)=0 v(xram.xcol2.x7_q)={vdd} v(xram.xcol2.x7_qb)=0 v(xram.xcol3.x7_q)={vdd} v(xram.xcol3.x7_qb)=0 v(xram.xcol4.x7_q)=0 v(xram.xcol4.x7_qb)={vdd} v(xram.xcol5.x7_q)=0 v(xram.xcol5.x7_qb)={vdd} v(xram.xcol6.x7_q)=0 v(xram.xcol6.x7_qb)={vdd} v(xram.xcol7.x7_q)=0 v(xram.xcol7.x7_qb)={vdd} v(xram.xcol8.x7_q)={vdd} v(xram.xcol8.x7_qb)=0 v(xram.xcol9.x7_q)={vdd} v(xram.xcol9.x7_qb)=0 v(xram.xcol10.x7_q)={vdd} v(xram.xcol10.x7_qb)=0 v(xram.xcol11.x7_q)={vdd} v(xram.xcol11.x7_qb)=0 v(xram.xcol12.x7_q)=0 v(xram.xcol12.x7_qb)={vdd} v(xram.xcol13.x7_q)=0 v(xram.xcol13.x7_qb)={vdd} v(xram.xcol14.x7_q)=0 v(xram.xcol14.x7_qb)={vdd} v(xram.xcol15.x7_q)=0 v(xram.xcol15.x7_qb)={vdd}
+.ic v(xram.xcol0.x8_q)=0 v(xram.xcol0.x8_qb)={vdd} v(xram.xcol1.x8_q)=0 v(xram.xcol1.x8_qb)={vdd} v(xram.xcol2.x8_q)=0 v(xram.xcol2.x8_qb)={vdd} v(xram.xcol3.x8_q)=0 v(xram.xcol3.x8_qb)={vdd} v(xram.xcol4.x8_q)={vdd} v(xram.xcol4.x8_qb)=0 v(xram.xcol5.x8_q)={vdd} v(xram.xcol5.x8_qb)=0 v(xram.xcol6.x8_q)={vdd} v(xram.xcol6.x8_qb)=0 v(xram.xcol7.x8_q)={vdd} v(xram.xcol7.x8_qb)=0 v(xram.xcol8.x8_q)=0 v(xram.xcol8.x8_qb)={vdd} v(xram.xcol9.x8_q)=0 v(xram.xcol9.x8_qb)={vdd} v(xram.xcol10.x8_q)=0 v(xram.xcol10.x8_qb)={vdd} v(xram.xcol11.x8_q)=0 v(xram.xcol11.x8_qb)={vdd} v(xram.xcol12.x8_q)={vdd} v(xram.xcol12.x8_qb)=0 v(xram.xcol13.x8_q)={vdd} v(xram.xcol13.x8_qb)=0 v(xram.xcol14.x8_q)={vdd} v(xram.xcol14.x8_qb)=0 v(xram.xcol15.x8_q)={vdd} v(xram.xcol15.x8_qb)=0
+.ic v(xram.xcol0.x9_q)={vdd} v(xram.xcol0.x9_qb)=0 v(xram.xcol1.x9_q)={vdd} v(xram.xcol1.x9_qb)=0 v(xram.xcol2.x9_q)={vdd} v(xram.xcol2.x9_qb)=0 v(xram.xcol3.x9_q)={vdd} v(xram.xcol3.x9_qb)=0 v(xram.xcol4.x9_q)=0 v(xram.xcol4.x9_qb)={vdd} v(xram.xcol5.x9_q)=0 v(xram.xcol5.x9_qb)={vdd} v(xram.xcol6.x9_q)=0 v(xram.xcol6.x9_qb)={vdd} v(xram.xcol7.x9_q)=0 v(xram.xcol7.x9_qb)={vdd} v(xram.xcol8.x9_q)={vdd} v(xram.xcol8.x9_qb)=0 v(xram.xcol9.x9_q)={vdd} v(xram.xcol9.x9_qb)=0 v(xram.xcol10.x9_q)={vdd} v(xram.xcol10.x9_qb)=0 v(xram.xcol11.x9_q)={vdd} v(xram.xcol11.x9_qb)=0 v(xram.xcol12.x9_q)=0 v(xram.xcol12.x9_qb)={vdd} v(xram.xcol13.x9_q)=0 v(xram.xcol13.x9_qb)={vdd} v(xram.xcol14.x9_q)=0 v(xram.xcol14.x9_qb)={vdd} v(xram.xcol15.x9_q)=0 v(xram.xcol15.x9_qb)={vdd}
+.ic v(xram.xcol0.x10_q)=0 v(xram.xcol0.x10_qb)={vdd} v(xram.xcol1.x10_q)=0 v(xram.xcol1.x10_qb)={vdd} v(xram.xcol2.x10_q)=0 v(xram.xcol2.x10_qb)={vdd} v(xram.xcol3.x10_q)=0 v(xram.xcol3.x10_qb)={vdd} v(xram.xcol4.x10_q)={vdd} v(xram.xcol4.x10_qb)=0 v(xram.xcol5.x10_q)={vdd} v(xram.xcol5.x10_qb)=0 v(xram.xcol6.x10_q)={vdd} v(xram.xcol6.x10_qb)=0 v(xram.xcol7.x10_q)={vdd} v(xram.xcol7.x10_qb)=0 v(xram.xcol8.x10_q)=0 v(xram.xcol8.x10_qb)={vdd} v(xram.xcol9.x10_q)=0 v(xram.xcol9.x10_qb)={vdd} v(xram.xcol10.x10_q)=0 v(xram.xcol10.x10_qb)={vdd} v(xram.xcol11.x10_q)=0 v(xram.xcol11.x10_qb)={vdd} v(xram.xcol12.x10_q)={vdd} v(xram.xcol12.x10_qb)=0 v(xram.xcol13.x10_q)={vdd} v(xram.xcol13.x10_qb)=0 v(xram.xcol14.x10_q)={vdd} v(xram.xcol14.x10_qb)=0 v(xram.xcol15.x10_q)={vdd} v(xram.xcol15.x10_qb)=0
+.ic v(xram.xcol0.x11_q)={vdd} v(xram.xcol0.x11_qb)=0 v(xram.xcol1.x11_q)={vdd} v(xram.xcol1.x11_qb)=0 v(xram.xcol2.x11_q)={vdd} v(xram.xcol2.x11_qb)=0 v(xram.xcol3.x11_q)={vdd} v(xram.xcol3.x11_qb)=0 v(xram.xcol4.x11_q)=0 v(xram.xcol4.x11_qb)={vdd} v(xram.xcol5.x11_q)=0 v(xram.xcol5.x11_qb)={vdd} v(xram.xcol6.x11_q)=0 v(xram.xcol6.x11_qb)={vdd} v(xram.xcol7.x11_q)=0 v(xram.xcol7.x11_qb)={vdd} v(xram.xcol8.x11_q)={vdd} v(xram.xcol8.x11_qb)=0 v(xram.xcol9.x11_q)={vdd} v(xram.xcol9.x11_qb)=0 v(xram.xcol10.x11_q)={vdd} v(xram.xcol10.x11_qb)=0 v(xram.xcol11.x11_q)={vdd} v(xram.xcol11.x11_qb)=0 v(xram.xcol12.x11_q)=0 v(xram.xcol12.x11_qb)={vdd} v(xram.xcol13.x11_q)=0 v(xram.xcol13.x11_qb)={vdd} v(xram.xcol14.x11_q)=0 v(xram.xcol14.x11_qb)={vdd} v(xram.xcol15.x11_q)=0 v(xram.xcol15.x11_qb)={vdd}
+.ic v(xram.xcol0.x12_q)=0 v(xram.xcol0.x12_qb)={vdd} v(xram.xcol1.x12_q)=0 v(xram.xcol1.x12_qb)={vdd} v(xram.xcol2.x12_q)=0 v(xram.xcol2.x12_qb)={vdd} v(xram.xcol3.x12_q)=0 v(xram.xcol3.x12_qb)={vdd} v(xram.xcol4.x12_q)={vdd} v(xram.xcol4.x12_qb)=0 v(xram.xcol5.x12_q)={vdd} v(xram.xcol5.x12_qb)=0 v(xram.xcol6.x12_q)={vdd} v(xram.xcol6.x12_qb)=0 v(xram.xcol7.x12_q)={vdd} v(xram.xcol7.x12_qb)=0 v(xram.xcol8.x12_q)=0 v(xram.xcol8.x12_qb)={vdd} v(xram.xcol9.x12_q)=0 v(xram.xcol9.x12_qb)={vdd} v(xram.xcol10.x12_q)=0 v(xram.xcol10.x12_qb)={vdd} v(xram.xcol11.x12_q)=0 v(xram.xcol11.x12_qb)={vdd} v(xram.xcol12.x12_q)={vdd} v(xram.xcol12.x12_qb)=0 v(xram.xcol13.x12_q)={vdd} v(xram.xcol13.x12_qb)=0 v(xram.xcol14.x12_q)={vdd} v(xram.xcol14.x12_qb)=0 v(xram.xcol15.x12_q)={vdd} v(xram.xcol15.x12_qb)=0
+.ic v(xram.xcol0.x13_q)={vdd} v(xram.xcol0.x13_qb)=0 v(xram.xcol1.x13_q)={vdd} v(xram.xcol1.x13_qb)=0 v(xram.xcol2.x13_q)={vdd} v(xram.xcol2.x13_qb)=0 v(xram.xcol3.x13_q)={vdd} v(xram.xcol3.x13_qb)=0 v(xram.xcol4.x13_q)=0 v(xram.xcol4.x13_qb)={vdd} v(xram.xcol5.x13_q)=0 v(xram.xcol5.x13_qb)={vdd} v(xram.xcol6.x13_q)=0 v(xram.xcol6.x13_qb)={vdd} v(xram.xcol7.x13_q)=0 v(xram.xcol7.x13_qb)={vdd} v(xram.xcol8.x13_q)={vdd} v(xram.xcol8.x13_qb)=0 v(xram.xcol9.x13_q)={vdd} v(xram.xcol9.x13_qb)=0 v(xram.xcol10.x13_q)={vdd} v(xram.xcol10.x13_qb)=0 v(xram.xcol11.x13_q)={vdd} v(xram.xcol11.x13_qb)=0 v(xram.xcol12.x13_q)=0 v(xram.xcol12.x13_qb)={vdd} v(xram.xcol13.x13_q)=0 v(xram.xcol13.x13_qb)={vdd} v(xram.xcol14.x13_q)=0 v(xram.xcol14.x13_qb)={vdd} v(xram.xcol15.x13_q)=0 v(xram.xcol15.x13_qb)={vdd}
+.ic v(xram.xcol0.x14_q)=0 v(xram.xcol0.x14_qb)={vdd} v(xram.xcol1.x14_q)=0 v(xram.xcol1.x14_qb)={vdd} v(xram.xcol2.x14_q)=0 v(xram.xcol2.x14_qb)={vdd} v(xram.xcol3.x14_q)=0 v(xram.xcol3.x14_qb)={vdd} v(xram.xcol4.x14_q)={vdd} v(xram.xcol4.x14_qb)=0 v(xram.xcol5.x14_q)={vdd} v(xram.xcol5.x14_qb)=0 v(xram.xcol6.x14_q)={vdd} v(xram.xcol6.x14_qb)=0 v(xram.xcol7.x14_q)={vdd} v(xram.xcol7.x14_qb)=0 v(xram.xcol8.x14_q)=0 v(xram.xcol8.x14_qb)={vdd} v(xram.xcol9.x14_q)=0 v(xram.xcol9.x14_qb)={vdd} v(xram.xcol10.x14_q)=0 v(xram.xcol10.x14_qb)={vdd} v(xram.xcol11.x14_q)=0 v(xram.xcol11.x14_qb)={vdd} v(xram.xcol12.x14_q)={vdd} v(xram.xcol12.x14_qb)=0 v(xram.xcol13.x14_q)={vdd} v(xram.xcol13.x14_qb)=0 v(xram.xcol14.x14_q)={vdd} v(xram.xcol14.x14_qb)=0 v(xram.xcol15.x14_q)={vdd} v(xram.xcol15.x14_qb)=0
+.ic v(xram.xcol0.x15_q)={vdd} v(xram.xcol0.x15_qb)=0 v(xram.xcol1.x15_q)={vdd} v(xram.xcol1.x15_qb)=0 v(xram.xcol2.x15_q)={vdd} v(xram.xcol2.x15_qb)=0 v(xram.xcol3.x15_q)={vdd} v(xram.xcol3.x15_qb)=0 v(xram.xcol4.x15_q)=0 v(xram.xcol4.x15_qb)={vdd} v(xram.xcol5.x15_q)=0 v(xram.xcol5.x15_qb)={vdd} v(xram.xcol6.x15_q)=0 v(xram.xcol6.x15_qb)={vdd} v(xram.xcol7.x15_q)=0 v(xram.xcol7.x15_qb)={vdd} v(xram.xcol8.x15_q)={vdd} v(xram.xcol8.x15_qb)=0 v(xram.xcol9.x15_q)={vdd} v(xram.xcol9.x15_qb)=0 v(xram.xcol10.x15_q)={vdd} v(xram.xcol10.x15_qb)=0 v(xram.xcol11.x15_q)={vdd} v(xram.xcol11.x15_qb)=0 v(xram.xcol12.x15_q)=0 v(xram.xcol12.x15_qb)={vdd} v(xram.xcol13.x15_q)=0 v(xram.xcol13.x15_qb)={vdd} v(xram.xcol14.x15_q)=0 v(xram.xcol14.x15_qb)={vdd} v(xram.xcol15.x15_q)=0 v(xram.xcol15.x15_qb)={vdd}
 
 .option method=gear
 .csparam half={vdd/2}

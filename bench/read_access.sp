@@ -15,7 +15,6 @@ XROW 0 0 0 0 WLEN 0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 
 * COLUMN UNDER TEST
 XCOL BL WL0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA VDD PRE_N SO VDD 0 column
 VWWLA WWLA 0 0
-CBL BL 0 10f
 CSO SO 0 10f
 
 * OTHER COLUMNS ON THE WORDLINE
@@ -34,7 +33,8 @@ XL12 VDD WL0 0 VDD VDD 0 bitcell
 XL13 VDD WL0 0 VDD VDD 0 bitcell
 XL14 VDD WL0 0 VDD VDD 0 bitcell
 XL15 VDD WL0 0 VDD VDD 0 bitcell
-CWL WL0 0 14f
+* wordline wire of the 15 other columns, 2.35 fF each in the extracted column
+CWL WL0 0 35f
 
 * STORED DATA
 * word 0 holds 0 and words 1 to 15 hold 1, so no other cell helps the discharge

@@ -4,21 +4,23 @@ dline first write pulse after CE rises against a settled pulse, code 7
 VDD VDD 0 {vdd}
 
 * INPUTS
-* CE is held low until the bias has collapsed. The first access phase starts
-* 200 ns after CE rises and WSTART comes at its earliest, 15 ns into it.
+* CE is WEQ, which rises at the CLK rise of a write. The first access phase
+* starts 100 ns later and WSTART comes at its earliest, 15 ns into it. The
+* second write comes with CE held high for a microsecond.
 VCE CES 0 pwl(0 0 298n 0 300n {vdd})
 RCE CES CE 1k
-VWL WLS 0 pwl(0 0 498n 0 500n {vdd} 600n {vdd} 602n 0 1298n 0 1300n {vdd} 1400n {vdd} 1402n 0)
+VWL WLS 0 pwl(0 0 398n 0 400n {vdd} 500n {vdd} 502n 0 1398n 0 1400n {vdd} 1500n {vdd} 1502n 0)
 RWL WLS WLEN 1k
-VWS WSS 0 pwl(0 0 513n 0 515n {vdd} 600n {vdd} 602n 0 1313n 0 1315n {vdd} 1400n {vdd} 1402n 0)
+VWS WSS 0 pwl(0 0 413n 0 415n {vdd} 500n {vdd} 502n 0 1413n 0 1415n {vdd} 1500n {vdd} 1502n 0)
 RWS WSS WSTART 1k
 
 * DEVICE AND LOAD
+* 16 minimum write-driver gates and 15 fF of wire
 XDUT WSTART WLEN VDD VDD VDD CE WP VDD 0 dline
-CL WP 0 40f
+CL WP 0 47f
 
 .save v(VDD) v(WP) v(WLEN)
-.tran 0.2n 1450n
+.tran 0.2n 1550n
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ XCTRL CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D1
 XROW AQ0 AQ1 AQ2 AQ3 WLEN WBOOST WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDROW VSS rowdec
 
 * PULSE DELAY LINE
-XDLINE WSTART WLEN PW0 PW1 PW2 CEQ WP VDDDL VSS dline
+XDLINE WSTART WLEN PW0 PW1 PW2 WEQ WP VDDDL VSS dline
 
 * WRITE DRIVERS AND COLUMNS
 XWD0 D0Q WEQ WLEN WP AS0 AS1 BL0 WWLA0 WWLB0 VDDWD VSS wdrv
@@ -46,7 +46,7 @@ XWD15 D15Q WEQ WLEN WP AS0 AS1 BL15 WWLA15 WWLB15 VDDWD VSS wdrv
 XCOL15 BL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WWLA15 WWLB15 PRE_N SO15 VDDCOL VSS column
 
 * WIRE LOADS
-XWIRES WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 BL0 WWLA0 WWLB0 SO0 D0Q BL1 WWLA1 WWLB1 SO1 D1Q BL2 WWLA2 WWLB2 SO2 D2Q BL3 WWLA3 WWLB3 SO3 D3Q BL4 WWLA4 WWLB4 SO4 D4Q BL5 WWLA5 WWLB5 SO5 D5Q BL6 WWLA6 WWLB6 SO6 D6Q BL7 WWLA7 WWLB7 SO7 D7Q BL8 WWLA8 WWLB8 SO8 D8Q BL9 WWLA9 WWLB9 SO9 D9Q BL10 WWLA10 WWLB10 SO10 D10Q BL11 WWLA11 WWLB11 SO11 D11Q BL12 WWLA12 WWLB12 SO12 D12Q BL13 WWLA13 WWLB13 SO13 D13Q BL14 WWLA14 WWLB14 SO14 D14Q BL15 WWLA15 WWLB15 SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WP WEQ CEQ WBOOST WSTART VSS wires
+XWIRES SO0 D0Q SO1 D1Q SO2 D2Q SO3 D3Q SO4 D4Q SO5 D5Q SO6 D6Q SO7 D7Q SO8 D8Q SO9 D9Q SO10 D10Q SO11 D11Q SO12 D12Q SO13 D13Q SO14 D14Q SO15 D15Q AQ0 AQ1 AQ2 AQ3 PRE_N WLEN WP WEQ CEQ WBOOST WSTART VSS wires
 .ends ram16x16_core
 
 .subckt ram16x16 CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PW0 PW1 PW2 AS0 AS1 VDD VSS

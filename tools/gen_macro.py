@@ -201,6 +201,7 @@ def power_up_word(word):
 
 
 def initial_contents(prefix):
+    """Cell nodes by their names in the extracted column, which is flat."""
     lines = ["* POWER-UP CONTENTS"]
     for word in range(16):
         value = power_up_word(word)
@@ -208,7 +209,7 @@ def initial_contents(prefix):
         for bit in range(BITS):
             high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
             cell = f"{prefix}.xcol{bit}.x{word}"
-            states.append(f"v({cell}.q)={high} v({cell}.qb)={low}")
+            states.append(f"v({cell}_q)={high} v({cell}_qb)={low}")
         lines.append(".ic " + " ".join(states))
     lines.append("")
     return lines

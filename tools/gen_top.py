@@ -13,13 +13,10 @@ BLOCK_OF_RAIL = {"VDDCOL": "column", "VDDROW": "rowdec", "VDDWD": "wdrv",
 RAILS = tuple(BLOCK_OF_RAIL)
 
 
-# Wire estimates in fF: about 0.15 fF/um of metal over the drawn lengths. A cell
-# is taken as 4.5 um along the wordline and 3.5 um along the bitline.
+# Wire estimates in fF, about 0.15 fF/um of metal over the planned lengths.
+# Wordlines, bitlines and write wordlines run inside the drawn column, whose
+# extraction carries their wire, so they have no entry here.
 WIRE_FF = {
-    "WL": 14,      # 16 cells of 4.5 um plus the driver strap
-    "BL": 10,      # 16 cells of 3.5 um plus precharge and sense
-    "WWLA": 10,
-    "WWLB": 10,
     "SO": 8,       # column foot to the output register
     "PRE_N": 14,   # across 16 columns
     "WLEN": 30,    # to the decoder, 16 write drivers and the delay line
@@ -61,7 +58,7 @@ def core():
         f"XROW {words(aq)} WLEN WBOOST {words(wl)} VDDROW VSS rowdec",
         "",
         "* PULSE DELAY LINE",
-        "XDLINE WSTART WLEN PW0 PW1 PW2 CEQ WP VDDDL VSS dline",
+        "XDLINE WSTART WLEN PW0 PW1 PW2 WEQ WP VDDDL VSS dline",
         "",
         "* WRITE DRIVERS AND COLUMNS",
     ]
@@ -93,11 +90,8 @@ def top():
 
 def wire_nets():
     nets = []
-    for word in range(WORDS):
-        nets.append((f"WL{word}", WIRE_FF["WL"]))
     for bit in range(BITS):
-        for name in ("BL", "WWLA", "WWLB", "SO"):
-            nets.append((f"{name}{bit}", WIRE_FF[name]))
+        nets.append((f"SO{bit}", WIRE_FF["SO"]))
         nets.append((f"D{bit}Q", WIRE_FF["DQ"]))
     for index in range(4):
         nets.append((f"AQ{index}", WIRE_FF["AQ"]))
