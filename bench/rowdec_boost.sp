@@ -116,7 +116,7 @@ CG14 WL14 0 40f
 CG15 WL15 0 40f
 
 .option method=gear
-.save v(VDD) v(wlen) v(wl0) v(wl1) v(xrow.xg0.vbst) i(VDD)
+.save v(VDD) v(wlen) v(wboost) v(wl0) v(wl1) v(wl4) v(xrow.xg0.vbst) i(VDD)
 .tran 0.2n 800n
 .control
 set num_threads=1
@@ -126,21 +126,39 @@ let half = v0/2
 meas tran wl_peak max v(wl0) from=115n to=200n
 meas tran wl_hold find v(wl0) at=195n
 meas tran rail_end find v(xrow.xg0.vbst) at=295n
-meas tran wl1_peak max v(wl1) from=0n to=400n
+meas tran wl1_peak max v(wl1) from=0n to=800n
+meas tran wl4_peak max v(wl4) from=0n to=800n
+meas tran wl0_after_write max v(wl0) from=240n to=298n
+meas tran wl0_after_read max v(wl0) from=440n to=800n
 meas tran read_wl find v(wl0) at=395n
 meas tran t_wl trig v(wlen) val=$&half rise=2 targ v(wl0) val=$&half rise=2
+meas tran t_wl_write trig v(wlen) val=$&half rise=1 targ v(wl0) val=$&half rise=1
+let tenth = v0/10
+meas tran t_fall trig v(wlen) val=$&half fall=2 targ v(wl0) val=$&tenth fall=2
+let boost_target = v0 + 0.9*(wl_hold - v0)
+meas tran t_kick trig v(wboost) val=$&half rise=1 targ v(wl0) val=$&boost_target rise=1
 meas tran qpair integ i(VDD) from=50n to=500n
 meas tran istb avg i(VDD) from=600n to=800n
 let boost_mv = (wl_hold - v0)*1e3
 let rail_settle_mv = (rail_end - v0)*1e3
 let read_wl_mv = (read_wl - v0)*1e3
-let t_wlen_wl_ns = t_wl*1e9
+let unselected_wl_mv = max(wl1_peak, wl4_peak)*1e3
+let wl_low_mv = max(wl0_after_write, wl0_after_read)*1e3
+let wlen_to_wl_ns = t_wl*1e9
+let wlen_to_wl_write_ns = t_wl_write*1e9
+let boost_rise_ns = t_kick*1e9
+let wl_fall_ns = t_fall*1e9
 let charge_pair_pc = -qpair*1e12
 let standby_ua = -istb*1e6
 echo "boost_mv = $&boost_mv"
+echo "boost_rise_ns = $&boost_rise_ns"
 echo "rail_settle_mv = $&rail_settle_mv"
 echo "read_wl_mv = $&read_wl_mv"
-echo "t_wlen_wl_ns = $&t_wlen_wl_ns"
+echo "unselected_wl_mv = $&unselected_wl_mv"
+echo "wl_low_mv = $&wl_low_mv"
+echo "wl_fall_ns = $&wl_fall_ns"
+echo "wlen_to_wl_ns = $&wlen_to_wl_ns"
+echo "wlen_to_wl_write_ns = $&wlen_to_wl_write_ns"
 echo "charge_pair_pc = $&charge_pair_pc"
 echo "standby_ua = $&standby_ua"
 .endc
