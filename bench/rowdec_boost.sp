@@ -7,10 +7,11 @@ VBL BL 0 {vdd}
 
 * CONTROL
 * A write access from 100 to 200 ns with WBOOST 15 ns after WLEN, a read
-* access of the same word from 300 to 400 ns, then standby
-VEN EN_SRC 0 pwl(0 0 98n 0 100n {vdd} 198n {vdd} 200n 0 298n 0 300n {vdd} 398n {vdd} 400n 0)
+* access of the same word from 300 to 400 ns, standby, and a second write from
+* 900 to 1000 ns with WBOOST 3 ns after WLEN, which is about ctrl's two gates
+VEN EN_SRC 0 pwl(0 0 98n 0 100n {vdd} 198n {vdd} 200n 0 298n 0 300n {vdd} 398n {vdd} 400n 0 898n 0 900n {vdd} 998n {vdd} 1000n 0)
 REN EN_SRC WLEN 1k
-VBO BO_SRC 0 pwl(0 0 113n 0 115n {vdd} 198n {vdd} 200n 0)
+VBO BO_SRC 0 pwl(0 0 113n 0 115n {vdd} 198n {vdd} 200n 0 901n 0 903n {vdd} 998n {vdd} 1000n 0)
 RBO BO_SRC WBOOST 1k
 
 * ROW DECODER
@@ -117,7 +118,7 @@ CG15 WL15 0 40f
 
 .option method=gear
 .save v(VDD) v(wlen) v(wboost) v(wl0) v(wl1) v(wl4) v(xrow.xg0.vbst) i(VDD)
-.tran 0.2n 800n
+.tran 0.2n 1100n
 .control
 set num_threads=1
 run
@@ -126,11 +127,12 @@ let half = v0/2
 meas tran wl_peak max v(wl0) from=115n to=200n
 meas tran wl_hold find v(wl0) at=195n
 meas tran rail_end find v(xrow.xg0.vbst) at=295n
-meas tran wl1_peak max v(wl1) from=0n to=800n
-meas tran wl4_peak max v(wl4) from=0n to=800n
+meas tran wl1_peak max v(wl1) from=0n to=1100n
+meas tran wl4_peak max v(wl4) from=0n to=1100n
 meas tran wl0_after_write max v(wl0) from=240n to=298n
 meas tran wl0_after_read max v(wl0) from=440n to=800n
 meas tran read_wl find v(wl0) at=395n
+meas tran wl_prompt find v(wl0) at=995n
 meas tran t_wl trig v(wlen) val=$&half rise=2 targ v(wl0) val=$&half rise=2
 meas tran t_wl_write trig v(wlen) val=$&half rise=1 targ v(wl0) val=$&half rise=1
 let tenth = v0/10
@@ -142,6 +144,7 @@ meas tran istb avg i(VDD) from=600n to=800n
 let boost_mv = (wl_hold - v0)*1e3
 let rail_settle_mv = (rail_end - v0)*1e3
 let read_wl_mv = (read_wl - v0)*1e3
+let boost_prompt_mv = (wl_prompt - v0)*1e3
 let unselected_wl_mv = max(wl1_peak, wl4_peak)*1e3
 let wl_low_mv = max(wl0_after_write, wl0_after_read)*1e3
 let wlen_to_wl_ns = t_wl*1e9
@@ -151,6 +154,7 @@ let wl_fall_ns = t_fall*1e9
 let charge_pair_pc = -qpair*1e12
 let standby_ua = -istb*1e6
 echo "boost_mv = $&boost_mv"
+echo "boost_prompt_mv = $&boost_prompt_mv"
 echo "boost_rise_ns = $&boost_rise_ns"
 echo "rail_settle_mv = $&rail_settle_mv"
 echo "read_wl_mv = $&read_wl_mv"
