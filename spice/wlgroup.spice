@@ -15,10 +15,10 @@ XPE S EN VBST VBST sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps
 XNL S L n1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
 XNH n1 H n2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
 XNE n2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.675 as=0.675 pd=5.54 ps=5.54
-* The pull-up rests off with VDD across it, so it is drawn in 0.42 um fingers,
+* The pull-up rests off with VDD across it, so it is drawn in 0.43 um fingers,
 * which leak 1.0 nA/um at ff, 70 C against 2.6 nA/um for 1 um fingers and
-* carry 72 % as much at sf.
-XDP WL S VBST VBST sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=32 ad=1.871 as=1.871 pd=22.77 ps=22.77
+* carry 72 % as much at sf. 12 um keeps WLEN to wordline below 20 ns at ss and sf.
+XDP WL S VBST VBST sky130_fd_pr__pfet_01v8 w=12.04 l=0.15 nf=28 ad=1.683 as=1.683 pd=20.3 ps=20.3
 XDN WL S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 * S rises through a 1 um PMOS when WLEN falls, which left a read wordline high
 * for about 100 ns at ss and sf, so ENB pulls the wordline down as well.
@@ -60,12 +60,12 @@ XSW VBST G VDD VBST sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.835 as=2.835 
 * Two extra stages put the plate edge after the switch has opened. K2 carries
 * the plate driver, and a slow plate fall after the access would pull the rail
 * below VDD after the switch has closed. XK1P and XKP rest off with VDD across
-* them, XK1P at L 0.18 and XKP in 0.42 um fingers like the wordline pull-up.
+* them, XK1P at L 0.18 and XKP in 0.43 um fingers like the wordline pull-up.
 XK1P K1 BN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=16 ad=1.147 as=1.147 pd=13.09 ps=13.09
 XK1N K1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XK2P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=43.68 l=0.15 nf=104 ad=5.954 as=5.954 pd=72.45 ps=72.45
+XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=34.4 l=0.15 nf=80 ad=4.702 as=4.702 pd=56.7 ps=56.7
 XKN K K2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XCB VBST K sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends wlgroup
