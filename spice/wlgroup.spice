@@ -50,8 +50,10 @@ XBNH n3 H VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=
 
 * RAIL SWITCH
 * The switch gate is driven from the boosted rail, so that it is fully off
-* while the rail sits above VDD. XSWP rests off with VDD across it (L 0.18).
-XSWP G BN VBST VBST sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=16 ad=1.147 as=1.147 pd=13.09 ps=13.09
+* while the rail sits above VDD. XSWP is a weak 1 um at L 0.18 on purpose. It
+* rests off with VDD across it, and the slow G edge leaves the switch half on
+* while the wordline is still rising, which raised the boost at sf by 38 mV.
+XSWP G BN VBST VBST sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=2 ad=0.2025 as=0.2025 pd=2.31 ps=2.31
 XSWN G BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 * wide so that the rail recovers to VDD within the precharge phase at ss and sf
 XSW VBST G VDD VBST sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=20 ad=2.835 as=2.835 pd=26.67 ps=26.67
@@ -65,7 +67,8 @@ XK1P K1 BN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 nf=16 ad=1.147 as=1.147 pd
 XK1N K1 BN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XK2P K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XK2N K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=34.4 l=0.15 nf=80 ad=4.702 as=4.702 pd=56.7 ps=56.7
+XKP K K2 VDD VDD sky130_fd_pr__pfet_01v8 w=31.82 l=0.15 nf=74 ad=4.354 as=4.354 pd=52.5 ps=52.5
 XKN K K2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XCB VBST K sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 13.5 um holds the boost at 450 mV at sf with WBOOST only 3 ns after WLEN
+XCB VBST K sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 .ends wlgroup
