@@ -4,17 +4,17 @@
 * lines have the whole high phase to settle.
 
 .subckt rowpre_inv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=4 ad=0.3375 as=0.3375 pd=3.85 ps=3.85
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=2 ad=0.2025 as=0.2025 pd=2.31 ps=2.31
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends rowpre_inv
 
 * each output drives four select gates and, for the high pair, a boost gate
 .subckt rowpre_line A B Y VDD VSS
-XPA YB A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=6 ad=0.4725 as=0.4725 pd=5.39 ps=5.39
-XPB YB B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.18 nf=6 ad=0.4725 as=0.4725 pd=5.39 ps=5.39
+XPA YB A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=4 ad=0.3375 as=0.3375 pd=3.85 ps=3.85
+XPB YB B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=4 ad=0.3375 as=0.3375 pd=3.85 ps=3.85
 XNA YB A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-XPY Y YB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=12 ad=0.8775 as=0.8775 pd=10.01 ps=10.01
+XPY Y YB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=8 ad=0.6075 as=0.6075 pd=6.93 ps=6.93
 XNY Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends rowpre_line
 
