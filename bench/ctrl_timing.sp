@@ -38,28 +38,57 @@ RD14 EVS D14 1k
 RD15 ODS D15 1k
 
 * SENSE OUTPUTS
-* SO rises 30 ns into the low phase and is forced low as soon as PRE_N
-* falls, which is the shortest hold a column can give.
-VSE SES 0 pwl(0 0 529n 0 531n {vdd} 1129n {vdd} 1131n 0 1329n 0 1331n {vdd})
-VSD SDS 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1129n 0 1131n {vdd})
-BSE SEG 0 v=v(ses)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
-BSD SDG 0 v=v(sds)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
-RS0 SEG SO0 10k
-RS1 SDG SO1 10k
-RS2 SEG SO2 10k
-RS3 SDG SO3 10k
-RS4 SEG SO4 10k
-RS5 SDG SO5 10k
-RS6 SEG SO6 10k
-RS7 SDG SO7 10k
-RS8 SEG SO8 10k
-RS9 SDG SO9 10k
-RS10 SEG SO10 10k
-RS11 SDG SO11 10k
-RS12 SEG SO12 10k
-RS13 SDG SO13 10k
-RS14 SEG SO14 10k
-RS15 SDG SO15 10k
+* SO is forced low as soon as PRE_N falls, which is the shortest hold a
+* column can give. For the read that ends at 1200 ns, bit k changes
+* 16 - 2k ns before the rise (16 to -14 ns): even bits fall and odd bits rise.
+VS0 SOS0 0 pwl(0 0 529n 0 531n {vdd} 1183n {vdd} 1185n 0 1329n 0 1331n {vdd})
+VS1 SOS1 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1185n 0 1187n {vdd})
+VS2 SOS2 0 pwl(0 0 529n 0 531n {vdd} 1187n {vdd} 1189n 0 1329n 0 1331n {vdd})
+VS3 SOS3 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1189n 0 1191n {vdd})
+VS4 SOS4 0 pwl(0 0 529n 0 531n {vdd} 1191n {vdd} 1193n 0 1329n 0 1331n {vdd})
+VS5 SOS5 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1193n 0 1195n {vdd})
+VS6 SOS6 0 pwl(0 0 529n 0 531n {vdd} 1195n {vdd} 1197n 0 1329n 0 1331n {vdd})
+VS7 SOS7 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1197n 0 1199n {vdd})
+VS8 SOS8 0 pwl(0 0 529n 0 531n {vdd} 1199n {vdd} 1201n 0 1329n 0 1331n {vdd})
+VS9 SOS9 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1201n 0 1203n {vdd})
+VS10 SOS10 0 pwl(0 0 529n 0 531n {vdd} 1203n {vdd} 1205n 0 1329n 0 1331n {vdd})
+VS11 SOS11 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1205n 0 1207n {vdd})
+VS12 SOS12 0 pwl(0 0 529n 0 531n {vdd} 1207n {vdd} 1209n 0 1329n 0 1331n {vdd})
+VS13 SOS13 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1209n 0 1211n {vdd})
+VS14 SOS14 0 pwl(0 0 529n 0 531n {vdd} 1211n {vdd} 1213n 0 1329n 0 1331n {vdd})
+VS15 SOS15 0 pwl(0 0 529n 0 531n {vdd} 729n {vdd} 731n 0 1213n 0 1215n {vdd})
+BS0 SOG0 0 v=v(sos0)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS1 SOG1 0 v=v(sos1)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS2 SOG2 0 v=v(sos2)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS3 SOG3 0 v=v(sos3)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS4 SOG4 0 v=v(sos4)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS5 SOG5 0 v=v(sos5)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS6 SOG6 0 v=v(sos6)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS7 SOG7 0 v=v(sos7)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS8 SOG8 0 v=v(sos8)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS9 SOG9 0 v=v(sos9)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS10 SOG10 0 v=v(sos10)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS11 SOG11 0 v=v(sos11)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS12 SOG12 0 v=v(sos12)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS13 SOG13 0 v=v(sos13)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS14 SOG14 0 v=v(sos14)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+BS15 SOG15 0 v=v(sos15)*0.5*(1+tanh((v(pre_n)-{vdd/2})/0.02))
+RS0 SOG0 SO0 10k
+RS1 SOG1 SO1 10k
+RS2 SOG2 SO2 10k
+RS3 SOG3 SO3 10k
+RS4 SOG4 SO4 10k
+RS5 SOG5 SO5 10k
+RS6 SOG6 SO6 10k
+RS7 SOG7 SO7 10k
+RS8 SOG8 SO8 10k
+RS9 SOG9 SO9 10k
+RS10 SOG10 SO10 10k
+RS11 SOG11 SO11 10k
+RS12 SOG12 SO12 10k
+RS13 SOG13 SO13 10k
+RS14 SOG14 SO14 10k
+RS15 SOG15 SO15 10k
 
 * BLOCK
 XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -117,28 +146,28 @@ CQ15 Q15 0 20f
 * flops start cleared and Q starts at all ones.
 .ic v(xdut.xrac.m)=0 v(xdut.xrac.s)={vdd} v(xdut.xrce.m)=0 v(xdut.xrce.s)={vdd}
 .ic v(xdut.xrwe.m)=0 v(xdut.xrwe.s)={vdd}
-.ic v(xdut.xq0.xf.m)={vdd} v(xdut.xq0.xf.s)=0
-.ic v(xdut.xq1.xf.m)={vdd} v(xdut.xq1.xf.s)=0
-.ic v(xdut.xq2.xf.m)={vdd} v(xdut.xq2.xf.s)=0
-.ic v(xdut.xq3.xf.m)={vdd} v(xdut.xq3.xf.s)=0
-.ic v(xdut.xq4.xf.m)={vdd} v(xdut.xq4.xf.s)=0
-.ic v(xdut.xq5.xf.m)={vdd} v(xdut.xq5.xf.s)=0
-.ic v(xdut.xq6.xf.m)={vdd} v(xdut.xq6.xf.s)=0
-.ic v(xdut.xq7.xf.m)={vdd} v(xdut.xq7.xf.s)=0
-.ic v(xdut.xq8.xf.m)={vdd} v(xdut.xq8.xf.s)=0
-.ic v(xdut.xq9.xf.m)={vdd} v(xdut.xq9.xf.s)=0
-.ic v(xdut.xq10.xf.m)={vdd} v(xdut.xq10.xf.s)=0
-.ic v(xdut.xq11.xf.m)={vdd} v(xdut.xq11.xf.s)=0
-.ic v(xdut.xq12.xf.m)={vdd} v(xdut.xq12.xf.s)=0
-.ic v(xdut.xq13.xf.m)={vdd} v(xdut.xq13.xf.s)=0
-.ic v(xdut.xq14.xf.m)={vdd} v(xdut.xq14.xf.s)=0
-.ic v(xdut.xq15.xf.m)={vdd} v(xdut.xq15.xf.s)=0
+.ic v(xdut.xq0.x)={vdd} v(xdut.xq0.xb)=0
+.ic v(xdut.xq1.x)={vdd} v(xdut.xq1.xb)=0
+.ic v(xdut.xq2.x)={vdd} v(xdut.xq2.xb)=0
+.ic v(xdut.xq3.x)={vdd} v(xdut.xq3.xb)=0
+.ic v(xdut.xq4.x)={vdd} v(xdut.xq4.xb)=0
+.ic v(xdut.xq5.x)={vdd} v(xdut.xq5.xb)=0
+.ic v(xdut.xq6.x)={vdd} v(xdut.xq6.xb)=0
+.ic v(xdut.xq7.x)={vdd} v(xdut.xq7.xb)=0
+.ic v(xdut.xq8.x)={vdd} v(xdut.xq8.xb)=0
+.ic v(xdut.xq9.x)={vdd} v(xdut.xq9.xb)=0
+.ic v(xdut.xq10.x)={vdd} v(xdut.xq10.xb)=0
+.ic v(xdut.xq11.x)={vdd} v(xdut.xq11.xb)=0
+.ic v(xdut.xq12.x)={vdd} v(xdut.xq12.xb)=0
+.ic v(xdut.xq13.x)={vdd} v(xdut.xq13.xb)=0
+.ic v(xdut.xq14.x)={vdd} v(xdut.xq14.xb)=0
+.ic v(xdut.xq15.x)={vdd} v(xdut.xq15.xb)=0
 
 .option method=gear klu
-.save i(VDD) v(clk) v(wlen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
+.save i(VDD) i(VCLK) v(clk) v(wlen) v(pre_n) v(wboost) v(wstart) v(weq) v(ceq) v(aq0) v(aq1) v(aq2) v(aq3)
 .save v(d0q) v(d1q) v(d2q) v(d3q) v(d4q) v(d5q) v(d6q) v(d7q) v(d8q) v(d9q) v(d10q) v(d11q) v(d12q) v(d13q) v(d14q) v(d15q)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 1n 1660n
+.tran 1n 1820n
 
 * WRITE CYCLE FROM 600 NS
 .meas tran tcw trig v(clk) val={vdd/2} fall=1 td=650n targ v(wlen) val={vdd/2} rise=1 td=650n
@@ -159,11 +188,16 @@ CQ15 Q15 0 20f
 .meas tran twp trig v(wlen) val={vdd/2} fall=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 .meas tran tcp trig v(clk) val={vdd/2} rise=1 td=950n targ v(pre_n) val={vdd/2} fall=1 td=950n
 
-* STANDBY
-.meas tran istb avg i(VDD) from=1410n to=1610n
+* CHARGE AND STANDBY
+* The pair runs from the write rise at 600 ns to the rise that ends the read.
+* The CLK pin charge is what the clock source delivers at one rise.
+.meas tran qpair integ i(VDD) from=600n to=1000n
+.meas tran qclk integ i(VCLK) from=795n to=830n
+.meas tran istb avg i(VDD) from=1610n to=1810n
 
 .meas tran t_clkfall_wlen_ns param='tcw*1e9'
 .meas tran t_clkfall_wlen_read_ns param='tcr*1e9'
+.meas tran clk_to_wlen_ns param='max(tcw,tcr)*1e9'
 .meas tran t_pre_wlen_ns param='tpw*1e9'
 .meas tran t_pre90_wlen10_ns param='min(tpw_edge,tpr_edge)*1e9'
 .meas tran t_wlen_wboost_ns param='twb*1e9'
@@ -175,6 +209,8 @@ CQ15 Q15 0 20f
 .meas tran t_wlen_pre_ns param='min(twp,twpw)*1e9'
 .meas tran t_clkrise_pre_ns param='tcp*1e9'
 .meas tran standby_ua param='-istb*1e6'
+.meas tran q_pair_pc param='-qpair*1e12'
+.meas tran clk_pin_fc param='-qclk*1e15'
 
 .csparam vh={vdd/2}
 .control
@@ -189,9 +225,10 @@ let ce_errors = 0
 let q_errors = 0
 
 * power-up and wake cycle
-foreach n wlen pre_n wboost wstart weq
+foreach n wlen wboost wstart weq
   let wake_errors = wake_errors + (vecmax(v($n)[10,600]) gt vh)
 end
+let wake_errors = wake_errors + (vecmin(v(pre_n)[110,600]) lt vh)
 
 * registers after the write rise at 600 ns and the setup case at 800 ns
 foreach n aq0 aq2 d0q d2q d4q d6q d8q d10q d12q d14q
@@ -225,21 +262,73 @@ let read_errors = read_errors + (vecmax(v(weq)[900,1190]) gt vh)
 
 * CE dropped at the 1200 ns rise: the write still runs, then standby
 let ce_errors = (v(ceq)[1390] lt vh) + (vecmax(v(wboost)[1300,1400]) lt vh) + (vecmax(v(wstart)[1300,1400]) lt vh)
-foreach n wlen pre_n wboost wstart weq ceq
+foreach n wlen wboost wstart weq ceq
   let ce_errors = ce_errors + (vecmax(v($n)[1480,1650]) gt vh)
 end
+let ce_errors = ce_errors + (vecmin(v(pre_n)[1510,1650]) lt vh)
 
-* Q after each rise: wake, write, read, read, write, standby
+* Q after each rise: wake, write, read, read, write, standby. After the
+* swept read only the bits with 10 ns of lead or more are checked here.
 foreach n q0 q2 q4 q6 q8 q10 q12 q14
   let q_errors = q_errors + (v($n)[550] lt vh) + (v($n)[750] lt vh) + (v($n)[950] lt vh) + (v($n)[1150] gt vh)
-  let q_errors = q_errors + (v($n)[1350] lt vh) + (v($n)[1550] lt vh) + (v($n)[1650] lt vh)
 end
 foreach n q1 q3 q5 q7 q9 q11 q13 q15
   let q_errors = q_errors + (v($n)[550] lt vh) + (v($n)[750] lt vh) + (v($n)[950] lt vh) + (v($n)[1150] lt vh)
+end
+foreach n q0 q2
+  let q_errors = q_errors + (v($n)[1350] lt vh) + (v($n)[1550] lt vh) + (v($n)[1650] lt vh)
+end
+foreach n q1 q3
   let q_errors = q_errors + (v($n)[1350] gt vh) + (v($n)[1550] gt vh) + (v($n)[1650] gt vh)
 end
 
-print setup_errors hold_errors wake_errors read_errors ce_errors q_errors
+* Q holds the last read while SO moves, up to the rise that ends the next read
+let q_hold_errors = 0
+foreach n q0 q2 q4 q6 q8 q10 q12 q14
+  let q_hold_errors = q_hold_errors + (vecmax(v($n)[1080,1200]) gt vh)
+end
+foreach n q1 q3 q5 q7 q9 q11 q13 q15
+  let q_hold_errors = q_hold_errors + (vecmin(v($n)[1080,1200]) lt vh)
+end
+
+* SO setup: the smallest lead down to which every bit was taken
+let taken = 1
+let passed = 0
+let taken = taken * (v(q0)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q1)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q2)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q3)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q4)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q5)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q6)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q7)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q8)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q9)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q10)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q11)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q12)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q13)[1350] lt vh)
+let passed = passed + taken
+let taken = taken * (v(q14)[1350] gt vh)
+let passed = passed + taken
+let taken = taken * (v(q15)[1350] lt vh)
+let passed = passed + taken
+let so_setup_ns = 18 - 2 * passed
+
+print setup_errors hold_errors wake_errors read_errors ce_errors q_errors q_hold_errors so_setup_ns
 quit
 .endc
 .end
