@@ -53,8 +53,8 @@ XSKP SK CKD S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1
 
 * Latch, open while CK is low. Q is the inverse of D and QN follows D.
 .subckt ctrl_latch D Q QN CK CKB VDD VSS
-XIP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-XIP2 Q CK p1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+XIP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XIP2 Q CK p1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
 XIN2 Q CKB n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XIN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XQI Q QN VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.84 np=1
@@ -193,26 +193,24 @@ XRDL RDB RDR RDRB CLK CKB VDD VSS ctrl_latch
 XRDB RDR RDLB VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
 XRDI RDLB RDL VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
 
-* PHASE DELAY
-* A chain on the gated clock shuts the output window four stages after the
-* rise. PRE_N then falls once DONE is up and OPENB is high again.
-XPH1 GCPB PH1 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XPH2 PH1 PH2 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XPH3 PH2 PH3 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XPH4 PH3 SHUT VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XPH5 SHUT DONE VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
-
 * OUTPUT WINDOW
-XOWN CLK RDL SHUT OPENB VDD VSS ctrl_nand3 wn=16 nn=2 wp=3 np=4
+* The window opens at the rise that ends a read and shuts four stages later.
+* The chain is skewed for fast rising edges, because at sf those set its length.
+XPH1 GCPB PH1 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1.5 np=2
+XPH2 PH1 PH2 VDD VSS ctrl_inv wn=1 nn=1 wp=1 np=1
+XPH3 PH2 PH3 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1.5 np=2
+XPH4 PH3 SHUT VDD VSS ctrl_inv wn=2 nn=1 wp=6 np=8
+XOWN CLK RDL SHUT OPENB VDD VSS ctrl_nand3 wn=16 nn=2 wp=16 np=20
 XOWI OPENB OPEN VDD VSS ctrl_inv wn=2 nn=1 wp=9 np=12
 
 * PRECHARGE
 * PRE_N rises straight from the CLK pin, so CLK fall to WLEN has only two
-* PMOS edges. It rests high in standby, where the keepers hold the bitlines,
-* and falls only in an enabled cycle, after the output window.
+* PMOS edges. It rests high in standby, where the keepers hold the bitlines.
+* In an enabled cycle it falls once WLEN is low and the output window has shut.
+XWLD WLEN ENLB WLD VDD VSS ctrl_nor2 wn=1 nn=1 wp=4 np=5
 XPU PRE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=240 ad=24.4 as=24.4 pd=245.8 ps=245.8
 XPD1 PRE_N CLK np1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
-XPD2 np1 DONE np2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XPD2 np1 WLD np2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XPD3 np2 OPENB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 
 * WORDLINE ENABLE
