@@ -217,16 +217,16 @@ XPD3 np2 OPENB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd
 * WG falls once PRE_N is up in an active low phase. CKA falls at the CLK rise
 * and shuts the driver, and rises again once PRE_N has fallen, so that it is
 * settled long before the next CLK fall. XWC pulls WLEN down straight from the pin.
-XCKA CLK PRE_N ACT CKA VDD VSS ctrl_nand3 wn=8 nn=2 wp=12 np=16
+XCKA CLK PRE_N ACT CKA VDD VSS ctrl_nand3 wn=16 nn=4 wp=16 np=20
 XEUP WG PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XEUA WG ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XEUC WG CKA VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=32 ad=3.341 as=3.341 pd=33.66 ps=33.66
+XEUC WG CKA VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=48 ad=4.961 as=4.961 pd=49.98 ps=49.98
 XED1 WG PRE_N ne1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=41.35 ps=41.35
 XED2 ne1 CKA ne2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=41.35 ps=41.35
 XED3 ne2 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=41.35 ps=41.35
 XWU WLEN WG VDDW VDD sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=256 ad=26.02 as=26.02 pd=262.1 ps=262.1
 XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
-XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 
 * WRITE BOOST
 XBN WLEN WEQ WBB VDD VSS ctrl_nand2 wn=2 nn=1 wp=2 np=2
