@@ -177,7 +177,7 @@ XACP ACTN ACT VDD VSS ctrl_inv wn=4 nn=2 wp=12 np=16
 * WLEN and WEQ rest low, so their pull-ups sit on VDDW behind a header that
 * is off whenever ACT is. The header switches only at wake and sleep.
 XACB ACTQ ACTB VDD VSS ctrl_inv wn=8 nn=2 wp=4 np=4
-XHDR VDDW ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=384 l=0.15 nf=512 ad=51.94 as=51.94 pd=523.3 ps=523.3
+XHDR VDDW ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=683 ad=69.22 as=69.22 pd=697.4 ps=697.4
 
 * WRITE STATE
 * WEQ carries two select gates in each of the 16 write drivers, about 200 fF,
@@ -208,7 +208,7 @@ XOWI OPENB OPEN VDD VSS ctrl_inv wn=2 nn=1 wp=9 np=12
 * PMOS edges. It rests high in standby, where the keepers hold the bitlines.
 * In an enabled cycle it falls once WLEN is low and the output window has shut.
 XWLD WLEN ENLB WLD VDD VSS ctrl_nor2 wn=1 nn=1 wp=4 np=5
-XPU PRE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=0.15 nf=240 ad=24.4 as=24.4 pd=245.8 ps=245.8
+XPU PRE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=288 ad=29.26 as=29.26 pd=294.8 ps=294.8
 XPD1 PRE_N CLK np1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XPD2 np1 WLD np2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XPD3 np2 OPENB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
@@ -225,7 +225,7 @@ XED1 WG PRE_N ne1 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=
 XED2 ne1 CKA ne2 VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=41.35 ps=41.35
 XED3 ne2 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=5.4 as=5.4 pd=41.35 ps=41.35
 XWU WLEN WG VDDW VDD sky130_fd_pr__pfet_01v8 w=192 l=0.15 nf=256 ad=26.02 as=26.02 pd=262.1 ps=262.1
-XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
+XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 
 * WRITE BOOST
