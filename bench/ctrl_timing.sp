@@ -1,4 +1,4 @@
-ctrl timing: wake, write, read, setup and zero-hold cases, CE dropped after a write rise, standby
+ctrl timing: wake, write, read, setup and zero-hold cases, SO lead sweep, CE dropped after a write rise, pair charge, standby
 
 * SUPPLY AND CLOCK
 VDD VDD 0 {vdd}

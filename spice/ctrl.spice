@@ -207,6 +207,9 @@ XOWI OPENB OPEN VDD VSS ctrl_inv wn=2 nn=1 wp=9 np=12
 * PRE_N rises straight from the CLK pin, so CLK fall to WLEN has only two
 * PMOS edges. It rests high in standby, where the keepers hold the bitlines.
 * In an enabled cycle it falls once WLEN is low and the output window has shut.
+* In the high phase of a standby cycle nothing drives PRE_N, and the CLK rise
+* couples it about 0.1 V above VDD through XPU, which only turns the precharge
+* further off.
 XWLD WLEN ENLB WLD VDD VSS ctrl_nor2 wn=1 nn=1 wp=4 np=5
 XPU PRE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=288 ad=29.26 as=29.26 pd=294.8 ps=294.8
 XPD1 PRE_N CLK np1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
