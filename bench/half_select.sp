@@ -4,15 +4,15 @@ half-selected cells of a written column at PW 7 and AS 3, typed out by tools/gen
 VDD VDD 0 {vdd}
 
 * PHASE SIGNALS
-VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 7n {0*vdd} 9n {1*vdd} 113n {1*vdd} 115n {0*vdd} 207n {0*vdd} 209n {1*vdd} 313n {1*vdd} 315n {0*vdd})
+VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 162n {1*vdd} 164n {0*vdd} 210n {0*vdd} 212n {1*vdd} 362n {1*vdd} 364n {0*vdd})
 RPRE_N PRE_N_SRC PRE_N 1k
-VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 20n {0*vdd} 22n {1*vdd} 108n {1*vdd} 110n {0*vdd} 220n {0*vdd} 222n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWLEN WLEN_SRC WLEN 1k
-VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 25n {0*vdd} 27n {1*vdd} 110n {1*vdd} 112n {0*vdd} 225n {0*vdd} 227n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 35n {0*vdd} 37n {1*vdd} 108n {1*vdd} 110n {0*vdd} 235n {0*vdd} 237n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWBOOST WBOOST_SRC WBOOST 1k
-VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 28n {0*vdd} 30n {1*vdd} 110n {1*vdd} 112n {0*vdd} 228n {0*vdd} 230n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 34n {0*vdd} 36n {1*vdd} 108n {1*vdd} 110n {0*vdd} 234n {0*vdd} 236n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWSTART WSTART_SRC WSTART 1k
-VD D_SRC 0 pwl(0 {1*vdd} 160n {1*vdd} 162n {0*vdd})
+VD D_SRC 0 pwl(0 {1*vdd} 158n {1*vdd} 160n {0*vdd})
 RD D_SRC D 1k
 VWE WE 0 {vdd}
 VCE CE 0 {vdd}
@@ -61,41 +61,41 @@ CSO SO 0 10f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 405n 0 4n
-.meas tran q_one find v(xcol.x0.q) at=205n
-.meas tran q_zero find v(xcol.x0.q) at=405n
-.meas tran wwlb_low min v(wwlb) from=10n to=110n
+.tran 0.5n 415n 0 4n
+.meas tran q_one find v(xcol.x0.q) at=215n
+.meas tran q_zero find v(xcol.x0.q) at=415n
+.meas tran wwlb_low min v(wwlb) from=20n to=108n
 .meas tran wwlb_min_mv param='wwlb_low*1e3'
-.meas tran h1 find v(xcol.x1.q) at=405n
-.meas tran d1 min v(xcol.x1.q) from=10n to=405n
-.meas tran h2 find v(xcol.x2.q) at=405n
-.meas tran d2 max v(xcol.x2.q) from=10n to=405n
-.meas tran h3 find v(xcol.x3.q) at=405n
-.meas tran d3 min v(xcol.x3.q) from=10n to=405n
-.meas tran h4 find v(xcol.x4.q) at=405n
-.meas tran d4 max v(xcol.x4.q) from=10n to=405n
-.meas tran h5 find v(xcol.x5.q) at=405n
-.meas tran d5 min v(xcol.x5.q) from=10n to=405n
-.meas tran h6 find v(xcol.x6.q) at=405n
-.meas tran d6 max v(xcol.x6.q) from=10n to=405n
-.meas tran h7 find v(xcol.x7.q) at=405n
-.meas tran d7 min v(xcol.x7.q) from=10n to=405n
-.meas tran h8 find v(xcol.x8.q) at=405n
-.meas tran d8 max v(xcol.x8.q) from=10n to=405n
-.meas tran h9 find v(xcol.x9.q) at=405n
-.meas tran d9 min v(xcol.x9.q) from=10n to=405n
-.meas tran h10 find v(xcol.x10.q) at=405n
-.meas tran d10 max v(xcol.x10.q) from=10n to=405n
-.meas tran h11 find v(xcol.x11.q) at=405n
-.meas tran d11 min v(xcol.x11.q) from=10n to=405n
-.meas tran h12 find v(xcol.x12.q) at=405n
-.meas tran d12 max v(xcol.x12.q) from=10n to=405n
-.meas tran h13 find v(xcol.x13.q) at=405n
-.meas tran d13 min v(xcol.x13.q) from=10n to=405n
-.meas tran h14 find v(xcol.x14.q) at=405n
-.meas tran d14 max v(xcol.x14.q) from=10n to=405n
-.meas tran h15 find v(xcol.x15.q) at=405n
-.meas tran d15 min v(xcol.x15.q) from=10n to=405n
+.meas tran h1 find v(xcol.x1.q) at=415n
+.meas tran d1 min v(xcol.x1.q) from=20n to=415n
+.meas tran h2 find v(xcol.x2.q) at=415n
+.meas tran d2 max v(xcol.x2.q) from=20n to=415n
+.meas tran h3 find v(xcol.x3.q) at=415n
+.meas tran d3 min v(xcol.x3.q) from=20n to=415n
+.meas tran h4 find v(xcol.x4.q) at=415n
+.meas tran d4 max v(xcol.x4.q) from=20n to=415n
+.meas tran h5 find v(xcol.x5.q) at=415n
+.meas tran d5 min v(xcol.x5.q) from=20n to=415n
+.meas tran h6 find v(xcol.x6.q) at=415n
+.meas tran d6 max v(xcol.x6.q) from=20n to=415n
+.meas tran h7 find v(xcol.x7.q) at=415n
+.meas tran d7 min v(xcol.x7.q) from=20n to=415n
+.meas tran h8 find v(xcol.x8.q) at=415n
+.meas tran d8 max v(xcol.x8.q) from=20n to=415n
+.meas tran h9 find v(xcol.x9.q) at=415n
+.meas tran d9 min v(xcol.x9.q) from=20n to=415n
+.meas tran h10 find v(xcol.x10.q) at=415n
+.meas tran d10 max v(xcol.x10.q) from=20n to=415n
+.meas tran h11 find v(xcol.x11.q) at=415n
+.meas tran d11 min v(xcol.x11.q) from=20n to=415n
+.meas tran h12 find v(xcol.x12.q) at=415n
+.meas tran d12 max v(xcol.x12.q) from=20n to=415n
+.meas tran h13 find v(xcol.x13.q) at=415n
+.meas tran d13 min v(xcol.x13.q) from=20n to=415n
+.meas tran h14 find v(xcol.x14.q) at=415n
+.meas tran d14 max v(xcol.x14.q) from=20n to=415n
+.meas tran h15 find v(xcol.x15.q) at=415n
+.meas tran d15 min v(xcol.x15.q) from=20n to=415n
 .meas tran flips param='(h1 < vdd/2) + (h2 > vdd/2) + (h3 < vdd/2) + (h4 > vdd/2) + (h5 < vdd/2) + (h6 > vdd/2) + (h7 < vdd/2) + (h8 > vdd/2) + (h9 < vdd/2) + (h10 > vdd/2) + (h11 < vdd/2) + (h12 > vdd/2) + (h13 < vdd/2) + (h14 > vdd/2) + (h15 < vdd/2)'
 .meas tran disturb_mv param='(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vdd - d1, d2), vdd - d3), d4), vdd - d5), d6), vdd - d7), d8), vdd - d9), d10), vdd - d11), d12), vdd - d13), d14), vdd - d15))*1e3'
 

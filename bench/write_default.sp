@@ -4,15 +4,15 @@ column write of 1 then 0 at the default codes PW 4 and AS 2, typed out by tools/
 VDD VDD 0 {vdd}
 
 * PHASE SIGNALS
-VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 7n {0*vdd} 9n {1*vdd} 113n {1*vdd} 115n {0*vdd} 207n {0*vdd} 209n {1*vdd} 313n {1*vdd} 315n {0*vdd})
+VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 162n {1*vdd} 164n {0*vdd} 210n {0*vdd} 212n {1*vdd} 362n {1*vdd} 364n {0*vdd})
 RPRE_N PRE_N_SRC PRE_N 1k
-VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 110n {1*vdd} 112n {0*vdd} 210n {0*vdd} 212n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 20n {0*vdd} 22n {1*vdd} 108n {1*vdd} 110n {0*vdd} 220n {0*vdd} 222n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWLEN WLEN_SRC WLEN 1k
-VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 25n {0*vdd} 27n {1*vdd} 110n {1*vdd} 112n {0*vdd} 225n {0*vdd} 227n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 35n {0*vdd} 37n {1*vdd} 108n {1*vdd} 110n {0*vdd} 235n {0*vdd} 237n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWBOOST WBOOST_SRC WBOOST 1k
-VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 28n {0*vdd} 30n {1*vdd} 110n {1*vdd} 112n {0*vdd} 228n {0*vdd} 230n {1*vdd} 310n {1*vdd} 312n {0*vdd})
+VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 34n {0*vdd} 36n {1*vdd} 108n {1*vdd} 110n {0*vdd} 234n {0*vdd} 236n {1*vdd} 308n {1*vdd} 310n {0*vdd})
 RWSTART WSTART_SRC WSTART 1k
-VD D_SRC 0 pwl(0 {1*vdd} 160n {1*vdd} 162n {0*vdd})
+VD D_SRC 0 pwl(0 {1*vdd} 158n {1*vdd} 160n {0*vdd})
 RD D_SRC D 1k
 VWE WE 0 {vdd}
 VCE CE 0 {vdd}
@@ -61,10 +61,10 @@ CSO SO 0 10f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 405n 0 4n
-.meas tran q_one find v(xcol.x0.q) at=205n
-.meas tran q_zero find v(xcol.x0.q) at=405n
-.meas tran wwlb_low min v(wwlb) from=10n to=110n
+.tran 0.5n 415n 0 4n
+.meas tran q_one find v(xcol.x0.q) at=215n
+.meas tran q_zero find v(xcol.x0.q) at=415n
+.meas tran wwlb_low min v(wwlb) from=20n to=108n
 .meas tran wwlb_min_mv param='wwlb_low*1e3'
 .meas tran write_fails param='(q_one < vdd/2) + (q_zero > vdd/2)'
 .meas tran margin_mv param='min(q_one - vdd/2, vdd/2 - q_zero)*1e3'

@@ -9,12 +9,16 @@ DEFAULT_AS = 2
 LONGEST_PW = 7
 DEEPEST_AS = 3
 
-# Access phases of 100 ns, each followed by a 100 ns precharge phase, as at 5 MHz.
-# The first writes 1 into cell 0 and the second writes 0.
-ACCESS = ((10, 110), (210, 310))
-CHECKS = (205, 405)
+# Two 200 ns cycles with the phase timing that ctrl gives at ss, 0.75 V, 0 C: WLEN
+# from 17.6 ns after CLK fall to 6 ns after CLK rise, PRE_N high from 10 ns before
+# WLEN until 54 ns after it, WBOOST and WSTART 15 and 14 ns after WLEN. The first
+# cycle writes 1 into cell 0 and the second writes 0.
+ACCESS = ((20, 108), (220, 308))
+CHECKS = (215, 415)
+PRECHARGE_LEAD = 10
+PRECHARGE_LAG = 54
 BOOST_DELAY = 15
-START_DELAY = 18
+START_DELAY = 14
 
 
 def ramp(events):
@@ -37,7 +41,8 @@ def body(pw, assist, others, figures):
     lines = ["* SUPPLY", "VDD VDD 0 {vdd}", ""]
     lines.append("* PHASE SIGNALS")
     (start1, stop1), (start2, stop2) = ACCESS
-    pre = [(0, 0), (start1 - 3, 1), (stop1 + 3, 0), (start2 - 3, 1), (stop2 + 3, 0)]
+    pre = [(0, 0), (start1 - PRECHARGE_LEAD, 1), (stop1 + PRECHARGE_LAG, 0),
+           (start2 - PRECHARGE_LEAD, 1), (stop2 + PRECHARGE_LAG, 0)]
     enable = [(0, 0), (start1, 1), (stop1, 0), (start2, 1), (stop2, 0)]
     boost = [(0, 0), (start1 + BOOST_DELAY, 1), (stop1, 0), (start2 + BOOST_DELAY, 1), (stop2, 0)]
     begin = [(0, 0), (start1 + START_DELAY, 1), (stop1, 0), (start2 + START_DELAY, 1), (stop2, 0)]
