@@ -130,6 +130,34 @@ schematic unless an entry says otherwise.
 
 ## The whole macro failed at ss with the extracted column
 
-- Seen in macro_corners at ss, 0.75 V, 0 C with the column's layout key in the macro configuration: 16 bit errors with the first build's ctrl, decoder, write driver and delay line, and 16 with the MOS-only delay line. A whole word written with 0x0000 read back as all ones. The schematic column passes the same testbench.
-- Cause: not found in this session. The extraction adds about 8 ns to the read at ss (45.3 against 37.3 ns in read_access) and about 9 fF to WWLB, and the first build's read already ended only about 15 ns before the CLK rise at ss.
-- Until it is found, the macro configuration simulates the schematic column with its wire estimates, and the drawn column is signed off extracted in its own configuration (signoff/column.toml).
+- Seen in macro_corners at ss, 0.75 V, 0 C with the column's layout key in the macro configuration: 16 bit errors with the first build's periphery, and 16 with the MOS-only delay line. A whole word written with 0x0000 read back as all ones. The schematic column passed the same testbench, and sf and fs passed with the extracted column.
+- Cause, from the macro's waveforms: the read of that word was the first read of a 0, and SO rose 5.6 ns before the CLK rise, while the output register needed about 20 ns from SO. CLK fall to WLEN took 18.4 ns, WLEN to wordline 24.3 ns, wordline to the bitline's 50 % 30.8 ns and bitline to SO 20.9 ns. The top-level wire estimates also still loaded the bitline, both write wordlines and every wordline on top of the extraction, which carries the same wire, and the bitline and wordline thereby carried about 10 and 14 fF twice.
+- Fix: the column's nets left spice/wires.spice, and ctrl was reworked (next entries) for a CLK fall to WLEN of 12.9 ns at ss and an output latch that is open in a window after the CLK rise, so SO may still change up to 17 ns after that rise in ctrl_timing. In the whole macro at ss SO now rises 18 ns before the CLK rise, and macro_corners reads 0 of 80 bits wrong at ss, sf and fs with the extracted column.
+- Still open: CLK fall to the wordline's 50 % takes 35 ns at ss against the 25 ns that the access phase allots to it, and wordline to SO takes about 47 ns in the macro against 45.3 ns in read_access, where the wordline rises faster.
+
+## The second control block
+
+- Built on the first build's ctrl, to close CLK fall to WLEN (17.6 ns at ss against 15 ns) and to take SO later. PRE_N's 216 um pull-up is driven straight from the CLK pin, and PRE_N rests high in standby. The WLEN driver's gate falls through an NMOS stack that a precharged node (CKA) holds ready, so that CLK fall to WLEN has two PMOS edges. The WLEN and WEQ pull-ups sit behind a 512 um header that is off while ACT is low, the A, D, WE and ACT registers run on a clock gated by a latch on CEQ or ACT, and the output flops became 16 latches open in a short window after the CLK rise that ends a read.
+- In ctrl_timing (schematic, 0.75 V, 0 C): CLK fall to WLEN 12.85 ns at ss and 12.38 ns at sf, SO taken correctly up to 17 ns after the CLK rise at ss and sf (the first build needed SO 5 ns before the rise with ideal SO edges), standby 1.22 uA at ff, 0.85 V, 70 C with CLK running (4.10 uA before), and 4.01 pC per write-and-read pair at tt, 0.8 V (4.07 pC before). ctrl has 853 MOS (982 before).
+- Bring-up faults, each mended: the enable latch could not flip its 20 um of gates in one low phase at ss and sf (buffered outputs); a 6 um NAND stack on the gated clock closed the master after the input delay at ff and gave 42 hold errors (16 um); 0.42 um NMOS in the latch did not flip at fs, so PRE_N kept falling in standby (1 um); a 0.84 um PMOS stack in the latch opened the clock gate 50 ns late at sf and WEQ came 96 ns after the rise (1.5 um); a 4 um window gate never opened at fs (16 um); a 3 um PMOS on OPENB left PRE_N low through a read cycle at sf (16 um); the end of the window chain never reset at ss (a stronger last stage).
+- Attempts on the charge that fell short and were reverted: dropping the WLEN pull-down from the CLK pin cut the pair charge from 4.12 to 3.68 pC, but WLEN then fell 35 ns after the rise at sf and CLK fall to WLEN grew to 21 ns. L 0.17 on every input-delay PMOS gave 10 setup errors at ss and 20 at sf. Input-delay PMOS of 1.5 um in place of 3 um gave 20 setup errors at sf for 3.63 against 3.53 pC.
+- Still open: the pair charge is set by the loads (WLEN 300 fF, PRE_N 150 fF and WEQ 210 fF cost 0.89 pC per pair alone) and by the fast wide drivers, so 0.45 pC is out of reach with the first build's write driver. The standby is leakage of the input delays (0.31 uA), the registers (0.29), the output latches (0.24) and the clocks (0.17). The CLK pin now takes 215 to 327 fC per rise against about 100 fC, about 1.4 uA at tt from the SoC's clock driver, which the power testbench does not count.
+
+## The decoder's second attempt
+
+- The wordline pull-up and the kick PMOS are drawn in 0.43 um fingers (12.04 and 31.82 um), which leak 1.0 nA/um against 2.6 for 1 um fingers and carry 72 % as much at sf. The select PMOS XPL and XPH are at L 0.2, the small PMOS that rest off at L 0.18, and a new NMOS per wordline, gated by NAND(WLEN, H) once per group, pulls a released wordline down.
+- In rowdec_boost (schematic): standby 0.355 uA at ff, 0.85 V, 70 C (0.895 before) against 0.15 uA, 0.52 pC per pair at tt (0.52 before) against 0.45 pC, boost 532, 483 and 500 mV at ss, sf and fs, 0 C, and WLEN to wordline 19.6 ns at ss (20.1 before). 268 MOS (236 before).
+- A read wordline had stayed high after WLEN fell, for 95 ns at ss, 116 ns at sf and 65 ns at fs, because the driver gate rose through a 1 um PMOS and the 1 um pull-down was weak at fs. The new pull-down releases it in 25.7, 23.9 and 16.4 ns (row wordline_release).
+- The selected driver's select PMOS conducted from the boosted rail, because their gates sit at VDD, which cost about 0.04 pC per write and 45 mV of boost at tt and fs. Fix: XPL and XPH at L 0.2. XPE at L 0.18 slowed the release at ss to 31.8 ns, and XPE gated from a rail-level copy of ENB raised the charge from 0.548 to 0.593 pC, so both were reverted.
+- The boost had depended on the testbench's 15 ns WBOOST delay. With WBOOST 3 ns after WLEN, as ctrl drives it, the first build gave 428 mV at sf and 432 at fs, because the rail switch opened while the wordline was still rising. Fix: a weak 1 um switch-gate pull-up at L 0.18 and a 13.5 um MIM (451 to 500 mV).
+- Attempts that fell short and were reverted: every PMOS that rests off at L 0.18 gave 0.151 uA, but WLEN to wordline 26.2 ns at ss and 27.9 at sf, 417 mV of boost at sf and 0.61 pC. An NMOS bootstrapped kick with an 8 um PMOS finisher gave 0.29 uA and 0.495 pC, but 436 mV and a 68 ns kick at sf. Opening the rail switch from K2 gave 31 mV more boost at sf for 0.643 pC.
+- Still open: 16 wordline pull-ups (205 nA) and four kick PMOS (135 nA) rest off with VDD across them. At L 0.18 they would need three times the gate area for the same drive.
+
+## The write driver without grounded MIM, second attempt
+
+- Three reworks of the write driver without grounded MIM were built on a testbench (wdrv_write) at the macro's ss timing, with WP from real delay lines, and all failed at ss and sf. None is in the design.
+- Ground from WLEN and the kick straight from WP: at fs the minimum WE and WLEN gate raised the enable 17 ns after WLEN and the ground gate about 25 ns after it, so the kick fired while the ground switch was still on and WWLB rose to +223 mV at AS 3. At tt the column storing 0 got only -48 mV, for 188 fC per write-1.
+- The kick held back by a WWLB-low inverter (0.42/0.2 um PMOS): at sf the detector never tripped (no kick, 6 failed writes), and at fs the kick came 31 ns after WP against 15.8 ns for half of WP. A CMOS trip point cannot sit near 0 V at both sf and fs, because the ratio of PMOS to NMOS current differs about 200 times between them.
+- An interlocked sequence (pull-up off first, ground gate through NAND3 of the enable, the pull-up state and the kick, a dynamic kick gate that fires only once the ground switch is on): the order was right and the kick was never lost, with -145 mV on the column storing 0 and -300 mV on the column storing 1 at tt, AS 3, for 248 fC per write-1, 48 fC per write-0, 43 nA standby and 54 MOS. At ss WLEN to the ground gate took about 40 ns and WWLB reached only -0.4 mV at ss and -2.9 mV at sf. Feeding the ground-gate driver from the pull-up gate node cost the stacked PMOS its overdrive, and the ground gate took 55 ns to reach 0.69 V at ss.
+- Cause: every rising edge at sf is a PMOS at about 0.35 uA/um, and 19 nA of standby allows only about 8 um of resting-off PMOS at L 0.15. Each such edge takes 8 to 25 ns on 10 to 20 fF, and the interlocks add four to six stages.
+- Seen on the way: at the macro's own timing the first build's driver kicks at sf only at AS 3, so at the trimmed AS 1 its write-1 at ss and sf relies on the ground phase and the boost alone (WWLB reaches 0 to -25 mV at ss and 0 to -36 mV at sf in write_trimmed). write_trimmed, half_select and write_default still pass at those timings, with 20 samples.
