@@ -112,15 +112,16 @@ XK3N plate_fire fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.0
 * PLATE DRIVERS
 * Selected plates sit at VDD and fall with fire. Plates that are not selected
 * stay at ground. WWLB falls long before the kick, so the plate pull-ups have
-* time to recover the dip that it couples onto them.
-XPBP plate_base plate_fire VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+* time to recover the dip that it couples onto them. The pull-ups are kept at
+* 8 and 16 um, so that plate_fire carries less gate and the kick fires sooner.
+XPBP plate_base plate_fire VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XPBN plate_base plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
-XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
-XP0B plate0 plate_fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP0A plate0_mid as0_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XP0B plate0 plate_fire plate0_mid VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
 XP0N plate0 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.215 as=1.215 pd=9.81 ps=9.81
 XP0S plate0 as0_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
-XP1B plate1 plate_fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.455 as=4.455 pd=41.91 ps=41.91
+XP1A plate1_mid as1_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
+XP1B plate1 plate_fire plate1_mid VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=16 ad=2.295 as=2.295 pd=21.59 ps=21.59
 XP1N plate1 plate_fire VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=2.025 as=2.025 pd=16.35 ps=16.35
 XP1S plate1 as1_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 
