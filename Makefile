@@ -7,7 +7,7 @@ SIM := build/signoff/ram16x16.sim
 # A whole-macro run holds about 3.8 GiB, and eight of them may start together,
 # so the number of simulations at once is held to what fits in 20 GB with room
 # for the smaller runs beside them.
-JOBS ?= 4
+JOBS ?= 5
 
 .PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings clean
 

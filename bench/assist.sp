@@ -22,17 +22,11 @@ RWP wp_src WP 1k
 * Every wordline is held low so that the stored data stay as set.
 XWONE D WE WLEN WP AS0 AS1 BL_ONE WWLA_ONE WWLB_ONE VDD 0 wdrv
 XCONE BL_ONE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA_ONE WWLB_ONE PRE_N SO_ONE VDD 0 column
-CBL_ONE BL_ONE 0 10f
-CWA_ONE WWLA_ONE 0 10f
-CWB_ONE WWLB_ONE 0 10f
 CSO_ONE SO_ONE 0 5f
 
 * ALL ZEROS
 XWZERO D WE WLEN WP AS0 AS1 BL_ZERO WWLA_ZERO WWLB_ZERO VDD 0 wdrv
 XCZERO BL_ZERO 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA_ZERO WWLB_ZERO PRE_N SO_ZERO VDD 0 column
-CBL_ZERO BL_ZERO 0 10f
-CWA_ZERO WWLA_ZERO 0 10f
-CWB_ZERO WWLB_ZERO 0 10f
 CSO_ZERO SO_ZERO 0 5f
 
 .ic v(xcone.x0.q)={vdd} v(xcone.x0.qb)=0 v(xczero.x0.q)=0 v(xczero.x0.qb)={vdd}

@@ -33,11 +33,9 @@ XWD D WE WLEN WP AS0 AS1 BL WWLA WWLB VDD 0 wdrv
 XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 
 * LOADS
-* the other 15 columns on word 0 are lumped as their pass-gate capacitance
-CWL0 WL0 0 44f
-CBL BL 0 10f
-CWWLA WWLA 0 10f
-CWWLB WWLB 0 10f
+* the other 15 columns on word 0: 44 fF of pass gates and 35 fF of drawn
+* wordline. The column's own wires are in its extraction.
+CWL0 WL0 0 79f
 CWP WP 0 40f
 CSO SO 0 10f
 
