@@ -124,7 +124,7 @@ Second review
    * - S5
      - The supply-current row depended on the data, and writing ones costs the most
      - blocks
-     - The power testbench writes 0xFFFF, 0x0000 and a checkerboard at AS 3 and reports the largest average. The row is not met (66.1 uA writing 0xFFFF) and is listed as pending.
+     - The power testbench writes 0xFFFF, 0x0000 and a checkerboard at AS 3 and reports the largest average. The row is not met (64.4 uA writing 0xFFFF) and is listed as pending.
      - active_current
 
 Review of the first build
@@ -142,7 +142,7 @@ Review of the first build
    * - P1
      - Writing 0xFFFF at AS 3 cost 26 pC per write-and-read pair against 4.0 pC. Each write-1 spent 1.34 pC a column in wide gates, crowbar current in the restore and current between the end of WP and the fall of WLEN, and WLEN alone (a gate in every write driver) cost 0.57 pC.
      - blocks
-     - Not fixed in this build. A write driver without grounded MIM, with floating unselected plates, a two-step restore and a write-only enable, and a control block with that enable, were built and met most block budgets, but failed the whole macro at ss and sf (doc/failures.md). The row stays listed with one attempt recorded.
+     - Not fixed. Three attempts are recorded in doc/failures.md. A reworked periphery without grounded MIM failed the whole macro at ss and sf. The second control block, the decoder's second attempt and the MOS-only delay line are in this build, but ctrl's charge stayed at about 4 pC. Four write drivers without grounded MIM lost the kick at ss or sf, and a write-rail header lost it too, so the first build's write driver stays, with halved plate pull-ups. The row stays listed with its best figure.
      - power, which now feeds every block from its own source and prints each block's charge per pair
    * - P2
      - Without the grounded MIM a column storing 0 gets about half the depth, and the trim picked on the nominal die failed at fs, 0 C
@@ -152,22 +152,22 @@ Review of the first build
    * - P3
      - Standby was 9.2 uA against 2 uA at ff, 0.85 V, 70 C, set by short PMOS resting off in the write drivers, the decoder and ctrl
      - blocks
-     - Not fixed in this build, as P1. The reworked blocks came to about 2.5 uA in their block testbenches.
+     - Partly fixed. PRE_N rests high, ctrl's clock is gated by a latch on the registered enable and its WLEN and WEQ pull-ups sit behind a header (ctrl from 4.0 to about 1.0 uA), and the decoder's resting-off PMOS are in 0.43 um fingers or at L 0.18 (0.90 to 0.36 uA). The write drivers' 3.5 uA could not be put behind a header without losing the kick at sf. The row stays listed with three attempts recorded.
      - standby, which now feeds every block from its own source, and standby_data
    * - P4
      - Six whole-macro runs of 3.9 GB each left 200 MB of 24 GB, and one was killed for memory in CI
      - blocks
-     - One thread per ngspice run in every deck, and `signoff run -j 5`, so that at most five whole-macro runs of about 4.0 GB are at once. A sampled run of the reworked build peaked at 20.2 GB, above the 20 GB budget. Fewer MOS in the periphery is still needed.
+     - One thread per ngspice run in every deck, and `signoff run -j 5`, so that at most five simulations of about 3.8 GB are at once. The clean-clone run ci-4761289 peaked at 19.9 GiB (21.4 GB) in use with five whole-macro runs of 3.8 GB at once, at the edge of the 20 GB budget.
      - the peak memory sampled from /proc/meminfo during a clean-clone run, recorded in the README
    * - P5
      - CI took 220 core-minutes against 200
      - margin
-     - Not fixed. The extracted column doubles the time of the column testbenches, so CI takes longer than before.
+     - Not fixed. The clean-clone run ci-4761289 took 97.4 minutes and 445 core-minutes. The 5,600 mismatch samples of the rows take about 3 to 5 s each with the extracted column, about 1.5 s of it in loading the models, so the sampled rows alone take about 350 core-minutes.
      - the CI time that CI prints
    * - P6
      - The delay-line bias used a poly resistor, outside the device set
      - blocks
-     - Not fixed in this build. A delay line with no bias branch (a 0.42/1 um NMOS ramp, longest code 46.4 ns at ss, 0 C) was built, but the whole macro with the extracted column failed at ss with either delay line, and it is not yet run in the macro with the schematic column. The resistor is listed in signoff/pending.
+     - The delay line has no bias branch. Its ramp is a 0.42/1 um NMOS with its gate at VDD, and it starts only in write cycles. The longest code is 46.4 ns at ss, 0 C, and no res_ device is left in spice/.
      - dline_range and pulse_range_slow at ss, sf and fs, 0 C, startup
    * - P7
      - startup printed a signed error, so a first pulse 40 % short would have passed a 5 % maximum
@@ -177,5 +177,5 @@ Review of the first build
    * - P8
      - CLK fall to WLEN took 17.6 ns at ss against a 15 ns budget
      - margin
-     - Not fixed in this build. The reworked control block took 21.8 ns at ss.
-     - ctrl_timing and macro_corners
+     - The WLEN driver's gate falls through an NMOS stack held ready by a precharged node, so the path has two PMOS edges. CLK fall to WLEN is 12.85 ns at ss and 12.38 ns at sf, and a row of our own holds it.
+     - clk_to_wlen (ctrl_timing) and macro_corners

@@ -15,29 +15,25 @@ CLK --------------> ctrl   |                                                    
 
 ## Results
 
-The column is drawn (layout/column.py), and its own configuration (signoff/column.toml)
-signs it off extracted. The macro configuration still simulates the schematic column with
-estimated wire loads: with the extracted column the whole macro failed 16 bits at ss, with
-the first build's periphery and with the reworked one alike (doc/failures.md). A reworked
-periphery for the current rows was built and failed the whole macro at ss and sf, so the
-periphery is still the first build's. The figures below name their run: "CI" is the last
-whole run of the first build, and the others are runs of this build made with `signoff sim`.
-CI on this build prints every row again.
+Every block is in its schematic except the column, which is drawn (layout/column.py) and
+simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
+included. The figures below come from the clean-clone CI run ci-4761289 unless a row names
+another run, and each says whether it comes from the schematic or the extracted column.
 
 | row | limit | result | where | source | status |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 of 320 bits | tt, 0.75 V | CI, schematic | met |
-| function_corners | 0 bit errors | 0 of 80 bits at each corner | all five corners | CI, schematic | met |
-| read_access | at most 60 ns | 37.3 ns (45.3 ns on the extracted column) | ss, 0.75 V, 0 C | read_access, schematic column (the extracted figure from read_access with the column's layout key, commit f17812c) | met |
-| read_access_065 (stretch) | at most 150 ns | 57.4 ns (63.9 ns extracted) | tt, 0.65 V | read_access | met |
-| write_trimmed | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | CI, schematic | met |
-| write_default (stretch) | 0 of 200 | 0 of 200 | ss | CI, schematic | met |
-| half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | CI, schematic | met |
-| read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | CI, schematic cell | met |
-| standby_current | at most 2 uA | 9.18 uA | ff, 0.85 V, 70 C | standby, schematic | unmet |
-| active_current | at most 10 uA | 66.1 uA writing 0xFFFF | tt, 0.8 V | power, schematic | unmet |
-| assist_floor | at least -350 mV | -325.3 mV | fs, 0.85 V, 70 C | assist, schematic | met |
-| pulse_startup | at most 5 % | 4.4 % | sf (the figure is now the magnitude) | startup | met |
+| function_typical | 0 bit errors | 0 of 320 bits | tt, 0.75 V | macro_pattern, extracted column | met |
+| function_corners | 0 bit errors | 0 of 80 bits at each corner | all five corners | macro_corners, extracted column | met |
+| read_access | at most 60 ns | 40.9 ns | ss, 0.75 V, 0 C | read_access, extracted column and schematic decoder | met |
+| read_access_065 (stretch) | at most 150 ns | 61.5 ns | tt, 0.65 V, 27 C | read_access, extracted column | met |
+| write_trimmed | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | write_trimmed, extracted column | met |
+| write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
+| half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
+| read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
+| standby_current | at most 2 uA | 5.70 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 64.4 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
+| pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
 | model_access | at most 15 % | no model yet | | model | not built |
 | bist rows | | no controller yet | | bist_bench, bist_reset, bist_flow | not built |
 
@@ -45,58 +41,64 @@ Rows of our own:
 
 | row | limit | result | testbench |
 |---|---|---|---|
-| read_mismatch | at most 55 ns, 200 samples | 49.1 ns at fs, 0 C (CI, schematic) | read_margin |
-| standby_data | 0 bit errors after standby | 0 (CI, schematic) | standby |
+| read_mismatch | at most 55 ns, 200 samples | 54.6 ns at fs, 0 C (33.2 to 54.6 ns over 400 samples at ss and fs), extracted column | read_margin |
+| standby_data | 0 bit errors after standby | 0 | standby |
 | pin_hold | 0 wrong captures with inputs moving at the CLK rise | 0 at every corner | ctrl_timing |
 | wake_cycle | no access in the wake-up cycle | 0 at every corner | ctrl_timing |
+| clk_to_wlen | at most 15 ns | 12.85 ns at ss, 12.38 ns at sf, 0.75 V, 0 C | ctrl_timing |
 | trim_table | trim agrees with trim/codes.toml | agrees at every corner | trim |
 | cell_write1_cold, cell_write0_cold | 0 fails | 0 at tt, ss, sf, fs, 0 C | cell_write1, cell_write0 |
-| pulse_range_slow | at most 55 ns | 53.9 ns at fs (47.8 to 53.9 at ss, sf, fs) | dline_range |
-| boost_cold | at least 450 mV | 510 mV at ss, 456 at sf, 470 at fs, with 16 pass gates and the drawn wordline wire | rowdec_boost |
+| pulse_range_slow | at most 55 ns | 46.4 ns at ss (25.2 to 46.4 at ss, sf, fs) | dline_range |
+| boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
+| wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
+| unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
 
-The drawn column has its own configuration, signoff/column.toml (kind analog). It passes
-DRC in the kit's KLayout deck and Magic's full rules, LVS (158 devices), and its row
-column_read, wordline to SO on the extracted column with an ideal wordline edge, at most
-34 ns (5.7 ns at tt, 28.8 ns at ss and 30.4 ns at fs). That limit is the drawn column's read
-at fs plus about 10 %.
+read_mismatch is met with 0.4 ns to spare at fs, 0 C. The first build read in 49.1 ns there
+on the schematic column. The difference has not yet been broken down between the extraction
+and the reworked decoder.
+
+The drawn column also has its own configuration, signoff/column.toml (kind analog). It
+passes DRC in the kit's KLayout deck and Magic's full rules, LVS (148 devices, 23 ports) and
+its row column_read, wordline to SO on the extracted column with an ideal wordline edge, at
+most 34 ns (5.7 ns at tt, 28.8 ns at ss and 30.4 ns at fs in the same CI run). That limit is the drawn column's read at fs plus about 10 %.
 
 Planted faults:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/short_grounded_mim.patch | too few grounded MIM units on WWLB | assist_floor |
+| tests/faults/short_grounded_mim.patch | three of the eleven grounded MIM units on WWLB placed | assist_floor (-434.7 mV at fs, 0.85 V, 70 C, signoff sim on commit 4761289) |
 | tests/faults/bitline_contacts_on_track.patch | the pass gate's bitline contacts drawn one track from the gate, which adds junction on the bitline | column_read (35.7 ns at fs) |
 
 ## Power by block
 
-The standby testbench feeds each block from its own source (ff, 0.85 V, 70 C, CLK running,
-CE low), and these figures are from its run on this build (schematic, `signoff sim`). The
-budgets are the plan's.
+The standby and power testbenches feed each block from its own source. These figures are
+from their runs in ci-4761289 (extracted column, the rest schematic), beside the budgets of the
+plan.
 
-| block | standby | budget |
+| block | standby, ff, 0.85 V, 70 C, CLK running | budget |
 |---|---|---|
-| column x16 | 0.74 uA | 0.75 uA |
-| rowdec | 0.90 uA | 0.15 uA |
+| column x16 | 0.78 uA | 0.75 uA |
+| rowdec | 0.36 uA | 0.15 uA |
 | wdrv x16 | 3.48 uA | 0.30 uA |
-| dline | 0.05 uA | 0.05 uA |
-| ctrl | 4.01 uA | 0.25 uA |
-| total | 9.18 uA | 1.5 uA (limit 2 uA) |
-
-The power testbench does the same at tt, 0.8 V, 27 C, PW 7, AS 3, and gives each block's
-charge per write-and-read pair for each data pattern (schematic, `signoff sim` on this build).
-10 uA is 4.0 pC per pair.
+| dline | 0.04 uA | 0.05 uA |
+| ctrl | 1.05 uA | 0.25 uA |
+| total | 5.70 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
-| column x16 | 0.00 pC | 1.81 pC | 0.88 pC | 0.1, 1.4 pC |
-| rowdec | 0.50 pC | 0.51 pC | 0.50 pC | 0.45 pC |
-| wdrv x16 | 20.93 pC | 1.33 pC | 11.16 pC | 2.5, 0.6 pC |
-| dline | 0.41 pC | 0.41 pC | 0.41 pC | 0.1 pC |
-| ctrl | 4.61 pC | 4.17 pC | 4.51 pC | 0.45 pC |
-| total | 26.45 pC (66.1 uA) | 8.22 pC (20.6 uA) | 17.46 pC (43.6 uA) | 3.6, 3.0 pC |
+| column x16 | 0.00 pC | 1.85 pC | 0.88 pC | 0.1, 1.4 pC |
+| rowdec | 0.53 pC | 0.55 pC | 0.54 pC | 0.45 pC |
+| wdrv x16 | 20.58 pC | 1.34 pC | 10.97 pC | 2.5, 0.6 pC |
+| dline | 0.28 pC | 0.28 pC | 0.28 pC | 0.1 pC |
+| ctrl | 4.37 pC | 3.40 pC | 3.83 pC | 0.45 pC |
+| total | 25.76 pC (64.4 uA) | 7.42 pC (18.5 uA) | 16.49 pC (41.2 uA) | 3.6, 3.0 pC |
 
-The same run read back every word with 0 bit errors, and macro_corners at ss on this build
-read 0 of 80 bits wrong.
+Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
+per pair. The write drivers dominate both rows: each write-1 costs about 1.28 pC in the
+grounded MIM on WWLB and in the overlaps of its ground switch and pull-up, and about 90 um
+of short PMOS per driver rests off in standby. Three attempts on each row are recorded in
+doc/failures.md, and both rows are listed in signoff/pending.
+
 ## Layout
 
 | figure | value |
@@ -126,21 +128,22 @@ Two commands do the work on a fresh machine that has ngspice, the sky130A PDK an
 (`make layout`, with the Python in $PYTHON_EXE that has the klayout module). `make crossings`
 runs each block's shortest testbench at the crossings of the ranges (doc/crossings.md).
 
-Every deck sets one thread per ngspice run. A whole-macro run holds about 3.9 GB (each MOS
-instance costs about 1 MB with the kit's models, and the macro has about 4,700), and eight
-of them may start together, so `make test` runs `signoff run -j 5`. The last whole run
-sampled in this session was made on a clean clone with an empty HOME, on commit f17812c (the
-reworked periphery), and was stopped after 30 minutes once macro_corners had failed at ss
-and sf. Its peak was 20.2 GB with five whole-macro runs at once, sampled from MemAvailable
-every 5 s, which is above the 20 GB budget. A clean-clone run of this build (commit d9aa9e8) was
-sampled the same way for its first 11 minutes, with five whole-macro runs at once, and
-peaked at 20.1 GB used of 24.7 GB. It was ended with the session before it finished, so its
-time is not recorded here. The first build's whole run took 34 minutes on
-8 cores and 220 core-minutes, and this build runs the same simulations with one thread each
-and at most five at once. CI prints its own time (`CI took N s`). The extracted column
-doubles the time of a column testbench (2.6 s against 1.5 s for one write at tt), which
-weighs on CI once the macro configuration simulates it. Fewer MOS in ctrl and the write
-drivers is the way down in time and memory.
+Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB (each MOS
+instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
+so that at most five simulations run at once.
+
+CI run ci-4761289 was made on a clean clone of commit 4761289 with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` took 97.4 minutes and 445 core-minutes (25,853 s user
+and 846 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes.
+The peak memory, sampled from MemAvailable every 5 s, was 19.9 GiB (21.4 GB) in use with five
+whole-macro runs at once. In the run's first 20 minutes a stray earlier CI run and a
+`make crossings` run shared the machine, so the figure is taken over the rest of the run,
+which still held five whole-macro runs at once. Later commits change only documents and the wording of signoff/pending. Most
+of the time goes into the 5,600 mismatch samples that the rows ask for (write_trimmed and
+half_select at five corners and two temperatures, read SNM, read_mismatch and
+write_default), about 3 to 5 s each with the extracted column, of which about 1.5 s is the
+loading of the kit's models, and into eight whole-macro runs of 14 to 35 minutes each. On a
+2-core machine the run would take about four hours.
 
 `signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are listed in
@@ -155,7 +158,7 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | WE | input | write enable, sampled at CLK rise |
 | A[3:0] | input | word address, sampled at CLK rise |
 | D[15:0] | input | write data, sampled at CLK rise |
-| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends |
+| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends. At ss, 0.75 V, 0 C it settles about 50 ns after that rise (macro_corners, commit 7241e2d) |
 | PW[2:0] | input | WWLA pulse-width trim code, 0 is the shortest |
 | AS[1:0] | input | WWLB assist-depth trim code, 3 is the deepest |
 | VDD, VSS | supply | rail and ground |
@@ -168,12 +171,12 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 | block | file | contents |
 |---|---|---|
 | bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
-| column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, drawn and signed off extracted in signoff/column.toml |
-| rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder and four groups of four 10 um wordline drivers, each group on its own rail with a 14 x 14 um MIM bootstrap, kicked only when addressed |
-| wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units |
-| dline | spice/dline.spice | current-starved pulse generator, 3-bit code, cut by WLEN, bias off with CE. Its bias still uses a poly resistor, outside the device set, which is listed in signoff/pending |
-| ctrl | spice/ctrl.spice | input registers, wake flag, phase logic, output register |
-| ram16x16 | spice/ram16x16.spice | the top, typed out by tools/gen_top.py with spice/wires.spice (estimated wire loads of the periphery). ram16x16_core gives each block its own rail for the power and standby testbenches, and ram16x16 ties them to VDD |
+| column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, drawn and simulated from its extraction |
+| rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
+| wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
+| dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles |
+| ctrl | spice/ctrl.spice | input registers on a gated clock, wake flag, phase logic with PRE_N driven from CLK, WLEN and WEQ drivers behind a header, output latches open in a window after the CLK rise |
+| ram16x16 | spice/ram16x16.spice | the top, typed out by tools/gen_top.py with spice/wires.spice (estimated wire loads of the periphery, the column's own wires being in its extraction). ram16x16_core gives each block its own rail for the power and standby testbenches, and ram16x16 ties them to VDD |
 
 ## Testbenches
 
@@ -196,6 +199,7 @@ that the committed decks equal their generators' output.
 | assist | lowest node at AS 3, column of ones and column of zeros |
 | startup | first write pulse after CE rises against a settled one |
 | cell_write1, cell_write0 | one-cell write cases at the cold corners |
+| wdrv_write | four write drivers with their columns at the ss phase timing, with delay lines: depth, kick time, charge and standby per driver |
 | rowdec_boost, dline_range, ctrl_timing | block testbenches |
 | trim | the trim search through trim/trim.py |
 
@@ -206,10 +210,21 @@ die. It finds the smallest passing AS at the longest pulse and takes one step mo
 shortest passing PW at that AS and takes one step more. It fails when no code passes or when
 that step would go past the last code. `make trim` runs it through signoff at every corner and
 writes trim/codes.toml, which write_trimmed reads. The row trim_table reruns the search and
-must agree with the committed table.
+must agree with the committed table. On this build it picks PW 1 and AS 1 at every corner.
+
+The depth of each AS code, the lowest WWLB in the assist testbench with a 50 ns pulse, on
+the extracted column storing all 1s and all 0s (`signoff sim ... assist --at as0=... --at
+as1=...` on commit 4761289):
+
+| AS | tt, 0.8 V, 27 C, ones | tt, zeros | fs, 0.75 V, 0 C, ones | fs, zeros |
+|---|---|---|---|---|
+| 0 | -123.6 mV | -94.0 mV | -113.1 mV | -66.9 mV |
+| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -98.9 mV |
+| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.4 mV |
+| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
+
 
 ## Not built yet
 
 The real-number model, the march self-test controller with its flow, and the model and logic
-faults are not built yet. The macro configuration does not yet simulate the extracted column,
-and the delay line's bias still uses a poly resistor. They are listed in signoff/pending with every row that is not met.
+faults are not built yet. They are listed in signoff/pending with every row that is not met.

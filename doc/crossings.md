@@ -16,36 +16,36 @@ also allow. bench/crossings.toml defines the crossings, and `make crossings` run
 | ff_high_cap | ff | 0.85 V | 70 C | high |
 | sf_high_cap | sf | 0.75 V | 0 C | high |
 
-Two runs made the table. `make crossings` on commit f17812c ran the cell, the column, the
-decoder and the delay line, with the column's layout key, so read_access there is the
-extracted column. The cell, the column and the decoder of that commit are the ones in this
-build. Its delay line, ctrl and write driver were the reworked blocks, which are not in
-this build, so their crossing figures are left out here. A second run (`make crossings` with
-CROSSING_BENCHES set to assist and ctrl_timing) took this build's ctrl and write driver
-through the same crossings. The first build's delay line has not been run at the crossings.
+The table comes from one `make crossings` run on commit 4761289 (this build), which ran
+each block's shortest testbench at every crossing: the cell writes, read_access with the
+extracted column, the decoder's boost, the delay line, ctrl and the write driver's assist.
+Every figure is from the schematic except read access, which uses the extracted column.
 
-| crossing | read access, extracted (ns) | cell write 1 and 0 (fails) | boost (mV) | boosted WL held (V) | CLK fall to WLEN (ns) | pin_hold, wake_cycle, setup | assist lowest node (mV) |
-|---|---|---|---|---|---|---|---|
-| ff_low_hot | 4.2 | 0, 0 | 266 | 1.02 | 2.9 | 0, 0, 0 | -263 |
-| ss_hot | 12.2 | 0, 0 | 457 | 1.21 | 6.0 | 0, 0, 0 | -272 |
-| sf_hot | 5.9 | 0, 0 | 442 | 1.19 | 4.0 | 0, 0, 0 | -260 |
-| fs_hot | 10.8 | 0, 0 | 254 | 1.00 | 4.8 | 0, 0, 0 | -272 |
-| ff_cold | 3.2 | 0, 0 | 424 | 1.27 | 2.3 | 0, 0, 0 | -296 |
-| ss_low_cap | 45.3 | 0, 0 | 466 | 1.22 | 19.4 | 0, 0, 0 | -250 |
-| fs_low_cap | 32.3 | 0, 0 | 446 | 1.20 | 11.2 | 0, 0, 0 | -253 |
-| ff_high_cap | 1.7 | 0, 0 | 266 | 1.12 | 1.6 | 0, 0, 0 | -320 |
-| sf_high_cap | 34.9 | 0, 0 | 502 | 1.25 | 18.0 | 0, 0, 0 | -95 |
+| crossing | read access (ns) | cell write 1 and 0 (fails) | boost (mV) | CLK fall to WLEN (ns) | pin_hold, wake_cycle | assist lowest node (mV) | longest pulse (ns) | wordline release (ns) | unselected wordline (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_low_hot | 4.2 | 0, 0 | 333 | 2.1 | 0, 0 | -270 | 7.4 | 3.6 | 8.3 |
+| ss_hot | 12.1 | 0, 0 | 494 | 4.0 | 0, 0 | -278 | 18.8 | 7.9 | 8.3 |
+| sf_hot | 5.7 | 0, 0 | 468 | 3.0 | 0, 0 | -268 | 9.6 | 4.7 | 5.8 |
+| fs_hot | 10.8 | 0, 0 | 364 | 3.1 | 0, 0 | -278 | 16.9 | 7.6 | 8.9 |
+| ff_cold | 2.9 | 0, 0 | 474 | 1.9 | 0, 0 | -304 | 5.1 | 2.7 | 6.6 |
+| ss_low_cap | 40.9 | 0, 0 | 493 | 12.9 | 0, 0 | -257 | 41.3 | 25.7 | 4.4 |
+| fs_low_cap | 31.8 | 0, 0 | 478 | 7.6 | 0, 0 | -260 | 20.8 | 16.4 | 6.9 |
+| ff_high_cap | 1.7 | 0, 0 | 340 | 1.2 | 0, 0 | -325 | 5.5 | 2.0 | 10.4 |
+| sf_high_cap | 28.2 | 0, 0 | 524 | 12.4 | 0, 0 | -95 | 45.8 | 23.9 | 2.2 |
 
 Read access is wordline 50 % to SO 50 % in read_access. The assist testbench runs the
-deepest code on a column storing all ones, at the crossing's supply.
+deepest code on a column storing all ones, at the crossing's supply. The longest pulse is
+code 7 in dline_range, and the release is WLEN's fall to the read wordline at 10 % of VDD.
 
 ## What the crossings showed
 
-- The boost leaks away at the hot fast corners. At ff and fs, 70 C the selected wordline
-  peaks near VDD + 0.5 V but holds only about 1.0 V by the end of the access, so the boost
-  figure (taken at the end) is 254 to 266 mV. The boost row (boost_cold) is set at the cold
-  corners, where write-1 needs it, and the one-cell writes pass at these crossings.
-- At sf with high capacitors the assist reaches only -95 mV, against -250 to -320 mV
+- The boost falls to 333 to 364 mV at ff and fs, 70 C, below the 450 mV that boost_cold asks
+  at the cold corners. The selected wordline leaks its boost at the hot fast corners, and the
+  figure is taken at the end of the access. Write-1 needs the boost at the cold corners, the
+  one-cell writes pass at these crossings, and write_trimmed passes at ff and fs, 70 C with
+  the real decoder, so no row was added.
+- At sf with high capacitors the assist reaches only -95 mV, against -257 to -325 mV
   elsewhere, because the kick comes late at the weak-PMOS corner. The floor row is not at
-  risk there, and the write at sf is carried by the boost.
-- Every read, write and control figure held at every crossing, so no row was added.
+  risk there, and the write at sf is carried by the ground phase and the boost.
+- Apart from the boost at the hot fast crossings, every read, write, control, delay-line and
+  decoder figure held its row at every crossing.

@@ -94,6 +94,7 @@ schematic unless an entry says otherwise.
 - Seen in dline_range at 0.75 V, 0 C (schematic). The first MOS-only detector, a PMOS load against an NMOS detector, gave no pulse at codes 0 to 3 at fs and 51 to 62 ns at sf, because the ratio of PMOS to NMOS current differs about 150 times between fs and sf.
 - Fix: the ramp is now a 0.42/1 um NMOS with its gate at VDD, discharging the code capacitors (1.4, 2.8 and 5.6 um2 units), and the detector is a 13 um NMOS against a 1.6 um PMOS load. There is no bias branch left, so nothing has to settle or start up when WEQ rises. Code 7 is 46.4 ns at ss, 42.8 ns at sf and 25.2 ns at fs, and codes 0 to 7 span 6.3 to 9.9 ns at tt.
 - Still open: the delay line takes 190 fC per write at code 7 and tt (detector crowbar, the ramp node's full swing and the 47 fF of WP) against 100 fC.
+- This delay line replaced the resistor-biased one in the macro, with its CE on the write state WEQ. In dline_range at 0.75 V, 0 C codes 0 to 7 span 35.8 to 46.4 ns at ss, 38.6 to 42.8 ns at sf, 14.7 to 25.2 ns at fs and 15.5 to 21.4 ns at tt, and startup is within 0.45 % at every corner. In the power run it takes 0.28 pC per pair (0.41 pC before).
 
 ## ctrl kept most of its charge and missed CLK fall to WLEN
 
@@ -132,7 +133,7 @@ schematic unless an entry says otherwise.
 
 - Seen in macro_corners at ss, 0.75 V, 0 C with the column's layout key in the macro configuration: 16 bit errors with the first build's periphery, and 16 with the MOS-only delay line. A whole word written with 0x0000 read back as all ones. The schematic column passed the same testbench, and sf and fs passed with the extracted column.
 - Cause, from the macro's waveforms: the read of that word was the first read of a 0, and SO rose 5.6 ns before the CLK rise, while the output register needed about 20 ns from SO. CLK fall to WLEN took 18.4 ns, WLEN to wordline 24.3 ns, wordline to the bitline's 50 % 30.8 ns and bitline to SO 20.9 ns. The top-level wire estimates also still loaded the bitline, both write wordlines and every wordline on top of the extraction, which carries the same wire, and the bitline and wordline thereby carried about 10 and 14 fF twice.
-- Fix: the column's nets left spice/wires.spice, and ctrl was reworked (next entries) for a CLK fall to WLEN of 12.9 ns at ss and an output latch that is open in a window after the CLK rise, so SO may still change up to 17 ns after that rise in ctrl_timing. In the whole macro at ss SO now rises 18 ns before the CLK rise, and macro_corners reads 0 of 80 bits wrong at ss, sf and fs with the extracted column.
+- Fix: the column's nets left spice/wires.spice, and ctrl was reworked (next entries) for a CLK fall to WLEN of 12.9 ns at ss and an output latch that is open in a window after the CLK rise, so SO may still change up to 17 ns after that rise in ctrl_timing. In the whole macro at ss SO now rises 18 ns before the CLK rise, and macro_corners reads 0 of 80 bits wrong at every corner with the extracted column (CI run ci-4761289 in the README).
 - Still open: CLK fall to the wordline's 50 % takes 35 ns at ss against the 25 ns that the access phase allots to it, and wordline to SO takes about 47 ns in the macro against 45.3 ns in read_access, where the wordline rises faster.
 
 ## The second control block
@@ -161,3 +162,25 @@ schematic unless an entry says otherwise.
 - An interlocked sequence (pull-up off first, ground gate through NAND3 of the enable, the pull-up state and the kick, a dynamic kick gate that fires only once the ground switch is on): the order was right and the kick was never lost, with -145 mV on the column storing 0 and -300 mV on the column storing 1 at tt, AS 3, for 248 fC per write-1, 48 fC per write-0, 43 nA standby and 54 MOS. At ss WLEN to the ground gate took about 40 ns and WWLB reached only -0.4 mV at ss and -2.9 mV at sf. Feeding the ground-gate driver from the pull-up gate node cost the stacked PMOS its overdrive, and the ground gate took 55 ns to reach 0.69 V at ss.
 - Cause: every rising edge at sf is a PMOS at about 0.35 uA/um, and 19 nA of standby allows only about 8 um of resting-off PMOS at L 0.15. Each such edge takes 8 to 25 ns on 10 to 20 fF, and the interlocks add four to six stages.
 - Seen on the way: at the macro's own timing the first build's driver kicks at sf only at AS 3, so at the trimmed AS 1 its write-1 at ss and sf relies on the ground phase and the boost alone (WWLB reaches 0 to -25 mV at ss and 0 to -36 mV at sf in write_trimmed). write_trimmed, half_select and write_default still pass at those timings, with 20 samples.
+
+## The write driver's third attempt
+
+- This attempt kept the first build's topology and timing and moved the PMOS that rest off (about 90 um at L 0.15 per driver) onto a write rail behind a header at L 0.2, on only while WEQ is high, one header for the 16 drivers. Standby fell to 3.2 nA per driver at ff, 0.85 V, 70 C, with the rail resting at 0.654 V.
+- With a 1024 um header the rail drooped 47 mV at tt and the PW 0 kick moved from 6.4 to 7.5 ns, past half of WP. At sf every write right after a wake failed, because the rail was still at 0.67 V 100 ns after WEQ rose. With 4096 um the kick was lost at ss at PW 1, and at sf at AS 3 even with the rail only 9 to 18 mV low, and the header's gate cost 5.9 pC at every rise of WEQ.
+- Cause: the PMOS that leak are the rising edges of the write-1 sequence, which sit near threshold at sf (a PMOS at L 0.15 carries 380 nA/um there and 39 nA/um at L 0.2), so a loss of 10 mV on their rail slows them by about a quarter. The header was reverted (history, commit bb1f04b).
+- The write-1 charge was found to be 240 fC at WLEN rise (the 48 um ground switch turns on while the 32 um WWLB pull-up is still on), 147 fC in the kick, 275 fC at the end of WP (the plates recharge the coupling units while WWLB is grounded) and 641 fC after WLEN falls (the ground gate is still high 8 ns later, so the ground switch fights the pull-up in the restore), all at tt, 0.8 V.
+- Kept: the plate pull-up stacks halved (8 and 16 um), which cut the write-1 from 1312.5 to 1275.9 fC per driver at tt and the standby at AS 1 from 258 to 234 nA per driver, with the kick at ss slightly earlier (85.7 against 89.5 ns after WP in wdrv_write).
+- Fell short and reverted: a 16 um WWLB pull-up with an 8 um ground-gate pull-down (1131.6 fC, but WWLB returned in 149 ns at sf against 117 ns), 24 um with 8 um (1197.1 fC, 123.9 ns), and the 8 um pull-down with the halved plates, which lost the kick at ss at PW 1.
+
+## Active and standby current, three attempts
+
+Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block figures from each block's own supply source, and why it fell short:
+
+| attempt | what changed | charge per pair writing 0xFFFF, tt, 0.8 V | standby, ff, 0.85 V, 70 C | why it fell short |
+|---|---|---|---|---|
+| 1 (commit f17812c) | write driver without grounded MIM, ctrl with a write-only enable, gated clock and switched register supply, MOS-only delay line | block testbenches: wdrv 16 x 149.5 fC, ctrl 3.47 pC, rowdec 0.48 pC, dline 0.19 pC (about 7 pC, 18 uA) | block testbenches: wdrv 16 x 14.8 nA, ctrl 0.59 uA, rowdec 0.89 uA, dline 35 nA (about 2.5 uA) | the whole macro failed 36 bits at ss and 40 at sf (no precharge, late WEN, kick after the wordline), so it never reached the power runs |
+| 2 (commit 7241e2d) | second ctrl, the decoder's second attempt, MOS-only delay line, first build's write driver; three write drivers without grounded MIM built and dropped | power run: wdrv 21.15, ctrl 4.37, rowdec 0.53, dline 0.28, column 0.00 pC, 26.32 pC in all (65.8 uA) | standby run: wdrv 3.48, ctrl 1.05, column 0.78, rowdec 0.36, dline 0.04 uA, 5.70 uA in all | the write drivers without grounded MIM lost the kick at ss or sf, so the first build's driver stayed, and ctrl's wide fast drivers kept its charge |
+| 3 (commit 4761289) | write-rail header on the write drivers' resting-off PMOS (dropped), plate pull-ups halved (kept) | CI run: wdrv 20.58, ctrl 4.37, rowdec 0.53, dline 0.28, column 0.00 pC, 25.76 pC in all (64.4 uA) | CI run: wdrv 3.48, ctrl 1.05, column 0.78, rowdec 0.36, dline 0.04 uA, 5.70 uA in all | a header large enough to keep the kick at sf costs 5.9 pC per write cycle and still lost it, so the write drivers keep 3.5 uA of off PMOS and 1.28 pC per write-1 |
+
+- The attempt-2 figures are from `signoff sim` runs of power and standby on commit 7241e2d, the attempt-3 figures from CI run ci-4761289 (README).
+- What is left to try: a write driver whose kick path has no PMOS rising edge at sf and no grounded MIM, and a ctrl sized for the smaller WLEN and WEQ loads that such a driver would present. 16 write-1s at the present 1.28 pC each are 20 pC per pair against the 4.0 pC that 10 uA allows, so the active row cannot close with the grounded-MIM driver.
