@@ -4,9 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
-# A whole-macro run holds about 3.8 GiB, and eight of them may start together,
-# so the number of simulations at once is held to what fits in 20 GB with room
-# for the smaller runs beside them.
+# A whole-macro run holds about 3.8 GiB, and eight of them may start together.
+# Five at once hold about 19 GiB, at the edge of the 20 GB budget.
 JOBS ?= 5
 
 .PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings clean

@@ -294,38 +294,16 @@ end
 * SO setup: the smallest lead down to which every bit was taken
 let taken = 1
 let passed = 0
-let taken = taken * (v(q0)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q1)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q2)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q3)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q4)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q5)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q6)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q7)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q8)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q9)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q10)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q11)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q12)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q13)[1350] lt vh)
-let passed = passed + taken
-let taken = taken * (v(q14)[1350] gt vh)
-let passed = passed + taken
-let taken = taken * (v(q15)[1350] lt vh)
-let passed = passed + taken
+let odd = 0
+foreach n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+  if odd
+    let taken = taken * (v($n)[1350] lt vh)
+  else
+    let taken = taken * (v($n)[1350] gt vh)
+  end
+  let passed = passed + taken
+  let odd = 1 - odd
+end
 let so_setup_ns = 19 - 3 * passed
 
 print setup_errors hold_errors wake_errors read_errors ce_errors q_errors q_hold_errors so_setup_ns

@@ -9,8 +9,9 @@ DEFAULT_AS = 2
 LONGEST_PW = 7
 DEEPEST_AS = 3
 
-# Two 200 ns cycles with the phase timing that ctrl gives at ss, 0.75 V, 0 C: WLEN
-# from 17.6 ns after CLK fall to 6 ns after CLK rise, PRE_N high from 10 ns before
+# Two 200 ns cycles with the phase timing of the first build's ctrl at ss, 0.75 V,
+# 0 C, which is later than the present ctrl's (12.9 ns): WLEN from 17.6 ns after
+# CLK fall to 6 ns after CLK rise, PRE_N high from 10 ns before
 # WLEN until 54 ns after it, WBOOST and WSTART 15 and 14 ns after WLEN. The first
 # cycle writes 1 into cell 0 and the second writes 0.
 ACCESS = ((20, 108), (220, 308))
