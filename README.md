@@ -138,7 +138,7 @@ and 846 s system CPU), against the aim of 30 minutes and the budget of 200 core-
 The peak memory, sampled from MemAvailable every 5 s, was 19.9 GiB (21.4 GB) in use with five
 whole-macro runs at once. In the run's first 20 minutes a stray earlier CI run and a
 `make crossings` run shared the machine, so the figure is taken over the rest of the run,
-which still held five whole-macro runs at once. Later commits change only documents and the wording of signoff/pending. Most
+which still held five whole-macro runs at once. Later commits change documents, the wording of signoff/pending and comments, and write the SO setup scan of bench/ctrl_timing.sp as one loop, which gives the same figures at ss and ff in `signoff sim`. Most
 of the time goes into the 5,600 mismatch samples that the rows ask for (write_trimmed and
 half_select at five corners and two temperatures, read SNM, read_mismatch and
 write_default), about 3 to 5 s each with the extracted column, of which about 1.5 s is the
