@@ -8,7 +8,7 @@ SIM := build/signoff/ram16x16.sim
 # Five at once hold about 19 GiB, at the edge of the 20 GB budget.
 JOBS ?= 5
 
-.PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings clean
+.PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings datasheet clean
 
 all: generate
 
@@ -69,6 +69,21 @@ crossings: layout
 	    --at vdd=$$vdd --at temp=$$temp --out build/crossings/$$corner -j 2 \
 	    2>&1 | tee build/crossings/$$corner.log; \
 	done
+
+# DATASHEET CURVES
+# Read access against VDD at every corner, 0 and 27 C, and the write shmoo at the cold
+# corners, 0.7 and 0.75 V. The sweep goes on where a run finds no read within its window
+# (0.65 V, 0 C), and the plot marks those points. POWER_RUN names a signoff run that holds power and standby.
+DATASHEET := build/datasheet
+POWER_RUN ?= build/signoff/ram16x16
+
+datasheet: layout
+	-$(SIGNOFF) sim $(CONFIG) read_access --corner tt,ss,ff,sf,fs --at vdd=0.65,0.7,0.75,0.8,0.85 \
+	  --at temp=0,27 --out $(DATASHEET)/read_access -j 2
+	$(SIGNOFF) sim $(CONFIG) write_shmoo --corner ss,sf,fs --at vdd=0.7,0.75 --at temp=0 \
+	  --out $(DATASHEET)/write_shmoo -j 2
+	$(PYTHON) tools/datasheet_plots.py --access $(DATASHEET)/read_access \
+	  --shmoo $(DATASHEET)/write_shmoo --power $(POWER_RUN) --out doc/img
 
 clean:
 	rm -rf build
