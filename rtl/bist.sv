@@ -24,9 +24,9 @@ module bist (
     } read_t;
 
     phase_t     phase;
-    logic       checkered;                 // second pass, checkerboard background
-    logic [2:0] element;                 // M0 to M5
-    logic       second;                  // write of a read-write element
+    logic       checkered;      // second pass, checkerboard background
+    logic [2:0] element;        // M0 to M5
+    logic       second;         // write of a read-write element
     logic [3:0] address;
 
     logic       start_meta, start_sync, start_last;
@@ -68,16 +68,16 @@ module bist (
     // macro is met by the clock-to-output delay.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase   <= IDLE;
+            phase     <= IDLE;
             checkered <= 1'b0;
-            element <= 3'd0;
-            second  <= 1'b0;
-            address <= 4'd0;
-            ram_ce  <= 1'b0;
-            ram_we  <= 1'b0;
-            ram_a   <= 4'd0;
-            ram_d   <= 16'h0000;
-            read0   <= '0;
+            element   <= 3'd0;
+            second    <= 1'b0;
+            address   <= 4'd0;
+            ram_ce    <= 1'b0;
+            ram_we    <= 1'b0;
+            ram_a     <= 4'd0;
+            ram_d     <= 16'h0000;
+            read0     <= '0;
         end else begin
             read0 <= '0;
             case (phase)
@@ -86,12 +86,12 @@ module bist (
                     ram_we <= 1'b0;
                     // CE rises one cycle ahead of the first access, which is the macro's wake cycle
                     if (start_rise) begin
-                        phase   <= RUN;
+                        phase     <= RUN;
                         checkered <= 1'b0;
-                        element <= 3'd0;
-                        second  <= 1'b0;
-                        address <= 4'd0;
-                        ram_ce  <= 1'b1;
+                        element   <= 3'd0;
+                        second    <= 1'b0;
+                        address   <= 4'd0;
+                        ram_ce    <= 1'b1;
                     end
                 end
 
@@ -100,10 +100,10 @@ module bist (
                     ram_we <= ~reading;
                     ram_a  <= address;
                     ram_d  <= pattern(polarity, checkered, address);
-                    read0.valid    <= reading;
-                    read0.polarity <= polarity;
-                    read0.checkered  <= checkered;
-                    read0.address  <= address;
+                    read0.valid     <= reading;
+                    read0.polarity  <= polarity;
+                    read0.checkered <= checkered;
+                    read0.address   <= address;
 
                     if (!last_op) begin
                         second <= 1'b1;
@@ -116,8 +116,8 @@ module bist (
                             address <= next_down ? 4'd15 : 4'd0;
                         end else if (!checkered) begin
                             checkered <= 1'b1;
-                            element <= 3'd0;
-                            address <= 4'd0;
+                            element   <= 3'd0;
+                            address   <= 4'd0;
                         end else begin
                             phase <= TAIL;
                         end

@@ -1,0 +1,6 @@
+module reset_tb;
+    initial begin
+        $display("output_bits = 32");
+        $finish;
+    end
+endmodule
