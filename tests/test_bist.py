@@ -25,7 +25,7 @@ class ParseLog(unittest.TestCase):
     def test_clean_run(self):
         figures = bist_bench.parse_log(log("bist_log_clean.txt"), BENCH_FIGURES)
         self.assertEqual(figures["failures"], 0)
-        self.assertEqual(figures["cases"], 22)
+        self.assertEqual(figures["cases"], 23)
         self.assertEqual(figures["run_cycles"], 326)
 
     def test_missed_fault_is_counted(self):

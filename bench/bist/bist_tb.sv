@@ -237,6 +237,14 @@ module bist_tb;
         // Clean macro
         run_case("clean", 1'b0);
         rerun_case("clean_rerun");
+
+        // Reset in the middle of a run, then a fresh run
+        @(negedge clk) start = 1'b1;
+        repeat (150) @(negedge clk);
+        start = 1'b0;
+        run_case("clean_after_reset_in_run", 1'b0);
+
+        // Ends of the supply range, one with start held
         vdd = 0.75;
         run_case("clean_held_start_0v75", 1'b0, 0, 0, 1'b1);
         vdd = 0.85;
