@@ -7,8 +7,8 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.10 [get_clocks clk]
 
 # PORT GROUPS
-set macro_outputs [get_ports {CE WE A[*] D[*]}]
-set macro_inputs  [get_ports {Q[*]}]
+set macro_outputs [get_ports {ram_ce ram_we ram_a[*] ram_d[*]}]
+set macro_inputs  [get_ports {ram_q[*]}]
 set macro_names {}
 foreach port [concat $macro_outputs $macro_inputs] {
   lappend macro_names [get_full_name $port]
@@ -32,6 +32,7 @@ set_output_delay -clock clk -max 40.0 $macro_outputs
 set_output_delay -clock clk -min 0.0 $macro_outputs
 
 # Q settles up to about 50 ns after the CLK rise and changes no earlier than that rise.
+# ram_q is taken at the fall, so the setup check has 50 ns left and the hold check a half period.
 set_input_delay -clock clk -max 50.0 $macro_inputs
 set_input_delay -clock clk -min 0.0 $macro_inputs
 
