@@ -224,7 +224,75 @@ as1=...` on commit 4761289):
 | 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
 
 
-## Not built yet
+## Self-test controller
 
-The real-number model, the march self-test controller with its flow, and the model and logic
-faults are not built yet. They are listed in signoff/pending with every row that is not met.
+rtl/bist.sv runs March C- over the 16 words from the macro's own clock: up (w0), up (r0,w1),
+up (r1,w0), down (r0,w1), down (r1,w0), up (r0). It makes two passes, a whole word at a time,
+the first with 0x0000 and 0xFFFF and the second with a checkerboard (0x5555 on even words and
+0xAAAA on odd ones, inverted for the 1 steps). The macro pins come from registers on the clk
+rise, so the macro's 0 ns hold is met by the clock-to-output delay. CE is low in reset and
+idle and rises one cycle before the first access, which is the macro's wake cycle. One extra
+read keeps CE high at the rise that takes the last read's data. Q is sampled at the clk fall,
+100 ns after the rise that takes it, and compared at the next rise.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the macro's CLK |
+| rst_n | input | active-low asynchronous reset, released at least 40 ns after a clk rise |
+| start | input | a rising edge starts a run. It passes a two-flop synchroniser, so it must stay high for at least one period, and holding it high starts one run |
+| done | output | high once a run has ended, cleared by the next start |
+| fail | output | a read differed from its expected data |
+| fail_addr[3:0] | output | address of the first failing read |
+| fail_bit[3:0] | output | lowest failing bit of that read |
+| ram_ce, ram_we, ram_a[3:0], ram_d[15:0] | output | to CE, WE, A and D |
+| ram_q[15:0] | input | from Q |
+
+A tester holds PW and AS, raises start, waits for done (326 cycles, 65.2 us at 5 MHz) and
+reads fail, fail_addr and fail_bit. The self-checking testbench (bench/bist/bist_tb.sv,
+bist_bench) runs the controller around the real-number model in Icarus at PW 4 and AS 2, with
+the pins 1 ns behind the controller's registers and Q unknown from 1 ns to 55 ns after each
+change, and each case starts from random contents. Its 23 cases are clean runs at 0.75, 0.8
+and 0.85 V (start pulsed and held, a rerun without reset, a reset in the middle of a run),
+stuck-at-0 and stuck-at-1 cells (word 0 bit 0 and word 15 bit 15 among them, and pairs that
+check the lowest bit and the first address in both orders of injection), and coupling faults
+between words (the victim inverted, or forced to 0 or 1, by the aggressor's rise or fall),
+each of which must be reported at the victim's address and bit. The reset test
+(bench/bist/reset_tb.sv, bist_reset) drives x on every input but the reset and counts output
+bits that are x or z after reset. tools/bist_bench.py compiles and runs both and fails on any
+compile error, fatal line, missing or repeated figure.
+
+The reset test relies on Verilog treating an unknown `if` condition as false: with start
+unknown after reset the outputs stay defined for that reason, and a start synchroniser left
+without reset still gives 0 unknown outputs. A gate-level run would show x there.
+
+### Flow
+
+flow/bist/run.sh takes rtl/bist.sv through the stock OpenROAD flow scripts on sky130hd, with
+every output in the run folder. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty corners together. The routed database and its SPEF are then
+timed once per corner with only that corner's Liberty loaded, and tools/flow_report.py reads
+the final DRC count and the endpoint slacks. The flow's own `make lvs` is not used.
+
+| constraint | value | reason |
+|---|---|---|
+| clk | 200 ns, uncertainty 0.25 ns setup and 0.10 ns hold | the macro's 5 MHz clock |
+| ram_ce, ram_we, ram_a, ram_d | output delay 40 ns max, 0 ns min | the macro's 40 ns setup and 0 ns hold at the CLK rise |
+| ram_q | input delay 50 ns max, 0 ns min | Q settles up to 50 ns after the rise and is taken at the clk fall |
+| start, rst_n, done, fail, fail_addr, fail_bit | 40 ns in and out | slow tester pins |
+| derate | 0.95 early, 1.05 late | on cell and net delays |
+
+The port delays count from the ideal clock edge, because the macro's CLK is the same source as
+clk, so the controller's clock-tree latency is part of the arrival times. The parser does not
+check the SPEF's annotation, which the timing step only logs (five drivers without load were
+unannotated in the run below).
+
+| figure | value |
+|---|---|
+| route violations | 0 |
+| setup slack, slow and fast | 49.56 ns and 49.76 ns (ram_q to the fall capture) |
+| hold slack, slow and fast | 0.557 ns and 0.099 ns |
+| cells | 406 without fill and tap cells, 4245 um2 of cells on a 9386 um2 die |
+| run time | 5 min 46 s wall on one thread, 599 MB peak, in detailed routing |
+
+These figures are from `signoff sim signoff/ram16x16.toml bist_flow` on commit 279b51f, and
+the same run under the CI's PATH gave the same figures.
