@@ -19,20 +19,24 @@ module ram16x16_model (
 
   // PARAMETERS
   // Read from the file of +params=PATH at time 0, one "name value" per line in SI units.
-  localparam int COUNT = 40;
+  localparam int COUNT = 44;
   real vdd_char;  // V, supply of the block simulations
   real temperature;  // K, temperature of the block simulations
   real t_clk_wlen;  // s, CLK fall 50 % to WLEN 50 %
   real t_wlen_wl;  // s, WLEN 50 % to wordline 50 %
   real t_wl_rise;  // s, wordline 20 % to 80 %
+  real t_wl_settle;  // s, wordline 80 % to 95 %
   real i_read;  // A, read current of a cell storing 0, WL and BL at VDD
   real v_t_read;  // V, wordline threshold of the read current
   real v_n_read;  // V, subthreshold slope n kT/q of the read current against WL
+  real v_early_read;  // V, Early voltage of the read current against the bitline level
   real v_ds_read;  // V, bitline level at which the read current falls to 63 %
   real c_bl;  // F, bitline
+  real c_wl_bl;  // F, wordline to bitline through the selected cell
   real i_keep;  // A, keeper with SO low and BL at VDD/2
   real v_ds_keep;  // V, drop across the keeper at which its current is 63 %
   real c_so;  // F, SO node with its load
+  real c_bl_so;  // F, bitline to SO through the sense inverter
   real i_sense_p;  // A, sense PMOS with BL at ground and SO at VDD/2
   real v_t_sense_p;  // V, threshold of the sense PMOS, magnitude
   real v_n_sense_p;  // V, subthreshold slope n kT/q of the sense PMOS
@@ -69,41 +73,45 @@ module ram16x16_model (
     NAMES[2] = "t_clk_wlen";
     NAMES[3] = "t_wlen_wl";
     NAMES[4] = "t_wl_rise";
-    NAMES[5] = "i_read";
-    NAMES[6] = "v_t_read";
-    NAMES[7] = "v_n_read";
-    NAMES[8] = "v_ds_read";
-    NAMES[9] = "c_bl";
-    NAMES[10] = "i_keep";
-    NAMES[11] = "v_ds_keep";
-    NAMES[12] = "c_so";
-    NAMES[13] = "i_sense_p";
-    NAMES[14] = "v_t_sense_p";
-    NAMES[15] = "v_n_sense_p";
-    NAMES[16] = "i_sense_n";
-    NAMES[17] = "v_t_sense_n";
-    NAMES[18] = "v_n_sense_n";
-    NAMES[19] = "t_latch_setup";
-    NAMES[20] = "t_clk_q";
-    NAMES[21] = "t_pw0";
-    NAMES[22] = "t_pw1";
-    NAMES[23] = "t_pw2";
-    NAMES[24] = "t_pw3";
-    NAMES[25] = "t_pw4";
-    NAMES[26] = "t_pw5";
-    NAMES[27] = "t_pw6";
-    NAMES[28] = "t_pw7";
-    NAMES[29] = "v_as0_ones";
-    NAMES[30] = "v_as1_ones";
-    NAMES[31] = "v_as2_ones";
-    NAMES[32] = "v_as3_ones";
-    NAMES[33] = "v_as0_zeros";
-    NAMES[34] = "v_as1_zeros";
-    NAMES[35] = "v_as2_zeros";
-    NAMES[36] = "v_as3_zeros";
-    NAMES[37] = "t_write0_min";
-    NAMES[38] = "v_write1_max";
-    NAMES[39] = "t_write1_min";
+    NAMES[5] = "t_wl_settle";
+    NAMES[6] = "i_read";
+    NAMES[7] = "v_t_read";
+    NAMES[8] = "v_n_read";
+    NAMES[9] = "v_early_read";
+    NAMES[10] = "v_ds_read";
+    NAMES[11] = "c_bl";
+    NAMES[12] = "c_wl_bl";
+    NAMES[13] = "i_keep";
+    NAMES[14] = "v_ds_keep";
+    NAMES[15] = "c_so";
+    NAMES[16] = "c_bl_so";
+    NAMES[17] = "i_sense_p";
+    NAMES[18] = "v_t_sense_p";
+    NAMES[19] = "v_n_sense_p";
+    NAMES[20] = "i_sense_n";
+    NAMES[21] = "v_t_sense_n";
+    NAMES[22] = "v_n_sense_n";
+    NAMES[23] = "t_latch_setup";
+    NAMES[24] = "t_clk_q";
+    NAMES[25] = "t_pw0";
+    NAMES[26] = "t_pw1";
+    NAMES[27] = "t_pw2";
+    NAMES[28] = "t_pw3";
+    NAMES[29] = "t_pw4";
+    NAMES[30] = "t_pw5";
+    NAMES[31] = "t_pw6";
+    NAMES[32] = "t_pw7";
+    NAMES[33] = "v_as0_ones";
+    NAMES[34] = "v_as1_ones";
+    NAMES[35] = "v_as2_ones";
+    NAMES[36] = "v_as3_ones";
+    NAMES[37] = "v_as0_zeros";
+    NAMES[38] = "v_as1_zeros";
+    NAMES[39] = "v_as2_zeros";
+    NAMES[40] = "v_as3_zeros";
+    NAMES[41] = "t_write0_min";
+    NAMES[42] = "v_write1_max";
+    NAMES[43] = "t_write1_min";
   endtask
 
   real value [0:COUNT-1];
@@ -156,14 +164,18 @@ module ram16x16_model (
     t_clk_wlen = p("t_clk_wlen");
     t_wlen_wl = p("t_wlen_wl");
     t_wl_rise = p("t_wl_rise");
+    t_wl_settle = p("t_wl_settle");
     i_read = p("i_read");
     v_t_read = p("v_t_read");
     v_n_read = p("v_n_read");
+    v_early_read = p("v_early_read");
     v_ds_read = p("v_ds_read");
     c_bl = p("c_bl");
+    c_wl_bl = p("c_wl_bl");
     i_keep = p("i_keep");
     v_ds_keep = p("v_ds_keep");
     c_so = p("c_so");
+    c_bl_so = p("c_bl_so");
     i_sense_p = p("i_sense_p");
     v_t_sense_p = p("v_t_sense_p");
     v_n_sense_p = p("v_n_sense_p");
@@ -209,29 +221,37 @@ module ram16x16_model (
 
   // WL 50 % to SO 50 % in seconds at supply vdd, or a negative number when SO never rises
   function automatic real wl_to_so(input real vdd);
-    real dt, time_s, ramp, thermal, wl, bl, so, read_current, keeper, pull_up, pull_down;
+    real dt, time_s, ramp, settle_start, settle, thermal;
+    real wl, wl_before, bl, bl_before, so, read_current, keeper, pull_up, pull_down;
     dt = 5e-12;
-    ramp = t_wl_rise / 0.6;  // 0 to 100 % of a linear edge
+    // wordline: linear to 80 %, then an exponential approach to VDD
+    ramp = t_wl_rise / 0.6;  // 0 to 100 % of the linear part
+    settle_start = 0.3 * ramp;
+    settle = t_wl_settle / $ln(4.0);
     thermal = 8.617e-5 * temperature;
     time_s = -0.5 * ramp;
+    wl = 0.0;
     bl = vdd;
     so = 0.0;
     while (so < 0.5 * vdd) begin
       if (time_s > 2e-6) return -1.0;
-      wl = vdd * (0.5 + time_s / ramp);
-      if (wl > vdd) wl = vdd;
+      wl_before = wl;
+      if (time_s < settle_start) wl = vdd * (0.5 + time_s / ramp);
+      else wl = vdd * (1.0 - 0.2 * $exp(-(time_s - settle_start) / settle));
 
-      // bitline: cell against keeper
-      read_current = i_read * drive(wl, v_t_read, v_n_read, vdd) * (1.0 - $exp(-bl / v_ds_read));
+      // bitline: cell against keeper, and the wordline edge coupled in
+      bl_before = bl;
+      read_current = i_read * drive(wl, v_t_read, v_n_read, vdd) * (1.0 + (bl - vdd) / v_early_read)
+                     * (1.0 - $exp(-bl / v_ds_read));
       keeper = i_keep * (1.0 - $exp(-(vdd - bl) / v_ds_keep)) * (1.0 - so / vdd);
-      bl = bl + (keeper - read_current) / c_bl * dt;
+      bl = bl + (keeper - read_current) / c_bl * dt + c_wl_bl / c_bl * (wl - wl_before);
       if (bl < 0.0) bl = 0.0;
 
-      // sense inverter into SO
+      // sense inverter into SO, and the bitline edge coupled in
       pull_up = i_sense_p * drive(vdd - bl, v_t_sense_p, v_n_sense_p, vdd)
                 * (1.0 - $exp(-(vdd - so) / thermal));
       pull_down = i_sense_n * drive(bl, v_t_sense_n, v_n_sense_n, vdd) * (1.0 - $exp(-so / thermal));
-      so = so + (pull_up - pull_down) / c_so * dt;
+      so = so + (pull_up - pull_down) / c_so * dt + c_bl_so / c_so * (bl - bl_before);
       time_s = time_s + dt;
     end
     return time_s;
