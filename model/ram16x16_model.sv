@@ -19,12 +19,12 @@ module ram16x16_model (
 
   // PARAMETERS
   // Read from the file of +params=PATH at time 0, one "name value" per line in SI units.
-  localparam int COUNT = 44;
+  localparam int COUNT = 45;
   real vdd_char;  // V, supply of the block simulations
   real temperature;  // K, temperature of the block simulations
   real t_clk_wlen;  // s, CLK fall 50 % to WLEN 50 %
   real t_wlen_wl;  // s, WLEN 50 % to wordline 50 %
-  real t_wl_rise;  // s, wordline 20 % to 80 %
+  real t_wl_rise;  // s, wordline 50 % to 80 %
   real t_wl_settle;  // s, wordline 80 % to 95 %
   real i_read;  // A, read current of a cell storing 0, WL and BL at VDD
   real v_t_read;  // V, wordline threshold of the read current
@@ -37,10 +37,11 @@ module ram16x16_model (
   real v_ds_keep;  // V, drop across the keeper at which its current is 63 %
   real c_so;  // F, SO node with its load
   real c_bl_so;  // F, bitline to SO through the sense inverter
-  real i_sense_p;  // A, sense PMOS with BL at ground and SO at VDD/2
+  real i_sense_p;  // A, sense PMOS with BL and SO at ground
   real v_t_sense_p;  // V, threshold of the sense PMOS, magnitude
   real v_n_sense_p;  // V, subthreshold slope n kT/q of the sense PMOS
-  real i_sense_n;  // A, sense NMOS with BL at VDD and SO at VDD/2
+  real v_dibl_sense_p;  // V, rise of SO over which the sense PMOS current falls by e
+  real i_sense_n;  // A, sense NMOS with BL and SO at VDD
   real v_t_sense_n;  // V, threshold of the sense NMOS
   real v_n_sense_n;  // V, subthreshold slope n kT/q of the sense NMOS
   real t_latch_setup;  // s, SO 50 % before the CLK rise that the output latch needs
@@ -88,30 +89,31 @@ module ram16x16_model (
     NAMES[17] = "i_sense_p";
     NAMES[18] = "v_t_sense_p";
     NAMES[19] = "v_n_sense_p";
-    NAMES[20] = "i_sense_n";
-    NAMES[21] = "v_t_sense_n";
-    NAMES[22] = "v_n_sense_n";
-    NAMES[23] = "t_latch_setup";
-    NAMES[24] = "t_clk_q";
-    NAMES[25] = "t_pw0";
-    NAMES[26] = "t_pw1";
-    NAMES[27] = "t_pw2";
-    NAMES[28] = "t_pw3";
-    NAMES[29] = "t_pw4";
-    NAMES[30] = "t_pw5";
-    NAMES[31] = "t_pw6";
-    NAMES[32] = "t_pw7";
-    NAMES[33] = "v_as0_ones";
-    NAMES[34] = "v_as1_ones";
-    NAMES[35] = "v_as2_ones";
-    NAMES[36] = "v_as3_ones";
-    NAMES[37] = "v_as0_zeros";
-    NAMES[38] = "v_as1_zeros";
-    NAMES[39] = "v_as2_zeros";
-    NAMES[40] = "v_as3_zeros";
-    NAMES[41] = "t_write0_min";
-    NAMES[42] = "v_write1_max";
-    NAMES[43] = "t_write1_min";
+    NAMES[20] = "v_dibl_sense_p";
+    NAMES[21] = "i_sense_n";
+    NAMES[22] = "v_t_sense_n";
+    NAMES[23] = "v_n_sense_n";
+    NAMES[24] = "t_latch_setup";
+    NAMES[25] = "t_clk_q";
+    NAMES[26] = "t_pw0";
+    NAMES[27] = "t_pw1";
+    NAMES[28] = "t_pw2";
+    NAMES[29] = "t_pw3";
+    NAMES[30] = "t_pw4";
+    NAMES[31] = "t_pw5";
+    NAMES[32] = "t_pw6";
+    NAMES[33] = "t_pw7";
+    NAMES[34] = "v_as0_ones";
+    NAMES[35] = "v_as1_ones";
+    NAMES[36] = "v_as2_ones";
+    NAMES[37] = "v_as3_ones";
+    NAMES[38] = "v_as0_zeros";
+    NAMES[39] = "v_as1_zeros";
+    NAMES[40] = "v_as2_zeros";
+    NAMES[41] = "v_as3_zeros";
+    NAMES[42] = "t_write0_min";
+    NAMES[43] = "v_write1_max";
+    NAMES[44] = "t_write1_min";
   endtask
 
   real value [0:COUNT-1];
@@ -179,11 +181,12 @@ module ram16x16_model (
     i_sense_p = p("i_sense_p");
     v_t_sense_p = p("v_t_sense_p");
     v_n_sense_p = p("v_n_sense_p");
+    v_dibl_sense_p = p("v_dibl_sense_p");
     i_sense_n = p("i_sense_n");
     v_t_sense_n = p("v_t_sense_n");
     v_n_sense_n = p("v_n_sense_n");
-    t_latch_setup = t_latch_setup;
-    t_clk_q = t_clk_q;
+    t_latch_setup = p("t_latch_setup");
+    t_clk_q = p("t_clk_q");
     t_pw0 = p("t_pw0");
     t_pw1 = p("t_pw1");
     t_pw2 = p("t_pw2");
@@ -200,9 +203,9 @@ module ram16x16_model (
     v_as1_zeros = p("v_as1_zeros");
     v_as2_zeros = p("v_as2_zeros");
     v_as3_zeros = p("v_as3_zeros");
-    t_write0_min = t_write0_min;
-    v_write1_max = v_write1_max;
-    t_write1_min = t_write1_min;
+    t_write0_min = p("t_write0_min");
+    v_write1_max = p("v_write1_max");
+    t_write1_min = p("t_write1_min");
   endtask
 
   // READ PATH
@@ -224,9 +227,9 @@ module ram16x16_model (
     real dt, time_s, ramp, settle_start, settle, thermal;
     real wl, wl_before, bl, bl_before, so, read_current, keeper, pull_up, pull_down;
     dt = 5e-12;
-    // wordline: linear to 80 %, then an exponential approach to VDD
-    ramp = t_wl_rise / 0.6;  // 0 to 100 % of the linear part
-    settle_start = 0.3 * ramp;
+    // wordline: linear at its 50 % to 80 % slope, then an exponential approach to VDD
+    ramp = t_wl_rise / 0.3;  // 0 to 100 % of the linear part
+    settle_start = t_wl_rise;
     settle = t_wl_settle / $ln(4.0);
     thermal = 8.617e-5 * temperature;
     time_s = -0.5 * ramp;
@@ -248,7 +251,7 @@ module ram16x16_model (
       if (bl < 0.0) bl = 0.0;
 
       // sense inverter into SO, and the bitline edge coupled in
-      pull_up = i_sense_p * drive(vdd - bl, v_t_sense_p, v_n_sense_p, vdd)
+      pull_up = i_sense_p * drive(vdd - bl, v_t_sense_p, v_n_sense_p, vdd) * $exp(-so / v_dibl_sense_p)
                 * (1.0 - $exp(-(vdd - so) / thermal));
       pull_down = i_sense_n * drive(bl, v_t_sense_n, v_n_sense_n, vdd) * (1.0 - $exp(-so / thermal));
       so = so + (pull_up - pull_down) / c_so * dt + c_bl_so / c_so * (bl - bl_before);

@@ -133,7 +133,11 @@ CSO SO 0 {SO_LOAD}
         f"alter VSO dc = {vdd}",
         f"dc VBL 0 {vdd} 0.005",
         "let level = v(bl)", "let pull_down = -i(vso)",
-        "wrdata sense_high.txt level pull_down")
+        "wrdata sense_high.txt level pull_down",
+        "alter VBL dc = 0",
+        f"dc VSO 0 {vdd} 0.005",
+        "let output = v(so)", "let pull_up = i(vso)",
+        "wrdata sense_output.txt output pull_up")
     corner.run("sense", "keeper and sense inverter of the column", body)
     low = corner.table("sense_low.txt", ["level", "keeper", "pull_up"])
     high = corner.table("sense_high.txt", ["level", "pull_down"])
@@ -141,13 +145,15 @@ CSO SO 0 {SO_LOAD}
     v_ds_keep = modelfit.saturation_voltage(vdd - low["level"], low["keeper"])
     i_p, v_t_p, v_n_p = modelfit.fit_ekv(vdd - low["level"], low["pull_up"], vdd)
     i_n, v_t_n, v_n_n = modelfit.fit_ekv(high["level"], high["pull_down"], vdd)
+    output = corner.table("sense_output.txt", ["output", "pull_up"])
+    dibl = modelfit.decay_voltage(output["output"], output["pull_up"], vdd / 2)
     return {"i_keep": i_keep, "v_ds_keep": v_ds_keep,
-            "i_sense_p": i_p, "v_t_sense_p": v_t_p, "v_n_sense_p": v_n_p,
+            "i_sense_p": i_p, "v_t_sense_p": v_t_p, "v_n_sense_p": v_n_p, "v_dibl_sense_p": dibl,
             "i_sense_n": i_n, "v_t_sense_n": v_t_n, "v_n_sense_n": v_n_n}
 
 
 def capacitances(corner):
-    """Bitline, SO and their couplings from the charge that the sources deliver over 50 ps ramps,
+    """Bitline, SO and their couplings from the charge that the sources deliver over 5 ps ramps,
     each short enough that the device currents add little charge. The stored 0 of cell 0 and its
     wordline rise first (coupling into BL), then BL falls with the wordline high (bitline, and
     coupling into SO), then SO rises with BL at ground."""
@@ -156,20 +162,20 @@ def capacitances(corner):
     states = column_nodesets("xcol", vdd).replace(".nodeset ", "").replace(
         f"v(xcol.x0.q)={vdd} v(xcol.x0.qb)=0", f"v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}")
     body = f"""VDD VDD 0 {vdd}
-VWL WL0 0 pwl(0 0 1n 0 1.05n {vdd})
-VBL BL 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
-VSO SO 0 pwl(0 0 5n 0 5.05n {vdd})
+VWL WL0 0 pwl(0 0 1n 0 1.005n {vdd})
+VBL BL 0 pwl(0 {vdd} 3n {vdd} 3.005n 0)
+VSO SO 0 pwl(0 0 5n 0 5.005n {vdd})
 VPRE PRE_N 0 {vdd}
 VWB WWLB 0 {vdd}
 XCOL BL WL0 {ground} 0 WWLB PRE_N SO VDD 0 column
 CSO SO 0 {SO_LOAD}
 .ic {states}
 .option method=gear
-.tran 2p 5.2n
-.meas tran charge_wl_bl integ i(VBL) from=0.99n to=1.1n
-.meas tran charge_bl integ i(VBL) from=2.99n to=3.1n
-.meas tran charge_bl_so integ i(VSO) from=2.99n to=3.1n
-.meas tran charge_so integ i(VSO) from=4.99n to=5.1n
+.tran 0.5p 5.1n
+.meas tran charge_wl_bl integ i(VBL) from=0.999n to=1.015n
+.meas tran charge_bl integ i(VBL) from=2.999n to=3.015n
+.meas tran charge_bl_so integ i(VSO) from=2.999n to=3.015n
+.meas tran charge_so integ i(VSO) from=4.999n to=5.015n
 """ + control("run")
     output = corner.run("capacitance", "bitline and SO capacitance of the column", body)
     charges = modelfit.parse_measures(output, ("charge_wl_bl", "charge_bl", "charge_bl_so", "charge_so"))
@@ -196,16 +202,15 @@ CWL WL0 0 {16 * WORDLINE_WIRE:.4g}
 .save v(wlen) v(wl0)
 .tran 0.2n 320n
 .meas tran enable when v(wlen)={vdd / 2} rise=1
-.meas tran rise20 when v(wl0)={0.2 * vdd} rise=1
 .meas tran rise50 when v(wl0)={0.5 * vdd} rise=1
 .meas tran rise80 when v(wl0)={0.8 * vdd} rise=1
 .meas tran rise95 when v(wl0)={0.95 * vdd} rise=1
 .meas tran boosted max v(wl0) from=240n to=314n
 """ + control("run")
     output = corner.run("wordline", "wordline of a read and of a write", body)
-    edges = modelfit.parse_measures(output, ("enable", "rise20", "rise50", "rise80", "rise95", "boosted"))
+    edges = modelfit.parse_measures(output, ("enable", "rise50", "rise80", "rise95", "boosted"))
     return {"t_wlen_wl": edges["rise50"] - edges["enable"],
-            "t_wl_rise": edges["rise80"] - edges["rise20"],
+            "t_wl_rise": edges["rise80"] - edges["rise50"],
             "t_wl_settle": edges["rise95"] - edges["rise80"]}, edges["boosted"]
 
 
@@ -366,7 +371,7 @@ def write_thresholds(corner, boosted, pulses, depths):
 
 # CONTROL TIMING
 
-SO_LEADS = (20, 12, 8, 4, 0, -4, -8, -12, -16, -20, -24, -28, -32, -36, -40, -48)  # ns before the CLK rise
+SO_LEADS = (20, 8, 0, -6, -12, -18, -24, -30, -36, -42, -48, -54, -60, -70, -80, -90)  # ns before the CLK rise
 
 
 def control_timing(corner):
@@ -408,9 +413,7 @@ def control_timing(corner):
     names = ("clk_wlen", "clk_q") + tuple(f"taken{bit}" for bit in range(16))
     values = modelfit.parse_measures(output, names)
     taken = [values[f"taken{bit}"] < vdd / 2 for bit in range(16)]
-    if not taken[0]:
-        raise BenchError("the output latch did not take an SO 20 ns ahead of the rise")
-    setup = SO_LEADS[taken.index(False) - 1] if not all(taken) else SO_LEADS[-1]
+    setup = modelfit.latch_setup(SO_LEADS, taken)
     return {"t_clk_wlen": values["clk_wlen"], "t_latch_setup": setup * 1e-9, "t_clk_q": values["clk_q"]}
 
 
@@ -441,31 +444,7 @@ def transistor_grid(corner):
                 steps.append(f"alter vas{bit} dc = {vdd if (assist >> bit) & 1 else 0}")
             steps += [f"echo \"grid_case = {pw * 4 + assist}\"", "tran 0.5n 415n 0 4n", "destroy all"]
     output = corner.run("write_grid", "column write of 1 then 0 at every PW and AS", body + control(*steps))
-    results = {}
-    levels = {}
-    case = None
-    for line in output.splitlines():
-        match = re.match(r"\s*grid_case = (\d+)", line)
-        if match:
-            case = int(match.group(1))
-            continue
-        match = re.match(r"\s*(q_one|q_zero)\s*=\s*(\S+)", line)
-        if match:
-            if case is None:
-                raise BenchError("write grid output out of order")
-            try:
-                level = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"write grid case {case}: {match.group(1)} did not resolve") from None
-            levels.setdefault(case, {})[match.group(1)] = level
-    for case, pair in levels.items():
-        if sorted(pair) != ["q_one", "q_zero"]:
-            raise BenchError(f"write grid case {case}: {sorted(pair)} read")
-        # the figure write_fails of the write testbenches, counted here
-        results[case] = pair["q_one"] > vdd / 2 and pair["q_zero"] < vdd / 2
-    if sorted(results) != list(range(32)):
-        raise BenchError(f"write grid: {len(results)} of 32 cases read")
-    return {(case // 4, case % 4): passed for case, passed in results.items()}
+    return modelfit.write_grid(output, vdd)
 
 
 # MODEL IN ICARUS
@@ -484,17 +463,8 @@ def run_model(corner, parameter_file):
     (corner.folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError("the model run failed: see model.log")
-    values = modelfit.parse_measures(result.stdout, ("t_wl_so_ns", "t_clk_so_ns", "grid_cases"))
-    if values["grid_cases"] != 32:
-        raise BenchError("the model run did not finish its write grid")
-    grid = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"\s*grid pw (\d) as (\d) (pass|fail)\s*$", line)
-        if match:
-            grid[(int(match.group(1)), int(match.group(2)))] = match.group(3) == "pass"
-    if len(grid) != 32:
-        raise BenchError(f"the model printed {len(grid)} of 32 write cases")
-    return values, grid
+    values = modelfit.parse_measures(result.stdout, ("t_wl_so_ns", "t_clk_so_ns"))
+    return values, modelfit.model_grid(result.stdout)
 
 
 def main():
@@ -523,7 +493,7 @@ def main():
         return 1
 
     model_access = model["t_wl_so_ns"] * 1e-9
-    agree = sum(model_grid[key] == grid[key] for key in grid)
+    agree = modelfit.agreement(model_grid, grid)
     print(f"access_error_pct = {modelfit.access_error_pct(model_access, transistor):.2f}")
     print(f"model_access_ns = {model_access * 1e9:.3f}")
     print(f"transistor_access_ns = {transistor * 1e9:.3f}")

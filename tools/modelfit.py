@@ -161,6 +161,15 @@ def early_voltage(drain, current, full, low_share=0.4):
     return at_full / slope
 
 
+def decay_voltage(level, current, at):
+    """V of I(level) = I(0) exp(-level / V), from the current at level 0 and at level at."""
+    start = abs(value_at(level, current, 0.0))
+    end = abs(value_at(level, current, at))
+    if start <= 0 or end <= 0 or end >= start:
+        raise FitError(f"the current does not fall from {start:g} to {end:g}")
+    return at / math.log(start / end)
+
+
 def charge_capacitance(time, current, swing):
     """Capacitance from the charge a source delivers over a swing, trapezoidal."""
     if swing == 0:
@@ -187,6 +196,73 @@ def threshold(values, passes, passing_above=True):
     if not all(outcomes[first:]) or any(outcomes[:first]):
         raise FitError("the scan passes and fails more than once")
     return pairs[first - 1][0], pairs[first][0]
+
+
+def latch_setup(leads, taken):
+    """Latest SO that the output latch takes, as the smallest lead (ns before the CLK rise) down to
+    which every bit was taken. leads must fall from bit to bit; the first bit must be taken."""
+    if len(leads) != len(taken) or not leads:
+        raise FitError("one lead per bit is needed")
+    if any(later >= earlier for earlier, later in zip(leads, leads[1:])):
+        raise FitError("leads must fall from bit to bit")
+    if not taken[0]:
+        raise FitError(f"the output latch did not take an SO {leads[0]:g} ns ahead of the rise")
+    passed = taken.index(False) if not all(taken) else len(taken)
+    return leads[passed - 1]
+
+
+def write_grid(text, vdd):
+    """Pass or fail of each (PW, AS) case from the grid run's log. A case follows its line
+    "grid_case = N" and passes when q_one ends above VDD/2 and q_zero below it."""
+    levels = {}
+    case = None
+    for line in text.splitlines():
+        match = re.match(r"\s*grid_case = (\d+)\s*$", line)
+        if match:
+            case = int(match.group(1))
+            if case in levels:
+                raise FitError(f"write grid case {case} twice")
+            levels[case] = {}
+            continue
+        match = re.match(r"\s*(q_one|q_zero)\s*=\s*(\S+)", line)
+        if match:
+            if case is None:
+                raise FitError(f"{match.group(1)} ahead of the first case")
+            try:
+                levels[case][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise FitError(f"write grid case {case}: {match.group(1)} did not resolve") from None
+    if sorted(levels) != list(range(32)):
+        raise FitError(f"write grid: {len(levels)} of 32 cases")
+    grid = {}
+    for case, pair in levels.items():
+        if sorted(pair) != ["q_one", "q_zero"]:
+            raise FitError(f"write grid case {case}: {', '.join(sorted(pair)) or 'nothing'} read")
+        grid[(case // 4, case % 4)] = pair["q_one"] > vdd / 2 and pair["q_zero"] < vdd / 2
+    return grid
+
+
+def model_grid(text):
+    """Pass or fail of each (PW, AS) case from the model testbench's lines "grid pw P as A pass"."""
+    grid = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*grid pw (\d+) as (\d+) (pass|fail)\s*$", line)
+        if match:
+            key = (int(match.group(1)), int(match.group(2)))
+            if key in grid:
+                raise FitError(f"model grid case PW {key[0]} AS {key[1]} twice")
+            grid[key] = match.group(3) == "pass"
+    expected = [(pw, code) for pw in range(8) for code in range(4)]
+    if sorted(grid) != expected:
+        raise FitError(f"model grid: {len(grid)} of 32 cases")
+    return grid
+
+
+def agreement(first, second):
+    """Number of keys on which two grids of the same cases agree."""
+    if sorted(first) != sorted(second):
+        raise FitError("the grids hold different cases")
+    return sum(first[key] == second[key] for key in first)
 
 
 # PARAMETER FILE
