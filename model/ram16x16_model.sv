@@ -44,7 +44,7 @@ module ram16x16_model (
   real i_sense_n;  // A, sense NMOS with BL and SO at VDD
   real v_t_sense_n;  // V, threshold of the sense NMOS
   real v_n_sense_n;  // V, subthreshold slope n kT/q of the sense NMOS
-  real t_latch_setup;  // s, SO 50 % before the CLK rise that the output latch needs
+  real t_latch_setup;  // s, SO 50 % ahead of the CLK rise that the output latch needs, negative after it
   real t_clk_q;  // s, CLK rise 50 % to Q
   real t_pw0;  // s, WWLA pulse width of each PW code
   real t_pw1;
@@ -294,22 +294,24 @@ module ram16x16_model (
   real model_vdd;
   bit ready = 0;
 
+  task automatic predict();
+    model_vdd = VDD;
+    t_wl_so = wl_to_so(VDD);
+    t_clk_so = t_clk_wlen + t_wlen_wl + t_wl_so;
+  endtask
+
+  // The supply is taken after the other time-0 assignments, then again whenever it moves.
   initial begin
     for (int i = 0; i < 16; i++) memory[i] = 'x;
     Q = 'x;
     read_parameters();
     unpack();
-    model_vdd = VDD;
-    t_wl_so = wl_to_so(VDD);
-    t_clk_so = t_clk_wlen + t_wlen_wl + t_wl_so;
+    #0;
+    predict();
     ready = 1;
   end
 
-  always @(VDD) if (ready && VDD != model_vdd) begin
-    model_vdd = VDD;
-    t_wl_so = wl_to_so(VDD);
-    t_clk_so = t_clk_wlen + t_wlen_wl + t_wl_so;
-  end
+  always @(VDD) if (ready && VDD != model_vdd) predict();
 
   // INPUT TIMING
   // Each input bit keeps its value before its last change and the times of its last two
@@ -386,8 +388,8 @@ module ram16x16_model (
     if (read_pending) begin
       logic [15:0] out;
       out = read_data;
-      // a stored 0 whose SO rises too late is not taken
-      if (read_so > now - t_latch_setup * 1e9)
+      // a stored 0 whose SO rises too late, or never, is not taken
+      if (t_wl_so < 0 || read_so > now - t_latch_setup * 1e9)
         for (int bit_index = 0; bit_index < 16; bit_index++)
           if (out[bit_index] !== 1'b1) out[bit_index] = 1'bx;
       Q <= #(t_clk_q * 1e9) out;

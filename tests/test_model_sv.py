@@ -67,6 +67,12 @@ class Pins(unittest.TestCase):
             found = self.checks(run(self.binary, f"+params={path}", "+late_so"))
         self.assertEqual(found, {"late_so_keeps_ones": "pass", "late_so_loses_zeros": "pass"})
 
+    def test_so_that_never_rises_loses_the_zeros(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = changed(folder, {"i_read": "0"})
+            found = self.checks(run(self.binary, f"+params={path}", "+late_so"))
+        self.assertEqual(found, {"late_so_keeps_ones": "pass", "late_so_loses_zeros": "pass"})
+
     def test_in_time_so_is_not_lost(self):
         # the same read with the logic set's timing: the zeros arrive, so the check must fail
         found = self.checks(run(self.binary, f"+params={PARAMETERS}", "+late_so"))
