@@ -61,8 +61,8 @@ First review
    * - B5
      - An access model of the bitline ramp alone misses the sense stage by 25 to 62 %
      - blocks
-     - The model adds the wordline slope and the sense stage, each from block simulations
-     - model_access (the model is not built yet and is listed as pending)
+     - The model adds the wordline slope and settling, the sense stage with the sense PMOS's DIBL, the read current's Early voltage and the edge couplings into BL and SO, each from block simulations at the corner. The error is 0.74 to 1.89 % over the five corners.
+     - model_access at every corner
    * - L1
      - Write-1 at fs and write-0 at sf pull the PUR size in opposite directions
      - blocks
@@ -179,3 +179,56 @@ Review of the first build
      - margin
      - The WLEN driver's gate falls through an NMOS stack held ready by a precharged node, so the path has two PMOS edges. CLK fall to WLEN is 12.85 ns at ss and 12.38 ns at sf, and a row of our own holds it.
      - clk_to_wlen (ctrl_timing) and macro_corners
+
+Model, self-test controller and flow
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The first model read 12.9 % fast at ss and 13.05 % at sf: a constant read current, no edge coupling, a linear 20 to 80 % wordline and a sense PMOS without DIBL
+     - blocks
+     - Early voltage on the read current, wordline and bitline couplings into BL and SO from 5 ps charge ramps, the 50 to 80 % wordline slope with a settle, and DIBL on the sense PMOS
+     - model_access at every corner
+   * - M2
+     - Five parameters of the model were assigned to themselves and stayed 0, so Q had no clock-to-output delay and the write thresholds were off
+     - blocks
+     - Fixed and every corner rerun
+     - tests/test_model_sv.py, which runs the model's pins in Icarus
+   * - M3
+     - Every write code passes at every corner on the nominal die, so the write grid's 32 of 32 tests no point near a threshold
+     - margin
+     - Not fixed. The figure is printed and the README says what it shows.
+     - write_grid_agree in the model testbench, and the write shmoo at 0.70 V (no code writes) in the datasheet
+   * - T1
+     - A final read element one address short was not caught, because the checkerboard pass finds the only case that it touches
+     - margin
+     - The planted slip is M3 decoded as ascending, which bist_bench catches
+     - tests/faults/bist_m3_ascending.patch
+   * - T2
+     - The reset test cannot see a start synchroniser left without reset, because Verilog treats an unknown condition as false
+     - margin
+     - Not fixed. The README says so.
+     - bist_reset
+   * - T3
+     - The model takes Q at the rise whatever CE is, so the controller's extra tail read is not checked
+     - margin
+     - Not fixed. The tail read is kept for the transistor ctrl's clock, which is gated by CE.
+     - none
+   * - F1
+     - rst_n resets every flop asynchronously, so a tester that releases it near a clk rise could break recovery
+     - margin
+     - The constraints assume a release at least 40 ns after a rise (recovery then has about 159 ns of slack), and the README gives the rule
+     - bist_flow
+   * - F2
+     - The flow's parser does not check that the SPEF annotates every driver (five drivers without load were unannotated)
+     - margin
+     - Not fixed. The timing step logs the annotation.
+     - bist_flow

@@ -6,6 +6,8 @@ clock. The bit cell is the one-sided Schmitt-trigger 9T cell with a single bitli
 column-based WWLA power gate for writing 0 and a negative WWLB assist for writing 1. The
 selected wordline is bootstrapped about 0.5 V above VDD in write cycles. Every block is a
 hand-written SPICE subcircuit on nfet_01v8, pfet_01v8 and cap_mim_m3_1, simulated in ngspice.
+A real-number model predicts its read access and write success, and a March C- self-test
+controller in SystemVerilog tests it. The datasheet is doc/datasheet.md.
 
 ```
 A WE CE D PW AS --> ctrl --+--> rowdec (boost) --------------- WL[15:0] ---------------+
@@ -127,6 +129,9 @@ Two commands do the work on a fresh machine that has ngspice, the sky130A PDK an
 `.ci/run` installs the packages and runs `make test`, which first draws the column
 (`make layout`, with the Python in $PYTHON_EXE that has the klayout module). `make crossings`
 runs each block's shortest testbench at the crossings of the ranges (doc/crossings.md).
+`make datasheet` runs the datasheet's sweeps and draws its curves into doc/img with
+tools/datasheet_plots.py, which needs matplotlib (`pip install matplotlib`), and
+tools/datasheet_table.py types the datasheet's electrical table from a signoff report.
 
 Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB (each MOS
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
@@ -202,6 +207,10 @@ that the committed decks equal their generators' output.
 | wdrv_write | four write drivers with their columns at the ss phase timing, with delay lines: depth, kick time, charge and standby per driver |
 | rowdec_boost, dline_range, ctrl_timing | block testbenches |
 | trim | the trim search through trim/trim.py |
+| model | block simulations for the model's parameters, the transistor read and the write codes, and the model in Icarus (tools/model_bench.py) |
+| bist_bench, bist_reset | the self-test controller around the model, and its reset test, in Icarus (tools/bist_bench.py) |
+| bist_flow | the controller through OpenROAD on sky130hd (flow/bist/run.sh) |
+| write_shmoo | the column write over every PW and AS code, for the datasheet (`make datasheet`, no row) |
 
 ## Trim
 
@@ -223,6 +232,55 @@ as1=...` on commit 4761289):
 | 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.4 mV |
 | 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
 
+
+## Model
+
+model/ram16x16_model.sv is a real-number SystemVerilog model of the macro's pins, storage and
+timing, with the pin rules of the section Pins: the wake cycle, 40 ns setup and 0 ns hold (a
+violation makes Q unknown, or the written word for a write), unknown contents at power-up and
+data held through standby.
+
+- A read starts at the wordline's 50 % point. The wordline follows its 50 to 80 % slope and
+  then settles. The cell's read current (an EKV form in the wordline, with an Early voltage
+  against the bitline level) works against the keeper into the bitline capacitance, the sense
+  inverter's currents charge the SO node, and the wordline and bitline edges couple into BL
+  and SO. SO must pass 50 % before the output latch's setup to the next CLK rise, or Q is
+  unknown.
+- A write of 0 needs the pulse of its PW code to be at least the shortest pulse that writes 0.
+  A write of 1 needs the WWLB depth of its AS code (between the depths for a column storing all
+  1s and all 0s, after the column's data, and scaled by VDD) at or below the shallowest depth
+  that writes 1, and a pulse at least the shortest that writes 1. A failed write leaves the
+  cell unchanged.
+
+Its 45 parameters come from block simulations that the command testbench `model`
+(tools/model_bench.py, with its fits in tools/modelfit.py) runs at the corner that signoff
+gives it: the bit cell's read current, the column's sense inverter and keeper at DC and its
+capacitances from 5 ps charge ramps, the decoder's wordline, ctrl's CLK fall to WLEN, output
+latch setup and CLK to Q, the delay line's eight codes, the write driver's four depths on a
+column of 1s and of 0s, and one-cell searches for the write thresholds. The parameter file is
+written into the run folder. The same testbench runs the transistor read of bench/read_access.sp
+(the extracted column), runs the model in Icarus at the same VDD, and prints the difference as
+model.access_error_pct. It also runs the 32 PW and AS codes on the transistor column
+(nominal die) and prints how many the model predicts the same way (write_grid_agree).
+
+| corner | model, WL to SO | transistors | error | write codes that agree |
+|---|---|---|---|---|
+| tt, 27 C | 12.16 ns | 12.28 ns | 0.95 % | 32 of 32 |
+| ss, 0 C | 40.16 ns | 40.93 ns | 1.89 % | 32 of 32 |
+| ff, 70 C | 4.12 ns | 4.15 ns | 0.74 % | 32 of 32 |
+| sf, 0 C | 28.06 ns | 28.39 ns | 1.15 % | 32 of 32 |
+| fs, 0 C | 31.52 ns | 31.78 ns | 0.81 % | 32 of 32 |
+
+These are from `signoff sim signoff/ram16x16.toml model --corner X --at vdd=0.75` on commit
+c9a768f (ss again on 91ea61b, same figures), model against the extracted column with the rest
+schematic. The write comparison is weak evidence: every code writes on the nominal die at
+every corner at 0.75 V, and at ss the one-cell searches write even at the mildest end of
+their scans (2 ns pulse, WWLB at +0.198 V), so the model predicts a pass everywhere and no
+point near a threshold is tested. The write model takes a rectangle (depth at the shortest
+pulse, pulse at the deepest code) rather than a depth-against-pulse curve. At sf the output
+latch's setup is a bound (-48 ns, the end of its scan). The model has been compared with the
+transistors at 0.75 V only; the wordline, pulse and ctrl times are taken as simulated at that
+supply.
 
 ## Self-test controller
 

@@ -202,3 +202,13 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - The datasheet sweeps (`make datasheet`) found no write that passes at ss, sf and fs, 0 C at 0.70 V (0 of 32 codes at each corner, against 32 of 32 at 0.75 V), and no read within the testbench's window at 0.65 V, 0 C at ss, sf and fs.
 - Cause: at 0.70 V, ss, 0 C the wordline reaches half the supply 50 ns after WLEN, and WP reaches only 0.47 V by the end of the write phase, so WLEN cuts the write pulse before it starts. At 0.65 V, fs, 0 C the wordline rises only to 0.12 V in the phase.
 - Not mended: the specification's supply range starts at 0.75 V, where every code writes at those corners. The datasheet gives the limit.
+
+## The first model read too fast at ss and sf
+
+- The first model was 12.9 % fast at ss and 13.05 % at sf against the transistor read on the extracted column, inside the 15 % limit but outside the 8 % target.
+- Causes: the read current falls about 15 % as the bitline goes from 0.75 to 0.3 V, the wordline and bitline edges couple into BL and SO, the wordline taken as a linear 20 to 80 % ramp sat too high above 60 %, and the sense PMOS loses current as SO rises.
+- Fixes: an Early voltage of about 3 V on the read current, couplings c_wl_bl and c_bl_so, the wordline's 50 to 80 % slope with an exponential settle, and a DIBL term (about 0.6 V) on the sense PMOS. The error is now 0.74 to 1.89 % over the five corners.
+- The SO capacitance first read 10.0 fF, because the sense PMOS carries 2.4 uA with BL at ground and over a 2 ns ramp that cancelled part of the charge. Ramps of 5 ps give 15.1 fF, and the same change raised the wordline-to-bitline coupling at sf from 0.014 to 0.6 fF, which the read current had hidden.
+- The first assist depths came out of order (-29, -111, -82, -94 mV at ss), because in 120 ns cycles WWLB did not restore and the kick landed in the next cycle. The depth simulation now uses 200 ns cycles at the column write timing (-112, -156, -200, -249 mV on a column of 1s at ss).
+- A bulk edit turned five parameter assignments into self-assignments, so the output latch's setup, CLK to Q and the write thresholds stayed 0 in the first tt, ss and fs runs. The Icarus tests of the model found it, and every corner was rerun.
+- The column write deck's `.meas param` lines print "failed" inside a control loop, so the write grid takes pass or fail from q_one and q_zero directly.
