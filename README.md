@@ -19,8 +19,9 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-4761289 unless a row names
-another run, and each says whether it comes from the schematic or the extracted column.
+included. The figures below come from the clean-clone CI run ci-91ea61b unless a row names
+another run, and each says whether it comes from the schematic, the extracted column or the
+model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
 | row | limit | result | where | source | status |
 |---|---|---|---|---|---|
@@ -36,8 +37,11 @@ another run, and each says whether it comes from the schematic or the extracted 
 | active_current | at most 10 uA | 64.4 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
-| model_access | at most 15 % | no model yet | | model | not built |
-| bist rows | | no controller yet | | bist_bench, bist_reset, bist_flow | not built |
+| model_access | at most 15 % | 1.89 % at ss (0.74 to 1.89 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
+| bist_bench | 0 failures | 0 of 23 cases | | Icarus, controller around the model | met |
+| bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
+| bist_route | 0 violations | 0 | | OpenROAD, sky130hd | met |
+| bist setup and hold, slow and fast | at least 0 ns | setup 49.56 and 49.76 ns, hold 0.557 and 0.099 ns | slow and fast Liberty, 5 % derate | OpenROAD, sky130hd | met |
 
 Rows of our own:
 
@@ -68,13 +72,15 @@ Planted faults:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/short_grounded_mim.patch | three of the eleven grounded MIM units on WWLB placed | assist_floor (-434.7 mV at fs, 0.85 V, 70 C, signoff sim on commit 4761289) |
+| tests/faults/short_grounded_mim.patch | three of the eleven grounded MIM units on WWLB placed | assist_floor (-438.4 mV at fs, 0.85 V, 0 C) |
 | tests/faults/bitline_contacts_on_track.patch | the pass gate's bitline contacts drawn one track from the gate, which adds junction on the bitline | column_read (35.7 ns at fs) |
+| tests/faults/wordline_pullup_long.patch | the decoder's wordline pull-up drawn at L 0.25 um, as if it were a resting-off device kept long for leakage, which slows the wordline that the model takes its slope from | read_access (75.4 ns at ss, 0.75 V, 0 C) |
+| tests/faults/bist_m3_ascending.patch | the controller's third march element decoded as ascending | bist_bench (1 failure) |
 
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-4761289 (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-91ea61b (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
@@ -137,17 +143,20 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-4761289 was made on a clean clone of commit 4761289 with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` took 97.4 minutes and 445 core-minutes (25,853 s user
-and 846 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes.
-The peak memory, sampled from MemAvailable every 5 s, was 19.9 GiB (21.4 GB) in use with five
-whole-macro runs at once. In the run's first 20 minutes a stray earlier CI run and a
-`make crossings` run shared the machine, so the figure is taken over the rest of the run,
-which still held five whole-macro runs at once. Later commits change documents, the wording of signoff/pending and comments, and write the SO setup scan of bench/ctrl_timing.sp as one loop, which gives the same figures at ss and ff in `signoff sim`. Most
-of the time goes into the 5,600 mismatch samples that the rows ask for (write_trimmed and
-half_select at five corners and two temperatures, read SNM, read_mismatch and
-write_default), about 3 to 5 s each with the extracted column, of which about 1.5 s is the
-loading of the kit's models, and into eight whole-macro runs of 14 to 35 minutes each. On a
+CI run ci-91ea61b was made on a clean clone of commit 91ea61b with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` took 93.7 minutes and 456 core-minutes (26,460 s user
+and 879 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes. The
+peak memory, sampled from MemAvailable every 5 s, was 19.4 GiB (20.8 GB) in use, of which
+0.55 GiB was in use before the run, with five whole-macro runs at once 16 minutes in. That is
+within 20 GiB but 0.8 GB over the 20 GB budget. Later commits change documents and
+the datasheet's scripts. Most of the CPU time goes into the 5,600 mismatch samples that the
+rows ask for: write_trimmed and half_select take 129 and 124 core-minutes (3.9 and 3.7 s per
+sample), write_default 10 and read_mismatch 5. The eight whole-macro runs take 138
+core-minutes (9 to 28 minutes each), the model testbench 14 and the controller's flow about
+5. One half_select sample, run alone with signoff's start-up file, spends 0.9 s loading the
+kit's models and 1.8 s in its 415 ns transient (1,557 Newton iterations over 317 time
+points on about 310 MOS). Looser tolerances or trapezoidal integration save 10 to 15 % and
+were not taken, so the 200 core-minute budget cannot be met with the rows' sample counts. On a
 2-core machine the run would take about four hours.
 
 `signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).

@@ -1,0 +1,223 @@
+# ram16x16 datasheet
+
+ram16x16 is a 256-bit SRAM hard macro on SKY130 (sky130A), organised as 16 words of 16 bits,
+for near-threshold operation from one rail of 0.75 to 0.85 V (0.8 V nominal) over 0 to 70 C
+with a 5 MHz clock. The bit cell is the one-sided Schmitt-trigger 9T cell with one bitline.
+Writes of 0 use a column-based WWLA power gate and writes of 1 a negative WWLB assist, and
+the selected wordline is bootstrapped above VDD in write cycles. Two trim codes (PW, AS) set
+the write pulse and the assist depth per die.
+
+We characterise the macro in ngspice with the kit's models. The column is drawn and every
+testbench that uses it simulates its Magic extraction. The periphery (decoder, write drivers,
+delay line and control) is simulated from its schematics with estimated wire loads. Each
+figure below names the run that made it and its source.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | 5 MHz clock. The high phase decodes and precharges, the low phase is the access |
+| CE | input | chip enable, sampled at the CLK rise |
+| WE | input | write enable, sampled at the CLK rise (1 writes) |
+| A[3:0] | input | word address, sampled at the CLK rise |
+| D[15:0] | input | write data, sampled at the CLK rise |
+| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends |
+| PW[2:0] | input | WWLA pulse-width trim code, 0 is the shortest |
+| AS[1:0] | input | WWLB assist-depth trim code, 3 is the deepest |
+| VDD, VSS | supply | rail and ground |
+
+PW and AS are static. They are set once from the trim table and held.
+
+## Operation
+
+One access takes one 200 ns cycle and uses both phases.
+
+- At the CLK rise the macro registers CE, WE, A and D. The previous access ends, the bitlines
+  precharge and the address decodes while CLK is high.
+- At the CLK fall the selected wordline rises. In a read a stored 0 discharges the bitline
+  past the sense trip point and the sense output rises. In a write every bitline of the word
+  is driven, the write pulse (PW) gates WWLA in columns written with 0 and pulls WWLB below
+  ground (AS) in columns written with 1, and the wordline is boosted.
+- At the next CLK rise the read data is taken into the output latches, and Q changes shortly
+  after that rise.
+
+A read of word n in cycle k therefore appears on Q after the rise that starts cycle k+1, and
+it stays there until the next read ends. Writes do not change Q.
+
+```
+             cycle k (read A=n)                 cycle k+1
+          |<-------- 200 ns -------->|<-------- 200 ns -------->|
+CLK     __/~~~~~~~~~~~~\_____________/~~~~~~~~~~~~\_____________/~~
+CE WE A ==X  valid  X=================X  next  X=================X==
+            ^ setup 40 ns, hold 0 ns to the rise
+WL      _________________/~~~~~~~~~~\___________________________
+SO      __________________________/~~~\_________________________   (stored 0)
+Q       =============== previous read data ===X== word n =========
+                                         ^ up to about 50 ns after the rise at ss, 0.75 V, 0 C
+```
+
+### Wake and standby
+
+CE must be low at the first CLK rise after power-up, which clears the write state. The macro
+rests in standby while CE is sampled low, with CLK running and the data held. An access needs
+CE high at its own rise and at the rise before, so the first rise that samples CE high only
+wakes the macro and that cycle performs no access.
+
+### Setup and hold
+
+| parameter | value | condition |
+|---|---|---|
+| clock period | 200 ns | 5 MHz |
+| setup, CE, WE, A, D to CLK rise | 40 ns | every corner |
+| hold, CE, WE, A, D after CLK rise | 0 ns | every corner |
+| Q valid after the CLK rise that ends the read | about 50 ns | ss, 0.75 V, 0 C |
+
+The setup and hold figures are checked by the ctrl_timing and macro_corners testbenches, which
+move the inputs at those limits (rows pin_hold and wake_cycle).
+
+## Trim
+
+The write pulse and the assist depth are trimmed per die at 0.75 V and 27 C. trim/trim.py
+steps AS at the longest pulse and takes one step above the smallest passing code, then steps
+PW at that AS and takes one step above the shortest passing code. It fails when no code passes
+or when the step above would go past the last code. On this build the table (trim/codes.toml)
+holds PW 1 and AS 1 at every process corner, and the row trim_table reruns the search in CI.
+
+| AS | WWLB depth, tt, 0.8 V, 27 C, column of 1s | column of 0s | fs, 0.75 V, 0 C, 1s | fs, 0s |
+|---|---|---|---|---|
+| 0 | -123.6 mV | -94.0 mV | -113.1 mV | -66.9 mV |
+| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -98.9 mV |
+| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.4 mV |
+| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
+
+These depths come from the assist testbench on the extracted column (signoff sim on commit
+4761289).
+
+## Electrical characteristics
+
+Every row of the specification and of our own, with its limit, its worst figure and where it
+was found. Sampled rows hold at every sample. The binding rows are at 0.75 V unless they name
+another supply. Where every run of a row gives the same figure, the table names the first
+corner with the number of runs. The read SNM over mismatch, mean minus 4 sigma at the worst
+corner, is 136.8 mV against at least 30 mV (sf, mean 174.2 mV and sigma 9.4 mV). The bist rows
+judge the self-test controller (README, section Self-test controller).
+
+<!-- electrical table: typed out by tools/datasheet_table.py -->
+| row | limit | figure | at | source | status |
+|---|---|---|---|---|---|
+| function_typical | at most 0 bits | 0 bits | tt vdd=0.75 | extracted column, schematic periphery | met |
+| function_typical_reads | at least 320 bits | 320 bits | tt vdd=0.75 | extracted column, schematic periphery | met |
+| function_corners | at most 0 bits | 0 bits | tt, worst of 5 runs | extracted column, schematic periphery | met |
+| function_corners_reads | at least 64 bits | 80 bits | tt, worst of 5 runs | extracted column, schematic periphery | met |
+| read_access | at most 60 ns | 40.93 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
+| write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
+| half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
+| standby_current | at most 2 uA | 5.696 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 64.39 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| model_access | at most 15 % | 1.89 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
+| assist_floor | at least -350 mV | -316 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
+| pulse_startup | at most 5 % | 0.4496 % | sf, worst of 5 runs | schematic | met |
+| read_snm_mean_tt | at least 30 mV (mean of 200) | 215.8 mV | tt vdd=0.75 | schematic cell | met |
+| read_snm_sigma_tt | at most 86 mV (sigma of 200) | 7.782 mV | tt vdd=0.75 | schematic cell | met |
+| read_snm_mean_ss | at least 30 mV (mean of 200) | 212 mV | ss vdd=0.75 | schematic cell | met |
+| read_snm_sigma_ss | at most 86 mV (sigma of 200) | 8.006 mV | ss vdd=0.75 | schematic cell | met |
+| read_snm_mean_ff | at least 30 mV (mean of 200) | 224.7 mV | ff vdd=0.75 | schematic cell | met |
+| read_snm_sigma_ff | at most 86 mV (sigma of 200) | 10.04 mV | ff vdd=0.75 | schematic cell | met |
+| read_snm_mean_sf | at least 30 mV (mean of 200) | 174.2 mV | sf vdd=0.75 | schematic cell | met |
+| read_snm_sigma_sf | at most 86 mV (sigma of 200) | 9.353 mV | sf vdd=0.75 | schematic cell | met |
+| read_snm_mean_fs | at least 30 mV (mean of 200) | 243.4 mV | fs vdd=0.75 | schematic cell | met |
+| read_snm_sigma_fs | at most 86 mV (sigma of 200) | 7.253 mV | fs vdd=0.75 | schematic cell | met |
+| read_access_065 | at most 150 ns | 61.53 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | met (stretch) |
+| write_default | at most 0 fails, each of 200 samples | 0 fails | ss vdd=0.75 sample 1, worst of 200 runs | extracted column, schematic write path | met (stretch) |
+| bist_bench | at most 0 failures | 0 failures | tt | logic, Icarus around the model | met |
+| bist_reset | at most 0 outputs | 0 outputs | tt | logic, Icarus | met |
+| bist_route | at most 0 violations | 0 violations | tt | OpenROAD, sky130hd | met |
+| bist_setup_slow | at least 0 ns | 49.56 ns | tt | OpenROAD, sky130hd | met |
+| bist_hold_slow | at least 0 ns | 0.5569 ns | tt | OpenROAD, sky130hd | met |
+| bist_setup_fast | at least 0 ns | 49.76 ns | tt | OpenROAD, sky130hd | met |
+| bist_hold_fast | at least 0 ns | 0.0988 ns | tt | OpenROAD, sky130hd | met |
+| cell_write1_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
+| cell_write0_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
+| trim_table | at most 0 corners | 0 corners | tt temp=27 vdd=0.75, worst of 5 runs | extracted column, schematic write path | met |
+| read_mismatch | at most 55 ns, each of 200 samples | 54.56 ns | fs temp=0 vdd=0.75 sample 53, worst of 400 runs | extracted column, schematic decoder | met |
+| standby_data | at most 0 bits | 0 bits | ff temp=70 vdd=0.85 | extracted column, schematic periphery | met |
+| pulse_range_slow | at most 55 ns | 46.41 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
+| pin_hold | at most 0 bits | 0 bits | tt, worst of 5 runs | schematic | met |
+| wake_cycle | at most 0 events | 0 events | tt, worst of 5 runs | schematic | met |
+| clk_to_wlen | at most 15 ns | 12.85 ns | ss temp=0 vdd=0.75, worst of 2 runs | schematic | met |
+| boost_cold | at least 450 mV | 482.5 mV | sf temp=0 vdd=0.75, worst of 3 runs | schematic | met |
+| wordline_release | at most 30 ns | 25.71 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
+| unselected_wordlines | at most 50 mV | 10.17 mV | ff, worst of 4 runs | schematic | met |
+
+Figures from CI run ci-91ea61b (clean clone of commit 91ea61b, see the README).
+<!-- end of electrical table -->
+
+## Curves
+
+![read access against VDD](img/read_access_vdd.png)
+
+Read access (wordline 50 % to sense output 50 %) against VDD at every process corner, 0 and
+27 C, on the extracted column with the schematic decoder (`make datasheet` on the design of
+commit 91ea61b). At 0.65 V and 0 C, ss, sf and fs give no read within the testbench's window.
+
+![write shmoo](img/write_shmoo.png)
+
+Write of 1 then 0 into one cell of the extracted column over every PW and AS code at the cold
+corners, on the nominal die (`make datasheet`, same run). Every code writes at 0.75 V and none
+at 0.70 V. The number in each cell is the margin of the cell node at the end of the writes
+against VDD/2, which hardly moves with the codes, because on the nominal die the boosted
+wordline finishes the write at every code. The codes matter against mismatch, which
+write_trimmed covers.
+
+![current by block](img/power_blocks.png)
+
+Charge per write-and-read pair and standby current of each block, each from its own supply
+source in the power and standby testbenches of CI run ci-91ea61b.
+
+![drawn column](../layout/column.png)
+
+The drawn column, 15.55 x 41.31 um.
+
+## Current by block
+
+The power and standby testbenches feed each block from its own source, in the CI run named
+under the electrical table (extracted column, the rest schematic).
+
+| block | charge per write-and-read pair, 0xFFFF | 0x0000 | standby |
+|---|---|---|---|
+| column x16 | 0.00 pC | 1.85 pC | 0.78 uA |
+| rowdec | 0.53 pC | 0.55 pC | 0.36 uA |
+| wdrv x16 | 20.58 pC | 1.34 pC | 3.48 uA |
+| dline | 0.28 pC | 0.28 pC | 0.04 uA |
+| ctrl | 4.37 pC | 3.40 pC | 1.05 uA |
+| total | 25.76 pC (64.4 uA) | 7.42 pC (18.5 uA) | 5.70 uA |
+
+Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
+4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
+
+## Area
+
+| item | value |
+|---|---|
+| column | 15.55 x 41.31 um, 642 um2 |
+| macro, estimated | about 22,000 um2 |
+
+The macro's area is an estimate from the drawn column and the periphery's netlists, since
+only the column is drawn.
+
+## Not met
+
+Both current rows are missed, and they stay on the pending list with three recorded attempts
+each (doc/failures.md).
+
+- Standby current is 5.70 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.48 uA of it, ctrl 1.05 uA, the columns 0.78 uA and the decoder 0.36 uA.
+- Average current is 64.4 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+  costs about 1.28 pC in the write driver's grounded MIM on WWLB and in the overlap of its
+  ground switch and pull-up, so 16 of them take 20.6 pC of the 25.8 pC per write-and-read
+  pair. ctrl takes 4.4 pC.
+
+Below the specified supply the cold corners stop working within the 200 ns cycle. At 0.70 V
+and 0 C no PW and AS code writes at ss, sf or fs, because WLEN cuts the write pulse before it
+starts, and at 0.65 V and 0 C the wordline does not rise far enough to read within the access
+phase at ss, sf and fs.
