@@ -149,7 +149,7 @@ and 879 s system CPU), against the aim of 30 minutes and the budget of 200 core-
 peak memory, sampled from MemAvailable every 5 s, was 19.4 GiB (20.8 GB) in use, of which
 0.55 GiB was in use before the run, with five whole-macro runs at once 16 minutes in. That is
 within 20 GiB but 0.8 GB over the 20 GB budget. Later commits change documents and
-the datasheet's scripts. Most of the CPU time goes into the 5,600 mismatch samples that the
+add the datasheet's plots. Most of the CPU time goes into the 5,600 mismatch samples that the
 rows ask for: write_trimmed and half_select take 129 and 124 core-minutes (3.9 and 3.7 s per
 sample), write_default 10 and read_mismatch 5. The eight whole-macro runs take 138
 core-minutes (9 to 28 minutes each), the model testbench 14 and the controller's flow about
