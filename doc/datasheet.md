@@ -70,7 +70,7 @@ wakes the macro and that cycle performs no access.
 | clock period | 200 ns | 5 MHz |
 | setup, CE, WE, A, D to CLK rise | 40 ns | every corner |
 | hold, CE, WE, A, D after CLK rise | 0 ns | every corner |
-| Q valid after the CLK rise that ends the read | about 50 ns | ss, 0.75 V, 0 C |
+| Q valid after the CLK rise that ends the read | about 50 ns | ss, 0.75 V, 0 C (macro_corners on commit 7241e2d) |
 
 The setup and hold figures are checked by the ctrl_timing and macro_corners testbenches, which
 move the inputs at those limits (rows pin_hold and wake_cycle).
@@ -82,6 +82,8 @@ steps AS at the longest pulse and takes one step above the smallest passing code
 PW at that AS and takes one step above the shortest passing code. It fails when no code passes
 or when the step above would go past the last code. On this build the table (trim/codes.toml)
 holds PW 1 and AS 1 at every process corner, and the row trim_table reruns the search in CI.
+On silicon a tester applies the same procedure to each die at 0.75 V and 27 C, with the march
+self-test (rtl/bist.sv) as the pass criterion, and then holds the chosen codes on PW and AS.
 
 | AS | WWLB depth, tt, 0.8 V, 27 C, column of 1s | column of 0s | fs, 0.75 V, 0 C, 1s | fs, 0s |
 |---|---|---|---|---|
