@@ -119,7 +119,7 @@ Second review
    * - S4
      - The pins had no hold time, and the internal clock is late at sf
      - blocks
-     - Zero hold and 40 ns setup at the pins, met by the input registers at every corner. The model that would also check them is not built yet.
+     - Zero hold and 40 ns setup at the pins, met by the input registers at every corner. The model applies the same setup and hold and makes Q unknown on a violation (tests/test_model_sv.py).
      - pin_hold, and macro_corners, whose inputs change exactly at the CLK rise and settle 40 ns before the next
    * - S5
      - The supply-current row depended on the data, and writing ones costs the most
