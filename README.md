@@ -59,9 +59,12 @@ Rows of our own:
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
 
-read_mismatch is met with 0.4 ns to spare at fs, 0 C. The first build read in 49.1 ns there
-on the schematic column. The difference has not yet been broken down between the extraction
-and the reworked decoder.
+read_mismatch is met with 0.4 ns to spare at fs, 0 C. The loss against the first build's
+49.1 ns is the extraction's: the same 200 samples on the schematic column give 49.07 ns at
+worst (mean 37.2 ns, sigma 3.5 ns) against 54.56 ns on the extracted column (mean 43.2 ns,
+sigma 4.2 ns), with the wordline at half the supply 22.05 ns into both runs, so the reworked
+decoder adds nothing (`signoff sim ... read_margin --corner fs --at temp=0`, with and without
+--schematic, on commit 1ac7b33).
 
 The drawn column also has its own configuration, signoff/column.toml (kind analog). It
 passes DRC in the kit's KLayout deck and Magic's full rules, LVS (148 devices, 23 ports) and
