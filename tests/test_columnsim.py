@@ -21,6 +21,11 @@ class ExtractedNames(unittest.TestCase):
         self.assertIn("v(xcol.x0_q)", renamed)
         self.assertNotIn("xcol.x0.q", renamed)
 
+    def test_every_column_instance_is_renamed(self):
+        text = ".nodeset v(xcolone.x3.q)=0 v(xcolzero.x15.qb)=0\nXCOLONE BL_ONE WWLA_ONE column"
+        self.assertEqual(columnsim.extracted_names(text),
+                         ".nodeset v(xcolone.x3_q)=0 v(xcolzero.x15_qb)=0\nXCOLONE BL_ONE WWLA_ONE column")
+
     def test_names_already_flat_do_not_change(self):
         text = "v(xcol.x3_q)"
         self.assertEqual(columnsim.extracted_names(text), text)

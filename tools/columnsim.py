@@ -42,8 +42,9 @@ def parse_measures(text, wanted):
 
 
 def extracted_names(body):
-    """Cell nodes of the column by their names in its flat extraction (xcol.x0.q is xcol.x0_q)."""
-    return re.sub(r"\b(xcol\.x\d+)\.", r"\1_", body)
+    """Cell nodes of a column instance (xcol, xcolone and so on) by their names in its flat
+    extraction (xcol.x0.q is xcol.x0_q)."""
+    return re.sub(r"\b(xcol\w*\.x\d+)\.", r"\1_", body)
 
 
 def simulate(pw, assist, tag):

@@ -2,7 +2,6 @@
 """model testbench: block simulations give the parameters of model/ram16x16_model.sv at the
 corner that signoff sets, Icarus runs the model with them, and the transistor read and the
 column write grid at the same corner are compared with its predictions."""
-import os
 import pathlib
 import re
 import subprocess
@@ -33,19 +32,17 @@ class BenchError(RuntimeError):
 
 class Corner:
     def __init__(self):
-        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
-        self.header = environment("SIGNOFF_HEADER")
-        self.netlist = environment("SIGNOFF_NETLIST")
-        self.vdd = float(environment("SIGNOFF_VDD"))
-        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.folder = pathlib.Path(columnsim.environment("SIGNOFF_DIR"))
+        self.header = columnsim.environment("SIGNOFF_HEADER")
+        self.netlist = columnsim.environment("SIGNOFF_NETLIST")
+        self.vdd = float(columnsim.environment("SIGNOFF_VDD"))
+        self.temp = float(columnsim.environment("SIGNOFF_TEMP"))
         self.extracted = "extracted by Magic" in pathlib.Path(self.netlist).read_text()
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
 
     def names(self, text):
         """Cell nodes of the column under their flat names when it is extracted."""
-        if not self.extracted:
-            return text
-        return re.sub(r"\b(xcol\w*\.x\d+)\.", r"\1_", text)
+        return columnsim.extracted_names(text) if self.extracted else text
 
     def run(self, name, title, body):
         """Runs one deck; returns ngspice's output."""
@@ -65,13 +62,6 @@ class Corner:
 
     def table(self, name, columns):
         return modelfit.read_table(self.folder / name, columns)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run through signoff")
-    return value
 
 
 def control(*lines):
