@@ -157,12 +157,12 @@ Review of the first build
    * - P4
      - Six whole-macro runs of 3.9 GB each left 200 MB of 24 GB, and one was killed for memory in CI
      - blocks
-     - One thread per ngspice run in every deck, and `signoff run -j 5`, so that at most five simulations of about 3.8 GB are at once. The clean-clone run ci-91ea61b peaked at 19.4 GiB (20.8 GB) in use with five whole-macro runs of 3.8 GB at once, within 20 GiB but 0.8 GB over the 20 GB budget.
+     - One thread per ngspice run in every deck, and `signoff run -j 5`, so that at most five simulations of about 3.8 GB are at once. The clean-clone run ci-d1b02ed peaked at 19.4 GiB (20.8 GB) in use with five whole-macro runs of 3.8 GB at once, within 20 GiB but 0.8 GB over the 20 GB budget.
      - the peak memory sampled from /proc/meminfo during a clean-clone run, recorded in the README
    * - P5
      - CI took 220 core-minutes against 200
      - margin
-     - Not fixed. The clean-clone run ci-91ea61b took 93.7 minutes and 456 core-minutes. The 5,600 mismatch samples of the rows take about 3.7 to 3.9 s each with the extracted column (0.9 s of it in loading the models and 1.8 s in the transient when run alone), so the sampled rows take about 270 core-minutes and the eight whole-macro runs 138.
+     - Not fixed. The clean-clone run ci-d1b02ed took 88.5 minutes and 432 core-minutes. The 5,600 mismatch samples of the rows take about 3.7 to 3.9 s each with the extracted column (0.9 s of it in loading the models and 1.8 s in the transient when run alone), so the sampled rows take about 270 core-minutes and the eight whole-macro runs 138.
      - the CI time that CI prints
    * - P6
      - The delay-line bias used a poly resistor, outside the device set

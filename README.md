@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-91ea61b unless a row names
+included. The figures below come from the clean-clone CI run ci-d1b02ed unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -83,7 +83,7 @@ Planted faults:
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-91ea61b (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-d1b02ed (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
@@ -146,13 +146,13 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-91ea61b was made on a clean clone of commit 91ea61b with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` took 93.7 minutes and 456 core-minutes (26,460 s user
-and 879 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes. The
+CI run ci-d1b02ed was made on a clean clone of commit d1b02ed with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` took 88.5 minutes and 432 core-minutes (25,068 s user
+and 832 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes. The
 peak memory, sampled from MemAvailable every 5 s, was 19.4 GiB (20.8 GB) in use, of which
-0.55 GiB was in use before the run, with five whole-macro runs at once 16 minutes in. That is
-within 20 GiB but 0.8 GB over the 20 GB budget. Later commits change documents and
-add the datasheet's plots. Most of the CPU time goes into the 5,600 mismatch samples that the
+0.9 GiB was in use before the run, with five whole-macro runs at once. That is within 20 GiB
+but 0.8 GB over the 20 GB budget. Every row gave the same figure as in the earlier run
+ci-91ea61b (93.7 minutes, 456 core-minutes), and later commits change documents only. In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the
 rows ask for: write_trimmed and half_select take 129 and 124 core-minutes (3.9 and 3.7 s per
 sample), write_default 10 and read_mismatch 5. The eight whole-macro runs take 138
 core-minutes (9 to 28 minutes each), the model testbench 14 and the controller's flow about

@@ -151,7 +151,7 @@ judge the self-test controller (README, section Self-test controller).
 | wordline_release | at most 30 ns | 25.71 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | unselected_wordlines | at most 50 mV | 10.17 mV | ff, worst of 4 runs | schematic | met |
 
-Figures from CI run ci-91ea61b (clean clone of commit 91ea61b, see the README).
+Figures from CI run ci-d1b02ed (clean clone of commit d1b02ed, see the README).
 <!-- end of electrical table -->
 
 ## Curves
@@ -174,7 +174,7 @@ write_trimmed covers.
 ![current by block](img/power_blocks.png)
 
 Charge per write-and-read pair and standby current of each block, each from its own supply
-source in the power and standby testbenches of CI run ci-91ea61b.
+source in the power and standby testbenches of CI run ci-d1b02ed.
 
 ![drawn column](../layout/column.png)
 
