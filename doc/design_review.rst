@@ -232,3 +232,21 @@ Model, self-test controller and flow
      - margin
      - Not fixed. The timing step logs the annotation.
      - bist_flow
+
+Faults found in the second build
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At 0.75 V, 0 C under mismatch the predecoder's lines still moved at WLEN and a second word was selected
+     - blocks
+     - Predecoder in 1 um fingers, PMOS at L 0.15
+     - row_select, 200 samples at ss, sf and fs

@@ -1,21 +1,28 @@
 * address predecoder of the row decoder
 
-* Every PMOS here can rest off with VDD across it, so all are L 0.18. The
-* lines have the whole high phase to settle.
+* The lines must settle between the address edge (up to 27 ns after the CLK
+* rise) and WLEN (7.5 ns after the fall), under mismatch, at 0.75 V and 0 C.
+* At L 0.18 the PMOS carry 52 nA/um at sf, and a line that was still falling
+* when WLEN rose selected a second word. So the PMOS here are L 0.15 (233 nA/um
+* at sf), and no device is below 1 um per finger, where mismatch and the
+* narrow-width loss of the 0.42 um devices stretched edges past 100 ns.
+* The cost is leakage: about 20 um of these PMOS rest off with VDD across
+* them, about 60 nA at ff, 70 C.
 
 .subckt rowpre_inv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=2 ad=0.2025 as=0.2025 pd=2.31 ps=2.31
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
 .ends rowpre_inv
 
 * each output drives four select gates and, for the high pair, a boost gate
 .subckt rowpre_line A B Y VDD VSS
-XPA YB A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=4 ad=0.3375 as=0.3375 pd=3.85 ps=3.85
-XPB YB B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=4 ad=0.3375 as=0.3375 pd=3.85 ps=3.85
-XNA YB A n1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
-XPY Y YB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 nf=8 ad=0.6075 as=0.6075 pd=6.93 ps=6.93
-XNY Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPA YB A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XPB YB B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XNA YB A n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+* XPY rests off on six lines, so it is no wider than the select at ss needs
+XPY Y YB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=3 ad=0.54 as=0.54 pd=5.08 ps=5.08
+XNY Y YB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=3 ad=0.54 as=0.54 pd=5.08 ps=5.08
 .ends rowpre_line
 
 .subckt rowpre A0 A1 A2 A3 L0 L1 L2 L3 H0 H1 H2 H3 VDD VSS

@@ -197,6 +197,15 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 
 - The first SDC applied get_full_name to a list of ports, and synthesis stopped with STA-2204. The names are now collected port by port.
 
+## The predecoder selected a second word under mismatch at the cold corners
+
+- Seen in rowdec_select (schematic decoder, 200 samples, 0.75 V, 0 C): a wordline other than the addressed one rose above VDD/2 in an access phase in 112 samples at ss and 146 at fs, and the addressed wordline never reached VDD/2 in 20 at sf. In the whole macro such a second word takes the written data.
+- Cause: the predecoder was drawn in 0.42 um NMOS and PMOS at L 0.18 in 0.5 um fingers, for leakage. On the nominal die the old line fell below 10 % of VDD 60 to 69 ns after the address at ss and fs, and the new line crossed VDD/2 up to 136 ns after it at sf, in a window of 80.5 ns to WLEN. Mismatch on those small, near-threshold devices did the rest. rowdec_boost and the macro benches ran the nominal die with few address changes, and the macro patterns rewrote each word with data that it already held.
+- First attempt: 2 to 8 um at L 0.18. On the nominal die fs fell to 14 to 31 ns, but ss stayed at 55 to 59 ns and sf rose to 73 to 80 ns, and 3 of 20 samples failed at sf, because an 8 um XPY at L 0.18 loaded YB as much as the wider NAND PMOS gained.
+- Second attempt: the inverter and NAND PMOS at L 0.15, 2 um. With XPY at 8 um, L 0.18 the old line fell within 54, 68 and 59 ns at ss, sf and fs in 50 samples, and with XPY at 4 um, L 0.15 within 49, 58 and 56 ns.
+- Fix: every device of the predecoder 2 to 3 um in 1 um fingers, the PMOS at L 0.15, XPY at 3 um. In 50 samples the old line falls within 48, 56 and 55 ns of the address. The row passes 200 of 200 samples at ss, sf and fs, with every other wordline at most 4.5 mV, and the nominal die passes at the nine crossings. The decoder's standby in rowdec_boost at ff, 0.85 V, 70 C rose from 0.355 to 0.417 uA.
+- The attempts above ran our own ngspice seeds 1 to 50, not signoff's samples. At fs most of the spread comes from the 1 um NMOS of the address flop's output stage, which the bench copies, pulling the heavier address input down.
+
 ## Below 0.75 V the cold corners neither read nor write within the cycle
 
 - The datasheet sweeps (`make datasheet`) found no write that passes at ss, sf and fs, 0 C at 0.70 V (0 of 32 codes at each corner, against 32 of 32 at 0.75 V), and no read within the testbench's window at 0.65 V, 0 C at ss, sf and fs.
