@@ -32,6 +32,7 @@ SOURCE = {
     "dline_range": "schematic",
     "ctrl_timing": "schematic",
     "rowdec_boost": "schematic",
+    "rowdec_select": "schematic",
     "bist_bench": "logic, Icarus around the model",
     "bist_reset": "logic, Icarus",
     "bist_flow": "OpenROAD, sky130hd",

@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-d1b02ed unless a row names
+included. The figures below come from the clean-clone CI run ci-989652c unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -33,11 +33,11 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
-| standby_current | at most 2 uA | 5.70 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
-| active_current | at most 10 uA | 64.4 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| standby_current | at most 2 uA | 5.76 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 64.5 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
-| model_access | at most 15 % | 1.89 % at ss (0.74 to 1.89 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
+| model_access | at most 15 % | 1.89 % at ss (0.71 to 1.89 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
 | bist_bench | 0 failures | 0 of 23 cases | | Icarus, controller around the model | met |
 | bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
 | bist_route | 0 violations | 0 | | OpenROAD, sky130hd | met |
@@ -58,6 +58,7 @@ Rows of our own:
 | boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
+| row_select | 0 wordlines, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with every other wordline at most 4.5 mV in an access phase (fs) | rowdec_select |
 
 read_mismatch is met with 0.4 ns to spare at fs, 0 C. The loss against the first build's
 49.1 ns is the extraction's: the same 200 samples on the schematic column give 49.07 ns at
@@ -83,26 +84,26 @@ Planted faults:
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-d1b02ed (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-989652c (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
 |---|---|---|
 | column x16 | 0.78 uA | 0.75 uA |
-| rowdec | 0.36 uA | 0.15 uA |
+| rowdec | 0.42 uA | 0.15 uA |
 | wdrv x16 | 3.48 uA | 0.30 uA |
 | dline | 0.04 uA | 0.05 uA |
 | ctrl | 1.05 uA | 0.25 uA |
-| total | 5.70 uA | 1.5 uA (limit 2 uA) |
+| total | 5.76 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
-| column x16 | 0.00 pC | 1.85 pC | 0.88 pC | 0.1, 1.4 pC |
-| rowdec | 0.53 pC | 0.55 pC | 0.54 pC | 0.45 pC |
-| wdrv x16 | 20.58 pC | 1.34 pC | 10.97 pC | 2.5, 0.6 pC |
+| column x16 | -0.01 pC | 1.85 pC | 0.88 pC | 0.1, 1.4 pC |
+| rowdec | 0.54 pC | 0.56 pC | 0.55 pC | 0.45 pC |
+| wdrv x16 | 20.61 pC | 1.33 pC | 10.98 pC | 2.5, 0.6 pC |
 | dline | 0.28 pC | 0.28 pC | 0.28 pC | 0.1 pC |
-| ctrl | 4.37 pC | 3.40 pC | 3.83 pC | 0.45 pC |
-| total | 25.76 pC (64.4 uA) | 7.42 pC (18.5 uA) | 16.49 pC (41.2 uA) | 3.6, 3.0 pC |
+| ctrl | 4.38 pC | 3.41 pC | 3.83 pC | 0.45 pC |
+| total | 25.81 pC (64.5 uA) | 7.43 pC (18.6 uA) | 16.52 pC (41.3 uA) | 3.6, 3.0 pC |
 
 Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
 per pair. The write drivers dominate both rows: each write-1 costs about 1.28 pC in the
@@ -146,21 +147,29 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-d1b02ed was made on a clean clone of commit d1b02ed with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` took 88.5 minutes and 432 core-minutes (25,068 s user
-and 832 s system CPU), against the aim of 30 minutes and the budget of 200 core-minutes. The
+CI run ci-989652c was made on a clean clone of commit 989652c with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` took 100.0 minutes and 489 core-minutes (27,717 s user
+and 1,604 s system CPU), against the aim of 30 minutes and the budget of 60 minutes. The
 peak memory, sampled from MemAvailable every 5 s, was 19.4 GiB (20.8 GB) in use, of which
-0.9 GiB was in use before the run, with five whole-macro runs at once. That is within 20 GiB
-but 0.8 GB over the 20 GB budget. Every row gave the same figure as in the earlier run
-ci-91ea61b (93.7 minutes, 456 core-minutes), and later commits change documents only. In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the
-rows ask for: write_trimmed and half_select take 129 and 124 core-minutes (3.9 and 3.7 s per
-sample), write_default 10 and read_mismatch 5. The eight whole-macro runs take 138
-core-minutes (9 to 28 minutes each), the model testbench 14 and the controller's flow about
-5. One half_select sample, run alone with signoff's start-up file, spends 0.9 s loading the
-kit's models and 1.8 s in its 415 ns transient (1,557 Newton iterations over 317 time
-points on about 310 MOS). Looser tolerances or trapezoidal integration save 10 to 15 % and
-were not taken, so the 200 core-minute budget cannot be met with the rows' sample counts. On a
-2-core machine the run would take about four hours.
+0.4 GiB was in use before the run, with five whole-macro runs at once. That is within 20 GiB
+but 0.8 GB over the 20 GB budget. The run took 11.5 minutes and 57 core-minutes more than
+ci-d1b02ed (88.5 minutes, 432 core-minutes), which had no row_select and the predecoder of
+commit d1b02ed. About 50 core-minutes of that are the 600 samples of row_select, about 5 s each
+(a 1.8 us transient on about 280 MOS). Every other row gave the figure of ci-d1b02ed except
+the two current rows (5.76 uA against 5.70, 64.5 uA against 64.4) and model_access at tt, ff
+and sf, which moved by at most 0.03 percentage points. Later commits change documents and
+the source list of tools/datasheet_table.py only.
+
+In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
+asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
+core-minutes (3.9 and 3.7 s per sample), write_default 10 and read_mismatch 5. The eight
+whole-macro runs take 138 core-minutes (9 to 28 minutes each), the model testbench 14 and
+the controller's flow about 5. One half_select sample, run alone with signoff's start-up
+file, spends 0.9 s loading the kit's models and 1.8 s in its 415 ns transient (1,557 Newton
+iterations over 317 time points on about 310 MOS). Looser tolerances or trapezoidal
+integration save 10 to 15 % and were not taken, so the 60 minute budget cannot be met with
+the rows' sample counts on this machine. On a 2-core machine the run would take about four
+hours.
 
 `signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are listed in
@@ -189,7 +198,7 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 |---|---|---|
 | bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
 | column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, drawn and simulated from its extraction |
-| rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
+| rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder in 1 um fingers with L 0.15 PMOS, so that its lines settle before WLEN under mismatch, and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
 | wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
 | dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles |
 | ctrl | spice/ctrl.spice | input registers on a gated clock, wake flag, phase logic with PRE_N driven from CLK, WLEN and WEQ drivers behind a header, output latches open in a window after the CLK rise |
@@ -217,6 +226,7 @@ that the committed decks equal their generators' output.
 | startup | first write pulse after CE rises against a settled one |
 | cell_write1, cell_write0 | one-cell write cases at the cold corners |
 | wdrv_write | four write drivers with their columns at the ss phase timing, with delay lines: depth, kick time, charge and standby per driver |
+| rowdec_select | the decoder with mismatch at ctrl's latest address and earliest WLEN of the cold corners, each address bit rising and falling alone in writes, judged by tools/wordline_select.py |
 | rowdec_boost, dline_range, ctrl_timing | block testbenches |
 | trim | the trim search through trim/trim.py |
 | model | block simulations for the model's parameters, the transistor read and the write codes, and the model in Icarus (tools/model_bench.py) |

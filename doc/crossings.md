@@ -47,5 +47,10 @@ code 7 in dline_range, and the release is WLEN's fall to the read wordline at 10
 - At sf with high capacitors the assist reaches only -95 mV, against -257 to -325 mV
   elsewhere, because the kick comes late at the weak-PMOS corner. The floor row is not at
   risk there, and the write at sf is carried by the ground phase and the boost.
+- The decoder's word select (rowdec_select) was run on the nominal die at every crossing
+  (`signoff sim bench/crossings.toml rowdec_select --corner X --samples 0` on the predecoder
+  of commit 989652c), which `make crossings` does not run. No crossing selected a second
+  word or missed the addressed one, and the highest other wordline in an access phase was
+  1.5 mV (sf_high_cap) to 10.3 mV (ff_high_cap).
 - Apart from the boost at the hot fast crossings, every read, write, control, delay-line and
   decoder figure held its row at every crossing.

@@ -114,8 +114,8 @@ judge the self-test controller (README, section Self-test controller).
 | read_access | at most 60 ns | 40.93 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
 | write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
 | half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
-| standby_current | at most 2 uA | 5.696 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
-| active_current | at most 10 uA | 64.39 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| standby_current | at most 2 uA | 5.759 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 64.51 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
 | model_access | at most 15 % | 1.89 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
 | assist_floor | at least -350 mV | -316 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
 | pulse_startup | at most 5 % | 0.4496 % | sf, worst of 5 runs | schematic | met |
@@ -149,9 +149,10 @@ judge the self-test controller (README, section Self-test controller).
 | clk_to_wlen | at most 15 ns | 12.85 ns | ss temp=0 vdd=0.75, worst of 2 runs | schematic | met |
 | boost_cold | at least 450 mV | 482.5 mV | sf temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | wordline_release | at most 30 ns | 25.71 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
-| unselected_wordlines | at most 50 mV | 10.17 mV | ff, worst of 4 runs | schematic | met |
+| unselected_wordlines | at most 50 mV | 10.16 mV | ff, worst of 4 runs | schematic | met |
+| row_select | at most 0 wordlines, each of 200 samples | 0 wordlines | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | schematic | met |
 
-Figures from CI run ci-d1b02ed (clean clone of commit d1b02ed, see the README).
+Figures from CI run ci-989652c (clean clone of commit 989652c, see the README).
 <!-- end of electrical table -->
 
 ## Curves
@@ -187,12 +188,12 @@ under the electrical table (extracted column, the rest schematic).
 
 | block | charge per write-and-read pair, 0xFFFF | 0x0000 | standby |
 |---|---|---|---|
-| column x16 | 0.00 pC | 1.85 pC | 0.78 uA |
-| rowdec | 0.53 pC | 0.55 pC | 0.36 uA |
-| wdrv x16 | 20.58 pC | 1.34 pC | 3.48 uA |
+| column x16 | -0.01 pC | 1.85 pC | 0.78 uA |
+| rowdec | 0.54 pC | 0.56 pC | 0.42 uA |
+| wdrv x16 | 20.61 pC | 1.33 pC | 3.48 uA |
 | dline | 0.28 pC | 0.28 pC | 0.04 uA |
-| ctrl | 4.37 pC | 3.40 pC | 1.05 uA |
-| total | 25.76 pC (64.4 uA) | 7.42 pC (18.5 uA) | 5.70 uA |
+| ctrl | 4.38 pC | 3.41 pC | 1.05 uA |
+| total | 25.81 pC (64.5 uA) | 7.43 pC (18.6 uA) | 5.76 uA |
 
 Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
 4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
@@ -212,9 +213,9 @@ only the column is drawn.
 Both current rows are missed, and they stay on the pending list with three recorded attempts
 each (doc/failures.md).
 
-- Standby current is 5.70 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
-  that rest off take 3.48 uA of it, ctrl 1.05 uA, the columns 0.78 uA and the decoder 0.36 uA.
-- Average current is 64.4 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+- Standby current is 5.76 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.48 uA of it, ctrl 1.05 uA, the columns 0.78 uA and the decoder 0.42 uA.
+- Average current is 64.5 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
   costs about 1.28 pC in the write driver's grounded MIM on WWLB and in the overlap of its
   ground switch and pull-up, so 16 of them take 20.6 pC of the 25.8 pC per write-and-read
   pair. ctrl takes 4.4 pC.
