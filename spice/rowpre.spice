@@ -1,13 +1,12 @@
 * address predecoder of the row decoder
 
 * The lines must settle between the address edge (up to 27 ns after the CLK
-* rise) and WLEN (7.5 ns after the fall), under mismatch, at 0.75 V and 0 C.
-* At L 0.18 the PMOS carry 52 nA/um at sf, and a line that was still falling
-* when WLEN rose selected a second word. So the PMOS here are L 0.15 (233 nA/um
-* at sf), and no device is below 1 um per finger, where mismatch and the
-* narrow-width loss of the 0.42 um devices stretched edges past 100 ns.
-* The cost is leakage: about 20 um of these PMOS rest off with VDD across
-* them, about 60 nA at ff, 70 C.
+* rise) and WLEN (7.5 ns after the fall) under mismatch at 0.75 V, 0 C, because
+* a line still moving at WLEN selects a second word or none. So the PMOS are
+* L 0.15 (233 nA/um at sf, against 52 at L 0.18), and every device has 1 um
+* fingers, since 0.42 um devices lose drive to narrow width and spread most.
+* With word 0 addressed 26 um of these PMOS rest off with VDD across them,
+* about 70 nA at ff, 0.85 V, 70 C.
 
 .subckt rowpre_inv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81

@@ -157,8 +157,9 @@ ci-d1b02ed (88.5 minutes, 432 core-minutes), which had no row_select and the pre
 commit d1b02ed. About 50 core-minutes of that are the 600 samples of row_select, about 5 s each
 (a 1.8 us transient on about 280 MOS). Every other row gave the figure of ci-d1b02ed except
 the two current rows (5.76 uA against 5.70, 64.5 uA against 64.4) and model_access at tt, ff
-and sf, which moved by at most 0.03 percentage points. Later commits change documents and
-the source list of tools/datasheet_table.py only.
+and sf, which moved by at most 0.03 percentage points. Later commits change documents, the
+comment above spice/rowpre.spice's subcircuits and the source list of tools/datasheet_table.py
+only.
 
 In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
 asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
