@@ -99,6 +99,8 @@ XDUT CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 * LOADS
 * WLEN reaches 16 decoder select gates, two gates in each of 16 write drivers and the delay line
 CWLEN WLEN 0 300f
+* PRE_N reaches 16 columns, 8.5 fF each in the extraction (precharge gates and
+* the SO reset's inverter), and 14 fF of wire
 CPRE PRE_N 0 150f
 CWEQ WEQ 0 210f
 CCEQ CEQ 0 10f

@@ -250,3 +250,8 @@ Faults found in the second build
      - blocks
      - Predecoder in 1 um fingers, PMOS at L 0.15
      - row_select, 200 samples at ss, sf and fs
+   * - D2
+     - A read of 1 after a low bitline left SO high at the cold corners
+     - blocks
+     - SO reset NMOS from a local inverter of PRE_N
+     - read_recovery, 200 samples at ss, sf and fs

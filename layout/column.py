@@ -257,6 +257,16 @@ FOOT_EDGE = F_PAD_LOW - 0.45
 SENSE_N = 2.00           # left edge of the sense NMOS: VSS, gate BL, SO
 KEEPER = 3.40            # left edge of the keeper: BL, gate SO (L 0.5), VDD
 SHARED = 5.20            # left edge of the finger diffusion
+# SO reset, in a band below the foot: XRS at the left under SO, and the local inverter of
+# PRE_N at the right, its PMOS in the well beside the fingers on the precharge gate line and
+# its NMOS below the well on the same gate.
+R_TOP = FOOT_EDGE - 0.30   # top of the NMOS diffusions of the band
+R_LOW = R_TOP - 1.0        # bottom of XRS and XRN
+R_PAD = R_LOW - 0.40       # poly contact of XRS and the met1 row of RST
+R_VSS = R_TOP - 0.21       # met2 strap of VSS
+BAND_EDGE = R_PAD - 0.45
+RESET_N = 2.40             # left edge of XRS: VSS, gate RST, SO
+RESET_P = 11.20            # left edge of XRP (VDD, PRE_N, RST, PRE_N, VDD) and of XRN below it
 
 
 def stripe(cell, x, y1, y2):
@@ -350,6 +360,54 @@ def foot(cell):
 
     for x in RAILS.values():
         rail(cell, x, FOOT_EDGE, 0)
+    reset(cell)
+
+
+def reset(cell):
+    # TAP AND IMPLANTS
+    box(cell, TAP, X["ptap"][0], BAND_EDGE, X["ptap"][1], FOOT_EDGE)
+    box(cell, PSDM, X["ptap"][0] - 0.125, BAND_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, FOOT_EDGE)
+    box(cell, NSDM, RESET_N - 0.125, R_LOW - 0.125, RESET_N + 0.855, R_TOP + 0.125)
+    box(cell, NSDM, RESET_P - 0.125, R_LOW - 0.125, RESET_P + 0.855, R_TOP + 0.125)
+    box(cell, PSDM, SHARED + 2 * FINGERS * PITCH + 0.29, F_LOW - 0.125, RESET_P + 1.295, F_TOP + 0.125)
+
+    # XRS: SO TO VSS, GATE RST
+    box(cell, DIFF, RESET_N, R_LOW, RESET_N + 0.73, R_TOP)
+    stripe(cell, RESET_N + 0.145, R_LOW, R_TOP)
+    stripe(cell, RESET_N + 0.585, R_LOW, R_TOP)
+    box(cell, POLY, RESET_N + 0.29, R_PAD, RESET_N + 0.44, R_TOP + 0.13)
+    poly_contact(cell, RESET_N + 0.365, R_PAD)
+
+    # INVERTER OF PRE_N: XRP IN THE WELL, XRN BELOW IT, ONE GATE FROM THE PRECHARGE LINE
+    box(cell, DIFF, RESET_P, F_LOW, RESET_P + 1.17, F_TOP)
+    stripe(cell, RESET_P + 0.145, F_LOW, F_TOP)
+    stripe(cell, RESET_P + 0.585, F_LOW, F_TOP)
+    stripe(cell, RESET_P + 1.025, F_LOW, F_TOP)
+    box(cell, POLY, RESET_P + 0.73, F_LOW - 0.13, RESET_P + 0.88, F_TOP + 0.28)
+    box(cell, DIFF, RESET_P, R_LOW, RESET_P + 0.73, R_TOP)
+    stripe(cell, RESET_P + 0.145, R_LOW, R_TOP)
+    stripe(cell, RESET_P + 0.585, R_LOW, R_TOP)
+    box(cell, POLY, RESET_P + 0.29, R_LOW - 0.13, RESET_P + 0.44, F_TOP + 0.28)
+    box(cell, POLY, SHARED + 2 * FINGERS * PITCH - 0.15, F_TOP + 0.13, RESET_P + 0.88, F_TOP + 0.28)
+
+    # LOCAL INTERCONNECT OF RST
+    wire(cell, LI, [(RESET_P + 0.585, F_LOW + 0.2), (RESET_P + 0.585, R_PAD)], 0.17)
+
+    # MET1
+    mcon(cell, RESET_P + 0.145, F_SUPPLY)                                                     # VDD
+    mcon(cell, RESET_P + 1.025, F_SUPPLY)
+    wire(cell, MET1, [(RESET_N + 0.585, F_OUT), (RESET_N + 0.585, R_LOW + 0.25)])            # SO
+    mcon(cell, RESET_N + 0.585, R_LOW + 0.25)
+    wire(cell, MET1, [(RESET_N + 0.365, R_PAD), (RESET_P + 0.585, R_PAD)])                   # RST
+    mcon(cell, RESET_N + 0.365, R_PAD)
+    mcon(cell, RESET_P + 0.585, R_PAD)
+
+    # MET2 STRAP OF VSS
+    rail(cell, RAILS["VSS"], BAND_EDGE, FOOT_EDGE)
+    wire(cell, MET2, [(RAILS["VSS"], R_VSS), (RESET_P + 0.145, R_VSS)], RAIL)
+    for x in (RESET_N + 0.145, RESET_P + 0.145):
+        mcon(cell, x, R_VSS)
+        via1(cell, x, R_VSS)
 
 
 def column(path):
@@ -366,7 +424,7 @@ def column(path):
         label(top, MET2, name, x, FOOT_EDGE + 0.3)
     path.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    width, height = WIDTH, WORDS * HEIGHT + RAIL - FOOT_EDGE
+    width, height = WIDTH, WORDS * HEIGHT + RAIL - BAND_EDGE
     print(f"wrote {path}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, cell pitch {HEIGHT:.2f} um")
 
 

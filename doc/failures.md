@@ -206,6 +206,16 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - Fix: every device of the predecoder 2 to 3 um in 1 um fingers, the PMOS at L 0.15, XPY at 3 um. In 50 samples the old line falls within 48, 56 and 55 ns of the address. The row passes 200 of 200 samples at ss, sf and fs, with every other wordline at most 4.5 mV, and the nominal die passes at the nine crossings. The decoder's standby in rowdec_boost at ff, 0.85 V, 70 C rose from 0.355 to 0.417 uA.
 - The attempts above ran our own ngspice seeds 1 to 50, not signoff's samples. At fs most of the spread comes from the 1 um NMOS of the address flop's output stage, which the bench copies, pulling the heavier address input down.
 
+## A read of 1 right after the bitline was low returned 0 at the cold corners
+
+- Seen in read_recovery (extracted column with its write driver, 200 samples at 0.75 V, 0 C, PRE_N timed from ctrl_timing): SO was still above VDD/2 at the CLK rise that ends a read of 1 right after a write or a read of 0 in 95 of 200 samples at ss, 108 at sf and 39 at fs. The nominal die failed the read after a read at ss and sf. In the whole macro such a read returns 0.
+- Cause: a write or read of 0 leaves BL low and SO high, and the keeper is then off. PRE_N falls only once the output window has shut, 61 to 66 ns after the CLK rise at ss and sf, so the precharge has about 35 ns. At ss and fs BL reaches VDD, but the 0.42 um sense NMOS, near threshold with its mismatch, does not pull SO below VDD/2 before the next rise. At sf the 6 um precharge leaves BL at 0.40 to 0.58 V. read_access, read_margin and column_read start from BL at VDD and SO at 0 by initial condition.
+- First attempt: an NMOS reset of SO (XRS, 1 um) gated by a local inverter of PRE_N (1 um PMOS at L 0.15, 0.42 um NMOS). 0 of 200 samples failed at ss and fs, 10 of 200 at sf, where RST rose too late. A 0.5 um inverter PMOS failed 5 of 21 samples at sf. read_mismatch missed at 60.4 ns at fs and 56.5 ns at ss.
+- Second attempt, in place of the reset: the sense NMOS at 1 or 2 um on the old column. At sf 133 and 95 of 200 samples still failed, because BL stays below the trip point, and read_mismatch rose to 55.1 and 56.2 ns at fs. With the first attempt's reset, a 9 um precharge passed 200 of 200 at sf, but failed 2 of 200 with PRE_N 3 ns later, and it adds bitline load to the read.
+- Third attempt, kept: the inverter PMOS at 2 um and its NMOS at 1 um, since a 0.42 um NMOS left RST high into the read on one sample at ss. read_recovery passes 200 of 200 at ss, sf and fs, with SO at most 164 mV at the end of a read of 1 (fs). The column stays DRC and LVS clean, 676 um2 against 642.
+- Still open: read_mismatch misses at 57.5 ns at fs (3 of 200 samples above 55 ns) and holds at 54.6 ns at ss. The reset adds 0.8 ns to the mean at both corners (43.2 to 44.0 ns at fs, 41.8 to 42.6 ns at ss, sigma unchanged at 4.2 and 3.8 ns), and its devices redraw the column's samples. With that sigma the largest of 200 samples lies about 2.7 sigma above the mean, so the old draws met the row at 54.6 ns with little to spare. A weaker keeper (L 0.8 to 2 um) or a weaker sense NMOS changed the fs read by less than 0.3 ns, and a narrower sense PMOS gained 1.3 ns at fs but lost 0.5 ns at ss.
+- The attempts ran signoff's samples of read_recovery and read_margin with device sizes edited in the extracted netlist, so that each variant kept the same draws.
+
 ## Below 0.75 V the cold corners neither read nor write within the cycle
 
 - The datasheet sweeps (`make datasheet`) found no write that passes at ss, sf and fs, 0 C at 0.70 V (0 of 32 codes at each corner, against 32 of 32 at 0.75 V), and no read within the testbench's window at 0.65 V, 0 C at ss, sf and fs.
