@@ -74,7 +74,7 @@ CWL1 WL1 0 81f
 
 .option method=gear
 .save v(vdd) v(so) v(bl) v(pre_n) v(wl0) v(wl1) v(wlen)
-.tran 0.5n 810n
+.tran 1n 810n
 
 .control
 set num_threads=1
