@@ -33,6 +33,7 @@ SOURCE = {
     "ctrl_timing": "schematic",
     "rowdec_boost": "schematic",
     "rowdec_select": "schematic",
+    "read_recovery": "extracted column, schematic write driver",
     "bist_bench": "logic, Icarus around the model",
     "bist_reset": "logic, Icarus",
     "bist_flow": "OpenROAD, sky130hd",

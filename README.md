@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-989652c unless a row names
+included. The figures below come from the clean-clone CI run ci-98c0fab unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -27,14 +27,14 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | 0 of 320 bits | tt, 0.75 V | macro_pattern, extracted column | met |
 | function_corners | 0 bit errors | 0 of 80 bits at each corner | all five corners | macro_corners, extracted column | met |
-| read_access | at most 60 ns | 40.9 ns | ss, 0.75 V, 0 C | read_access, extracted column and schematic decoder | met |
-| read_access_065 (stretch) | at most 150 ns | 61.5 ns | tt, 0.65 V, 27 C | read_access, extracted column | met |
+| read_access | at most 60 ns | 41.5 ns | ss, 0.75 V, 0 C | read_access, extracted column and schematic decoder | met |
+| read_access_065 (stretch) | at most 150 ns | 62.6 ns | tt, 0.65 V, 27 C | read_access, extracted column | met |
 | write_trimmed | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | write_trimmed, extracted column | met |
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
-| standby_current | at most 2 uA | 5.76 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
-| active_current | at most 10 uA | 64.5 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| standby_current | at most 2 uA | 5.84 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 64.7 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
 | model_access | at most 15 % | 1.89 % at ss (0.71 to 1.89 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
@@ -47,7 +47,7 @@ Rows of our own:
 
 | row | limit | result | testbench |
 |---|---|---|---|
-| read_mismatch | at most 55 ns, 200 samples | 54.6 ns at fs, 0 C (33.2 to 54.6 ns over 400 samples at ss and fs), extracted column | read_margin |
+| read_mismatch | at most 55 ns, 200 samples | unmet: 57.5 ns at fs, 0 C, 3 of 200 samples above 55 ns (54.6 ns at ss), extracted column; in signoff/pending | read_margin |
 | standby_data | 0 bit errors after standby | 0 | standby |
 | pin_hold | 0 wrong captures with inputs moving at the CLK rise | 0 at every corner | ctrl_timing |
 | wake_cycle | no access in the wake-up cycle | 0 at every corner | ctrl_timing |
@@ -58,19 +58,21 @@ Rows of our own:
 | boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
+| read_recovery | 0 wrong reads, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with SO at most 164 mV at the end of a read of 1 (fs; 179 mV with the 1 ns step of commit 61bc5bf), extracted column and schematic write driver | read_recovery |
 | row_select | 0 wordlines, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with every other wordline at most 4.5 mV in an access phase (fs) | rowdec_select |
 
-read_mismatch is met with 0.4 ns to spare at fs, 0 C. The loss against the first build's
-49.1 ns is the extraction's: the same 200 samples on the schematic column give 49.07 ns at
-worst (mean 37.2 ns, sigma 3.5 ns) against 54.56 ns on the extracted column (mean 43.2 ns,
-sigma 4.2 ns), with the wordline at half the supply 22.05 ns into both runs, so the reworked
-decoder adds nothing (`signoff sim ... read_margin --corner fs --at temp=0`, with and without
---schematic, on commit 1ac7b33).
+read_mismatch is unmet at fs, 0 C: 57.5 ns, with 3 of 200 samples above 55 ns (mean 44.0 ns,
+sigma 4.2 ns), and met at ss with 54.6 ns (mean 42.6 ns, sigma 3.8 ns). The column without
+its SO reset met it at 54.6 ns at fs (mean 43.2 ns); the reset adds 0.8 ns to the mean at both
+corners and its three devices redraw every sample of the column. With that spread the largest
+of 200 samples lies about 2.7 sigma above the mean, so the row needs a read about 2 ns faster
+at fs; the attempts are in doc/failures.md and the row stands in signoff/pending (runs of
+`signoff sim ... read_margin --corner fs --at temp=0` on commit 98c0fab and on fcade8b, the column before it).
 
 The drawn column also has its own configuration, signoff/column.toml (kind analog). It
-passes DRC in the kit's KLayout deck and Magic's full rules, LVS (148 devices, 23 ports) and
+passes DRC in the kit's KLayout deck and Magic's full rules, LVS (151 devices, 23 ports) and
 its row column_read, wordline to SO on the extracted column with an ideal wordline edge, at
-most 34 ns (5.7 ns at tt, 28.8 ns at ss and 30.4 ns at fs in the same CI run). That limit is the drawn column's read at fs plus about 10 %.
+most 34 ns (5.8 ns at tt, 29.4 ns at ss and 31.1 ns at fs in the same CI run). That limit is the drawn column's read at fs plus about 10 %.
 
 Planted faults:
 
@@ -84,26 +86,26 @@ Planted faults:
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-989652c (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-98c0fab (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
 |---|---|---|
-| column x16 | 0.78 uA | 0.75 uA |
+| column x16 | 0.85 uA | 0.75 uA |
 | rowdec | 0.42 uA | 0.15 uA |
 | wdrv x16 | 3.48 uA | 0.30 uA |
 | dline | 0.04 uA | 0.05 uA |
-| ctrl | 1.05 uA | 0.25 uA |
-| total | 5.76 uA | 1.5 uA (limit 2 uA) |
+| ctrl | 1.06 uA | 0.25 uA |
+| total | 5.84 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
-| column x16 | -0.01 pC | 1.85 pC | 0.88 pC | 0.1, 1.4 pC |
+| column x16 | 0.11 pC | 2.04 pC | 1.03 pC | 0.1, 1.4 pC |
 | rowdec | 0.54 pC | 0.56 pC | 0.55 pC | 0.45 pC |
-| wdrv x16 | 20.61 pC | 1.33 pC | 10.98 pC | 2.5, 0.6 pC |
+| wdrv x16 | 20.58 pC | 1.34 pC | 11.00 pC | 2.5, 0.6 pC |
 | dline | 0.28 pC | 0.28 pC | 0.28 pC | 0.1 pC |
-| ctrl | 4.38 pC | 3.41 pC | 3.83 pC | 0.45 pC |
-| total | 25.81 pC (64.5 uA) | 7.43 pC (18.6 uA) | 16.52 pC (41.3 uA) | 3.6, 3.0 pC |
+| ctrl | 4.38 pC | 3.48 pC | 3.92 pC | 0.45 pC |
+| total | 25.89 pC (64.7 uA) | 7.70 pC (19.2 uA) | 16.77 pC (41.9 uA) | 3.6, 3.0 pC |
 
 Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
 per pair. The write drivers dominate both rows: each write-1 costs about 1.28 pC in the
@@ -115,12 +117,12 @@ doc/failures.md, and both rows are listed in signoff/pending.
 
 | figure | value |
 |---|---|
-| column | 15.55 x 41.31 um, 642 um2, 37.5 um2 per bit |
+| column | 15.55 x 43.46 um, 676 um2, 42.2 um2 per bit |
 | cell pitch | 2.41 um along the bitline |
 | wordline | met3, 0.33 um, 2.35 fF per column and row in the extraction |
-| bitline | met2, 0.30 um, 11.2 fF in the extraction |
+| bitline | met2, 0.30 um, 11.5 fF in the extraction |
 | WWLA, WWLB | 9.8 and 19.4 fF in the extraction |
-| macro, estimated | about 22,000 um2: 10,280 um2 of columns, about 7,200 um2 of periphery estimated from its netlists, and 25 % for routing |
+| macro, estimated | about 22,500 um2: 10,820 um2 of columns, about 7,200 um2 of periphery estimated from its netlists, and 25 % for routing |
 
 layout/plot.py draws layout/column.png from the GDS.
 
@@ -147,19 +149,19 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-989652c was made on a clean clone of commit 989652c with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` took 100.0 minutes and 489 core-minutes (27,717 s user
-and 1,604 s system CPU), against the aim of 30 minutes and the budget of 60 minutes. The
-peak memory, sampled from MemAvailable every 5 s, was 19.4 GiB (20.8 GB) in use, of which
-0.4 GiB was in use before the run, with five whole-macro runs at once. That is within 20 GiB
-but 0.8 GB over the 20 GB budget. The run took 11.5 minutes and 57 core-minutes more than
-ci-d1b02ed (88.5 minutes, 432 core-minutes), which had no row_select and the predecoder of
-commit d1b02ed. About 50 core-minutes of that are the 600 samples of row_select, about 5 s each
-(a 1.8 us transient on about 280 MOS). Every other row gave the figure of ci-d1b02ed except
-the two current rows (5.76 uA against 5.70, 64.5 uA against 64.4) and model_access at tt, ff
-and sf, which moved by at most 0.03 percentage points. Later commits change documents, the
-comment above spice/rowpre.spice's subcircuits and the source list of tools/datasheet_table.py
-only.
+CI run ci-98c0fab was made on a clean clone of commit 98c0fab with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` returned 0 and took 135.0 minutes and 654 core-minutes
+(37,286 s user and 1,961 s system CPU). That is past the 120 minutes after which a run does
+not land, against the aim of 30 minutes and the budget of 60 minutes. The peak memory, sampled
+from MemAvailable every 5 s, was 19.6 GiB (21.1 GB) in use, of which 0.5 GiB was in use before
+the run: 1.1 GB over the 20 GB budget. Against ci-989652c (100.0 minutes, 489 core-minutes) the
+run added 57 core-minutes in read_recovery's 600 samples (6.5 s each at its 0.5 ns step; the
+1 ns step of commit 61bc5bf takes 3.8 s), 88 core-minutes in row_select (8.8 s per sample
+against about 5 s) and 173 core-minutes in the four whole-macro testbenches (138 for eight runs
+before). From the files' times, half_select took 122 core-minutes and macro_corners 104. The
+rows gave the figures of ci-989652c except those that the column's SO reset moves: read_access,
+column_read, read_mismatch, the current rows and the column's standby and charge in the tables
+above. Later commits change the time step of bench/read_recovery.sp and documents only.
 
 In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
 asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
@@ -198,7 +200,7 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 | block | file | contents |
 |---|---|---|
 | bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
-| column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, drawn and simulated from its extraction |
+| column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, and a 1 um NMOS that pulls SO down while PRE_N is low, from a local inverter of PRE_N; drawn and simulated from its extraction |
 | rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder in 1 um fingers with L 0.15 PMOS, so that its lines settle before WLEN under mismatch, and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
 | wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
 | dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles |
@@ -220,6 +222,7 @@ that the committed decks equal their generators' output.
 | read_access | one column with the decoder and the other 15 cells of the wordline as load |
 | column_read | the extracted column alone with an ideal wordline edge (signoff/column.toml) |
 | read_margin | one column reading a stored 0 with mismatch |
+| read_recovery | the column with its write driver and the top level's SO load at ctrl's latest PRE_N fall of the cold corners, with mismatch: a read of 1 right after a write of 0, the 0, and a 1 right after it, judged at the CLK rise that ends each read |
 | read_snm | read butterfly of one cell, measured by tools/snm.py |
 | write_trimmed | column write of 1 then 0 at the codes of trim/codes.toml, through tools/write_trimmed.py |
 | write_default, half_select | column write at the default codes, and the other cells of the written column at PW 7, AS 3 |

@@ -33,7 +33,8 @@ PW and AS are static. They are set once from the trim table and held.
 One access takes one 200 ns cycle and uses both phases.
 
 - At the CLK rise the macro registers CE, WE, A and D. The previous access ends, the bitlines
-  precharge and the address decodes while CLK is high.
+  precharge, each sense output is pulled low for the next read, and the address decodes while
+  CLK is high.
 - At the CLK fall the selected wordline rises. In a read a stored 0 discharges the bitline
   past the sense trip point and the sense output rises. In a write every bitline of the word
   is driven, the write pulse (PW) gates WWLA in columns written with 0 and pulls WWLB below
@@ -111,12 +112,12 @@ judge the self-test controller (README, section Self-test controller).
 | function_typical_reads | at least 320 bits | 320 bits | tt vdd=0.75 | extracted column, schematic periphery | met |
 | function_corners | at most 0 bits | 0 bits | tt, worst of 5 runs | extracted column, schematic periphery | met |
 | function_corners_reads | at least 64 bits | 80 bits | tt, worst of 5 runs | extracted column, schematic periphery | met |
-| read_access | at most 60 ns | 40.93 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
+| read_access | at most 60 ns | 41.54 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
 | write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
 | half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
-| standby_current | at most 2 uA | 5.759 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
-| active_current | at most 10 uA | 64.51 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
-| model_access | at most 15 % | 1.89 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
+| standby_current | at most 2 uA | 5.845 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 64.73 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| model_access | at most 15 % | 2 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
 | assist_floor | at least -350 mV | -316 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
 | pulse_startup | at most 5 % | 0.4496 % | sf, worst of 5 runs | schematic | met |
 | read_snm_mean_tt | at least 30 mV (mean of 200) | 215.8 mV | tt vdd=0.75 | schematic cell | met |
@@ -129,7 +130,7 @@ judge the self-test controller (README, section Self-test controller).
 | read_snm_sigma_sf | at most 86 mV (sigma of 200) | 9.353 mV | sf vdd=0.75 | schematic cell | met |
 | read_snm_mean_fs | at least 30 mV (mean of 200) | 243.4 mV | fs vdd=0.75 | schematic cell | met |
 | read_snm_sigma_fs | at most 86 mV (sigma of 200) | 7.253 mV | fs vdd=0.75 | schematic cell | met |
-| read_access_065 | at most 150 ns | 61.53 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | met (stretch) |
+| read_access_065 | at most 150 ns | 62.61 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | met (stretch) |
 | write_default | at most 0 fails, each of 200 samples | 0 fails | ss vdd=0.75 sample 1, worst of 200 runs | extracted column, schematic write path | met (stretch) |
 | bist_bench | at most 0 failures | 0 failures | tt | logic, Icarus around the model | met |
 | bist_reset | at most 0 outputs | 0 outputs | tt | logic, Icarus | met |
@@ -141,7 +142,7 @@ judge the self-test controller (README, section Self-test controller).
 | cell_write1_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
 | cell_write0_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
 | trim_table | at most 0 corners | 0 corners | tt temp=27 vdd=0.75, worst of 5 runs | extracted column, schematic write path | met |
-| read_mismatch | at most 55 ns, each of 200 samples | 54.56 ns | fs temp=0 vdd=0.75 sample 53, worst of 400 runs | extracted column, schematic decoder | met |
+| read_mismatch | at most 55 ns, each of 200 samples | 57.46 ns | fs temp=0 vdd=0.75 sample 60, worst of 400 runs | extracted column, schematic decoder | unmet, pending |
 | standby_data | at most 0 bits | 0 bits | ff temp=70 vdd=0.85 | extracted column, schematic periphery | met |
 | pulse_range_slow | at most 55 ns | 46.41 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | pin_hold | at most 0 bits | 0 bits | tt, worst of 5 runs | schematic | met |
@@ -151,8 +152,9 @@ judge the self-test controller (README, section Self-test controller).
 | wordline_release | at most 30 ns | 25.71 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | unselected_wordlines | at most 50 mV | 10.16 mV | ff, worst of 4 runs | schematic | met |
 | row_select | at most 0 wordlines, each of 200 samples | 0 wordlines | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | schematic | met |
+| read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
 
-Figures from CI run ci-989652c (clean clone of commit 989652c, see the README).
+Figures from CI run ci-98c0fab (clean clone of commit 98c0fab, see the README).
 <!-- end of electrical table -->
 
 ## Curves
@@ -188,12 +190,12 @@ under the electrical table (extracted column, the rest schematic).
 
 | block | charge per write-and-read pair, 0xFFFF | 0x0000 | standby |
 |---|---|---|---|
-| column x16 | -0.01 pC | 1.85 pC | 0.78 uA |
+| column x16 | 0.11 pC | 2.04 pC | 0.85 uA |
 | rowdec | 0.54 pC | 0.56 pC | 0.42 uA |
-| wdrv x16 | 20.61 pC | 1.33 pC | 3.48 uA |
+| wdrv x16 | 20.58 pC | 1.34 pC | 3.48 uA |
 | dline | 0.28 pC | 0.28 pC | 0.04 uA |
-| ctrl | 4.38 pC | 3.41 pC | 1.05 uA |
-| total | 25.81 pC (64.5 uA) | 7.43 pC (18.6 uA) | 5.76 uA |
+| ctrl | 4.38 pC | 3.48 pC | 1.06 uA |
+| total | 25.89 pC (64.7 uA) | 7.70 pC (19.2 uA) | 5.84 uA |
 
 Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
 4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
@@ -202,8 +204,8 @@ Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5
 
 | item | value |
 |---|---|
-| column | 15.55 x 41.31 um, 642 um2 |
-| macro, estimated | about 22,000 um2 |
+| column | 15.55 x 43.46 um, 676 um2 |
+| macro, estimated | about 22,500 um2 |
 
 The macro's area is an estimate from the drawn column and the periphery's netlists, since
 only the column is drawn.
@@ -213,9 +215,9 @@ only the column is drawn.
 Both current rows are missed, and they stay on the pending list with three recorded attempts
 each (doc/failures.md).
 
-- Standby current is 5.76 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
-  that rest off take 3.48 uA of it, ctrl 1.05 uA, the columns 0.78 uA and the decoder 0.42 uA.
-- Average current is 64.5 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+- Standby current is 5.84 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.48 uA of it, ctrl 1.06 uA, the columns 0.85 uA and the decoder 0.42 uA.
+- Average current is 64.7 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
   costs about 1.28 pC in the write driver's grounded MIM on WWLB and in the overlap of its
   ground switch and pull-up, so 16 of them take 20.6 pC of the 25.8 pC per write-and-read
   pair. ctrl takes 4.4 pC.
