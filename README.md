@@ -37,7 +37,7 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 | active_current | at most 10 uA | 64.7 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
-| model_access | at most 15 % | 1.89 % at ss (0.71 to 1.89 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
+| model_access | at most 15 % | 2.00 % at ss (0.70 to 2.00 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
 | bist_bench | 0 failures | 0 of 23 cases | | Icarus, controller around the model | met |
 | bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
 | bist_route | 0 violations | 0 | | OpenROAD, sky130hd | met |
@@ -291,11 +291,11 @@ model.access_error_pct. It also runs the 32 PW and AS codes on the transistor co
 
 | corner | model, WL to SO | transistors | error | write codes that agree |
 |---|---|---|---|---|
-| tt, 27 C | 12.16 ns | 12.28 ns | 0.95 % | 32 of 32 |
-| ss, 0 C | 40.16 ns | 40.93 ns | 1.89 % | 32 of 32 |
-| ff, 70 C | 4.12 ns | 4.15 ns | 0.74 % | 32 of 32 |
-| sf, 0 C | 28.06 ns | 28.39 ns | 1.15 % | 32 of 32 |
-| fs, 0 C | 31.52 ns | 31.78 ns | 0.81 % | 32 of 32 |
+| tt, 27 C | 12.34 ns | 12.46 ns | 1.00 % | 32 of 32 |
+| ss, 0 C | 40.71 ns | 41.54 ns | 2.00 % | 32 of 32 |
+| ff, 70 C | 4.19 ns | 4.22 ns | 0.70 % | 32 of 32 |
+| sf, 0 C | 28.66 ns | 29.01 ns | 1.21 % | 32 of 32 |
+| fs, 0 C | 32.02 ns | 32.31 ns | 0.91 % | 32 of 32 |
 
 These are from `signoff sim signoff/ram16x16.toml model --corner X --at vdd=0.75` on commit
 c9a768f (ss again on 91ea61b, same figures), model against the extracted column with the rest
