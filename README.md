@@ -159,7 +159,7 @@ run added 57 core-minutes in read_recovery's 600 samples (6.5 s each at its 0.5 
 1 ns step of commit 61bc5bf takes 3.8 s), 88 core-minutes in row_select (8.8 s per sample
 against about 5 s) and 173 core-minutes in the four whole-macro testbenches (138 for eight runs
 before). From the files' times, half_select took 122 core-minutes and macro_corners 104. The
-rows gave the figures of ci-989652c except those that the column's SO reset moves: read_access,
+rows gave the figures of ci-989652c except those that the column's SO reset moves: read_access, model_access,
 column_read, read_mismatch, the current rows and the column's standby and charge in the tables
 above. Later commits change the time step of bench/read_recovery.sp and documents only.
 
