@@ -278,6 +278,13 @@ def stripe(cell, x, y1, y2):
     box(cell, LI, x - 0.085, first - 0.165, x + 0.085, first + (count - 1) * 0.34 + 0.165)
 
 
+def single(cell, x, width, y1, y2):
+    """A one-gate device: its diffusion from x, with a contact stripe at each end."""
+    box(cell, DIFF, x, y1, x + width, y2)
+    stripe(cell, x + 0.145, y1, y2)
+    stripe(cell, x + width - 0.145, y1, y2)
+
+
 def foot(cell):
     well_left = KEEPER - 0.18
     narrow_low = F_TOP - 0.42    # bottom of the 0.42 um devices
@@ -292,14 +299,10 @@ def foot(cell):
     box(cell, PSDM, KEEPER - 0.125, F_LOW - 0.125, end + 0.125, F_TOP + 0.125)
 
     # SENSE NMOS AND KEEPER
-    box(cell, DIFF, SENSE_N, narrow_low, SENSE_N + 0.73, F_TOP)
-    stripe(cell, SENSE_N + 0.145, narrow_low, F_TOP)
-    stripe(cell, SENSE_N + 0.585, narrow_low, F_TOP)
+    single(cell, SENSE_N, 0.73, narrow_low, F_TOP)
     box(cell, POLY, SENSE_N + 0.29, F_PAD_LOW, SENSE_N + 0.44, F_TOP + 0.13)
     poly_contact(cell, SENSE_N + 0.365, F_PAD_LOW)
-    box(cell, DIFF, KEEPER, narrow_low, KEEPER + 1.08, F_TOP)
-    stripe(cell, KEEPER + 0.145, narrow_low, F_TOP)
-    stripe(cell, KEEPER + 0.935, narrow_low, F_TOP)
+    single(cell, KEEPER, 1.08, narrow_low, F_TOP)
     box(cell, POLY, KEEPER + 0.29, narrow_low - 0.13, KEEPER + 0.79, F_PAD_HIGH)
     poly_contact(cell, KEEPER + 0.54, F_PAD_HIGH)
 
@@ -372,9 +375,7 @@ def reset(cell):
     box(cell, PSDM, SHARED + 2 * FINGERS * PITCH + 0.29, F_LOW - 0.125, RESET_P + 1.295, F_TOP + 0.125)
 
     # XRS: SO TO VSS, GATE RST
-    box(cell, DIFF, RESET_N, R_LOW, RESET_N + 0.73, R_TOP)
-    stripe(cell, RESET_N + 0.145, R_LOW, R_TOP)
-    stripe(cell, RESET_N + 0.585, R_LOW, R_TOP)
+    single(cell, RESET_N, 0.73, R_LOW, R_TOP)
     box(cell, POLY, RESET_N + 0.29, R_PAD, RESET_N + 0.44, R_TOP + 0.13)
     poly_contact(cell, RESET_N + 0.365, R_PAD)
 
@@ -384,9 +385,7 @@ def reset(cell):
     stripe(cell, RESET_P + 0.585, F_LOW, F_TOP)
     stripe(cell, RESET_P + 1.025, F_LOW, F_TOP)
     box(cell, POLY, RESET_P + 0.73, F_LOW - 0.13, RESET_P + 0.88, F_TOP + 0.28)
-    box(cell, DIFF, RESET_P, R_LOW, RESET_P + 0.73, R_TOP)
-    stripe(cell, RESET_P + 0.145, R_LOW, R_TOP)
-    stripe(cell, RESET_P + 0.585, R_LOW, R_TOP)
+    single(cell, RESET_P, 0.73, R_LOW, R_TOP)
     box(cell, POLY, RESET_P + 0.29, R_LOW - 0.13, RESET_P + 0.44, F_TOP + 0.28)
     box(cell, POLY, SHARED + 2 * FINGERS * PITCH - 0.15, F_TOP + 0.13, RESET_P + 0.88, F_TOP + 0.28)
 
