@@ -1,33 +1,3 @@
-* GATES
-* Junction areas follow the finger count, so that one line serves any width.
-.subckt ctrl_inv A Y VDD VSS wn=1 nn=1 wp=2 np=2
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-.ends ctrl_inv
-
-.subckt ctrl_nand2 A B Y VDD VSS wn=1 nn=1 wp=2 np=2
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-XNB n1 B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-.ends ctrl_nand2
-
-.subckt ctrl_nand3 A B C Y VDD VSS wn=1 nn=1 wp=2 np=2
-XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XNA Y A n1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-XNB n1 B n2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-XNC n2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-.ends ctrl_nand3
-
-.subckt ctrl_nor2 A B Y VDD VSS wn=1 nn=1 wp=2 np=2
-XPA Y A n1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XPB n1 B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={np} ad={0.135*wp*(np+1)/np} as={0.135*wp*(np+1)/np} pd={(np+1)*(wp/np+0.27)} ps={(np+1)*(wp/np+0.27)}
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1)/nn} as={0.135*wn*(nn+1)/nn} pd={(nn+1)*(wn/nn+0.27)} ps={(nn+1)*(wn/nn+0.27)}
-.ends ctrl_nor2
-
 * REGISTER
 * Positive-edge master-slave flop. The slave NMOS is on the clock CP and
 * the master PMOS on CKD (CP through two inverters), so that at CLK fall the
@@ -36,17 +6,21 @@ XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nn} ad={0.135*wn*(nn+1
 .subckt ctrl_dff D Q CP CPB CKD VDD VSS
 XMN D CPB M VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XMP D CKD M VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
-XMI M MB VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
-XMK MB MK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
+XMIP MB M VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XMIN MB M VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XMFP MK MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XMFN MK MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XMKN MK CKD M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XMKP MK CPB M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * The slave PMOS is doubled because at sf the NMOS alone leaves S near the
-* trip point of XSI, and CLK to Q stretches to tens of ns.
+* trip point of the slave inverter, and CLK to Q stretches to tens of ns.
 XSN MB CP S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XSP MB CPB S VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
-XSI S Q VDD VSS ctrl_inv wn=1 nn=1 wp=4 np=4
-XSK Q SK VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.42 np=1
+XSIP Q S VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XSIN Q S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XSFP SK Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XSFN SK Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XSKN SK CPB S VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XSKP SK CKD S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 .ends ctrl_dff
@@ -57,7 +31,8 @@ XIP1 p1 D VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 
 XIP2 Q CK p1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
 XIN2 Q CKB n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XIN1 n1 D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XQI Q QN VDD VSS ctrl_inv wn=0.42 nn=1 wp=0.84 np=1
+XQIP QN Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
+XQIN QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKP1 p2 QN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKP2 Q CKB p2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKN2 Q CK n2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
@@ -67,56 +42,78 @@ XKN1 n2 QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=
 * Input delay of four small inverters. It outlasts CP to CKD at every corner,
 * which gives the pins zero hold time.
 .subckt ctrl_dly A Y VDD VSS
-X1 A n1 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
-X2 n1 n2 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
-X3 n2 n3 VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
-X4 n3 Y VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+X1P n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+X1N n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+X2P n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+X2N n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+X3P n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+X3N n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+X4P Y n3 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+X4N Y n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends ctrl_dly
 
 * Output bit, a latch that is open only during the window after the CLK rise
 * that ends a read. SO sees a single gate.
 .subckt ctrl_obit SO Q OPEN OPENB VDD VSS
-XI SO SOB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XIP SOB SO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XIN SOB SO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XTN SOB OPEN X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XTP SOB OPENB X VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
-XXI X XB VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XXIP XB X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XXIN XB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKP1 p1 XB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKP2 X OPEN p1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKN2 X OPENB n1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XKN1 n1 XB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XQ XB Q VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XQP Q XB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XQN Q XB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 .ends ctrl_obit
 
 .subckt ctrl CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 AQ0 AQ1 AQ2 AQ3 WEQ D0Q D1Q D2Q D3Q D4Q D5Q D6Q D7Q D8Q D9Q D10Q D11Q D12Q D13Q D14Q D15Q CEQ PRE_N WLEN WBOOST WSTART Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
 * FREE-RUNNING CLOCK
 * Only these two stages, the CE flop and the two latches switch in standby.
-XCKB CLK CKB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XCKD CKB CKD VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
+XCKBP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XCKBN CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XCKDP CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XCKDN CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * CE REGISTER
-XCE1 CE CE1 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XCE2 CE1 CE2 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XCE3 CE2 CE3 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
-XCE4 CE3 CE4 VDD VSS ctrl_inv wn=1 nn=1 wp=1.5 np=2
+XCE1P CE1 CE VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XCE1N CE1 CE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XCE2P CE2 CE1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XCE2N CE2 CE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XCE3P CE3 CE2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XCE3N CE3 CE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XCE4P CE4 CE3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XCE4N CE4 CE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XRCE CE4 CEQ CLK CKB CKD VDD VSS ctrl_dff
 
 * CLOCK GATE
 * The register clock runs while CEQ or ACT is high. ACT keeps it running for
 * the rise that clears ACT, also after power-up. The enable is latched while
 * CLK is low, so GCP and GCPB give whole pulses only.
-XENN CEQ ACT ENB VDD VSS ctrl_nor2 wn=0.42 nn=1 wp=1 np=1
+XENNPA ENB CEQ enn_n VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XENNPB enn_n ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XENNNA ENB CEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XENNNB ENB ACT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XENL ENB ENR ENRB CLK CKB VDD VSS ctrl_latch
-XENB ENR ENLB VDD VSS ctrl_inv wn=1 nn=1 wp=2 np=2
-XENI ENLB ENL VDD VSS ctrl_inv wn=2 nn=1 wp=4 np=4
+XENBP ENLB ENR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XENBN ENLB ENR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XENIP ENL ENLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XENIN ENL ENLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * GCP is CLK passed through a transmission gate, so that the slave NMOS of
 * every gated flop still shuts with the pin at CLK fall.
 XGTN CLK ENL GCP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XGTP CLK ENLB GCP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
 XGTD GCP ENLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XGCB CLK ENL GCPB VDD VSS ctrl_nand2 wn=16 nn=4 wp=12 np=16
-XGCD GCPB GCKD VDD VSS ctrl_inv wn=2 nn=1 wp=32 np=40
+XGCBPA GCPB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=16 ad=1.7213 as=1.7213 pd=17.34 ps=17.34
+XGCBPB GCPB ENL VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=16 ad=1.7213 as=1.7213 pd=17.34 ps=17.34
+XGCBNA GCPB CLK gcb_n VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XGCBNB gcb_n ENL VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XGCDP GCKD GCPB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=40 ad=4.428 as=4.428 pd=43.87 ps=43.87
+XGCDN GCKD GCPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * ADDRESS REGISTER
 XDA0 A0 A0D VDD VSS ctrl_dly
@@ -167,41 +164,67 @@ XRD15 D15D D15Q GCP GCPB GCKD VDD VSS ctrl_dff
 * the ACT master closes, because it changes only after the slave opens.
 XDWE WE WED VDD VSS ctrl_dly
 XRWE WED WER GCP GCPB GCKD VDD VSS ctrl_dff
-XACN CE2 CEQ ACTDB VDD VSS ctrl_nand2 wn=0.42 nn=1 wp=1 np=1
-XACI ACTDB ACTD VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
+XACNPA ACTDB CE2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XACNPB ACTDB CEQ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XACNNA ACTDB CE2 acn_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XACNNB acn_n CEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XACIP ACTD ACTDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XACIN ACTD ACTDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XRAC ACTD ACTQ GCP GCPB GCKD VDD VSS ctrl_dff
-XACN2 ACTQ ACTN VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
-XACP ACTN ACT VDD VSS ctrl_inv wn=4 nn=2 wp=12 np=16
+XACN2P ACTN ACTQ VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+XACN2N ACTN ACTQ VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XACPP ACT ACTN VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=16 ad=1.7213 as=1.7213 pd=17.34 ps=17.34
+XACPN ACT ACTN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
 
 * DRIVER SUPPLY
 * WLEN and WEQ rest low, so their pull-ups sit on VDDW behind a header that
 * is off whenever ACT is. The header switches only at wake and sleep.
-XACB ACTQ ACTB VDD VSS ctrl_inv wn=8 nn=2 wp=4 np=4
+XACBP ACTB ACTQ VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XACBN ACTB ACTQ VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 XHDR VDDW ACTB VDD VDD sky130_fd_pr__pfet_01v8 w=512 l=0.15 nf=683 ad=69.22 as=69.22 pd=697.4 ps=697.4
 
 * WRITE STATE
 * WEQ carries two select gates in each of the 16 write drivers, about 200 fF,
 * and must settle within the high phase at sf
-XWQN WER ACT WEQB VDD VSS ctrl_nand2 wn=4 nn=2 wp=4 np=4
+XWQNPA WEQB WER VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWQNPB WEQB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWQNNA WEQB WER wqn_n VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
+XWQNNB wqn_n ACT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
 XWQP WEQ WEQB VDDW VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=64 ad=6.581 as=6.581 pd=66.3 ps=66.3
 XWQD WEQ WEQB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.81 as=0.81 pd=6.81 ps=6.81
 
 * READ SELECT
-XWEB WER WERB VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XRSN ACT WERB RDB VDD VSS ctrl_nand2 wn=0.42 nn=1 wp=1 np=1
+XWEBP WERB WER VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XWEBN WERB WER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XRSNPA RDB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XRSNPB RDB WERB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XRSNNA RDB ACT rsn_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XRSNNB rsn_n WERB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XRDL RDB RDR RDRB CLK CKB VDD VSS ctrl_latch
-XRDB RDR RDLB VDD VSS ctrl_inv wn=0.42 nn=1 wp=1 np=1
-XRDI RDLB RDL VDD VSS ctrl_inv wn=1 nn=1 wp=3 np=4
+XRDBP RDLB RDR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XRDBN RDLB RDR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XRDIP RDL RDLB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=4 ad=0.5063 as=0.5063 pd=5.1 ps=5.1
+XRDIN RDL RDLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * OUTPUT WINDOW
 * The window opens at the rise that ends a read and shuts four stages later.
 * The chain is skewed for fast rising edges, because at sf those set its length.
-XPH1 GCPB PH1 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1.5 np=2
-XPH2 PH1 PH2 VDD VSS ctrl_inv wn=1 nn=1 wp=1 np=1
-XPH3 PH2 PH3 VDD VSS ctrl_inv wn=0.42 nn=1 wp=1.5 np=2
-XPH4 PH3 SHUT VDD VSS ctrl_inv wn=2 nn=1 wp=6 np=8
-XOWN CLK RDL SHUT OPENB VDD VSS ctrl_nand3 wn=16 nn=2 wp=16 np=20
-XOWI OPENB OPEN VDD VSS ctrl_inv wn=2 nn=1 wp=9 np=12
+XPH1P PH1 GCPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XPH1N PH1 GCPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XPH2P PH2 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPH2N PH2 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPH3P PH3 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=2 ad=0.3038 as=0.3038 pd=3.06 ps=3.06
+XPH3N PH3 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XPH4P SHUT PH3 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=8 ad=0.9113 as=0.9113 pd=9.18 ps=9.18
+XPH4N SHUT PH3 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XOWNPA OPENB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XOWNPB OPENB RDL VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XOWNPC OPENB SHUT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XOWNNA OPENB CLK own_n1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XOWNNB own_n1 RDL own_n2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XOWNNC own_n2 SHUT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=3.24 as=3.24 pd=24.81 ps=24.81
+XOWIP OPEN OPENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=12 ad=1.3163 as=1.3163 pd=13.26 ps=13.26
+XOWIN OPEN OPENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * PRECHARGE
 * PRE_N rises straight from the CLK pin, so CLK fall to WLEN has only two
@@ -210,7 +233,10 @@ XOWI OPENB OPEN VDD VSS ctrl_inv wn=2 nn=1 wp=9 np=12
 * In the high phase of a standby cycle nothing drives PRE_N, and the CLK rise
 * couples it about 0.1 V above VDD through XPU, which only turns the precharge
 * further off.
-XWLD WLEN ENLB WLD VDD VSS ctrl_nor2 wn=1 nn=1 wp=4 np=5
+XWLDPA WLD WLEN wld_n VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=5 ad=0.648 as=0.648 pd=6.42 ps=6.42
+XWLDPB wld_n ENLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=5 ad=0.648 as=0.648 pd=6.42 ps=6.42
+XWLDNA WLD WLEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XWLDNB WLD ENLB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPU PRE_N CLK VDD VDD sky130_fd_pr__pfet_01v8 w=216 l=0.15 nf=288 ad=29.26 as=29.26 pd=294.8 ps=294.8
 XPD1 PRE_N CLK np1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XPD2 np1 WLD np2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
@@ -220,7 +246,12 @@ XPD3 np2 OPENB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd
 * WG falls once PRE_N is up in an active low phase. CKA falls at the CLK rise
 * and shuts the driver, and rises again once PRE_N has fallen, so that it is
 * settled long before the next CLK fall. XWC pulls WLEN down straight from the pin.
-XCKA CLK PRE_N ACT CKA VDD VSS ctrl_nand3 wn=16 nn=4 wp=16 np=20
+XCKAPA CKA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XCKAPB CKA PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XCKAPC CKA ACT VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=20 ad=2.268 as=2.268 pd=22.47 ps=22.47
+XCKANA CKA CLK cka_n1 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XCKANB cka_n1 PRE_N cka_n2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
+XCKANC cka_n2 ACT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35
 XEUP WG PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XEUA WG ACT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XEUC WG CKA VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=48 ad=4.961 as=4.961 pd=49.98 ps=49.98
@@ -232,14 +263,19 @@ XWD WLEN WG VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21
 XWC WLEN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.62 as=1.62 pd=12.81 ps=12.81
 
 * WRITE BOOST
-XBN WLEN WEQ WBB VDD VSS ctrl_nand2 wn=2 nn=1 wp=2 np=2
-XBO WBB WBOOST VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
+XBNPA WBB WLEN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XBNPB WBB WEQ VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
+XBNNA WBB WLEN bn_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XBNNB bn_n WEQ VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XBOP WBOOST WBB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=8 ad=0.9113 as=0.9113 pd=9.18 ps=9.18
+XBON WBOOST WBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * WRITE START
 * WSTART rises with WBOOST. The delay line and the write driver take 10 to 20 ns
 * at the cold corners before WWLB or WWLA moves, by which time the boosted
 * wordline is up, and a replica of the wordline rise made the pulse too late at sf.
-XSO WBB WSTART VDD VSS ctrl_inv wn=1 nn=1 wp=6 np=8
+XSOP WSTART WBB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=8 ad=0.9113 as=0.9113 pd=9.18 ps=9.18
+XSON WSTART WBB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 
 * OUTPUT REGISTER
 XQ0 SO0 Q0 OPEN OPENB VDD VSS ctrl_obit
