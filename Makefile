@@ -8,7 +8,7 @@ SIM := build/signoff/ram16x16.sim
 # Five at once hold about 19 GiB, at the edge of the 20 GB budget.
 JOBS ?= 5
 
-.PHONY: all generate layout pattern test unit signoff pending trim cell-writes crossings datasheet clean
+.PHONY: all generate layout pattern test unit signoff pending trim cell-writes ctrl-mismatch crossings datasheet clean
 
 all: generate
 
@@ -51,6 +51,13 @@ trim: layout
 # ONE-CELL WRITE CASES
 cell-writes: layout
 	$(SIGNOFF) sim $(CONFIG) cell_write1 cell_write0 --corner tt,ss,sf,fs --at vdd=0.75 --at temp=0
+
+# CONTROL UNDER MISMATCH
+# The row ctrl_mismatch runs 4 samples a corner in CI, where 200 (about five
+# core-hours) would not fit. This runs 200 a corner.
+ctrl-mismatch: layout
+	$(SIGNOFF) sim $(CONFIG) ctrl_mismatch --corner ss,sf,fs --at vdd=0.75 --at temp=0 \
+	  --samples 200 --out build/ctrl_mismatch -j 8
 
 # CROSSINGS
 # Each block's shortest testbench at the crossings of the process, supply,

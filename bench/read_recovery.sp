@@ -51,7 +51,7 @@ XCOL BL WL0 WL1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 * the top level's wire and a copy of the input inverter of ctrl's output bit
 CSO SO 0 8f
 XSOP SOB SO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
-XSON SOB SO 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XSON SOB SO 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.405 as=0.405 pd=3.81 ps=3.81
 CSOB SOB 0 2f
 
 * WORDLINE LOADS
@@ -74,7 +74,7 @@ CWL1 WL1 0 81f
 
 .option method=gear
 .save v(vdd) v(so) v(bl) v(pre_n) v(wl0) v(wl1) v(wlen)
-.tran 1n 810n
+.tran 1n 810n 0 4n
 
 .control
 set num_threads=1

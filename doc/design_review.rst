@@ -255,3 +255,8 @@ Faults found in the second build
      - blocks
      - SO reset NMOS from a local inverter of PRE_N
      - read_recovery, 200 samples at ss, sf and fs
+   * - D3
+     - Under mismatch at 0.75 V, 0 C, ctrl's 0.42 um NMOS stopped ACT and left Q at its old value
+     - blocks
+     - NMOS 1 um or wider, output latch written on both sides
+     - ctrl_mismatch at ss, sf and fs

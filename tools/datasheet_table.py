@@ -31,6 +31,7 @@ SOURCE = {
     "cell_write0": "schematic",
     "dline_range": "schematic",
     "ctrl_timing": "schematic",
+    "ctrl_mismatch": "schematic",
     "rowdec_boost": "schematic",
     "rowdec_select": "schematic",
     "read_recovery": "extracted column, schematic write driver",

@@ -204,7 +204,7 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 | rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder in 1 um fingers with L 0.15 PMOS, so that its lines settle before WLEN under mismatch, and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
 | wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
 | dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles |
-| ctrl | spice/ctrl.spice | input registers on a gated clock, wake flag, phase logic with PRE_N driven from CLK, WLEN and WEQ drivers behind a header, output latches open in a window after the CLK rise |
+| ctrl | spice/ctrl.spice | input registers on a gated clock, wake flag, phase logic with PRE_N driven from CLK, WLEN and WEQ drivers behind a header, output latches written on both sides in a window after the CLK rise. Every NMOS is 1 um or wider, so that no gate rests on a narrow NMOS far below threshold at 0.75 V, 0 C |
 | ram16x16 | spice/ram16x16.spice | the top, typed out by tools/gen_top.py with spice/wires.spice (estimated wire loads of the periphery, the column's own wires being in its extraction). ram16x16_core gives each block its own rail for the power and standby testbenches, and ram16x16 ties them to VDD |
 
 ## Testbenches
@@ -231,6 +231,7 @@ that the committed decks equal their generators' output.
 | cell_write1, cell_write0 | one-cell write cases at the cold corners |
 | wdrv_write | four write drivers with their columns at the ss phase timing, with delay lines: depth, kick time, charge and standby per driver |
 | rowdec_select | the decoder with mismatch at ctrl's latest address and earliest WLEN of the cold corners, each address bit rising and falling alone in writes, judged by tools/wordline_select.py |
+| ctrl_mismatch | ctrl with the top level's loads and mismatch through a wake cycle, a read, a read, a write and a read, in which every Q flips: ACT, WLEN, PRE_N, the write state, the registers and Q judged in each cycle |
 | rowdec_boost, dline_range, ctrl_timing | block testbenches |
 | trim | the trim search through trim/trim.py |
 | model | block simulations for the model's parameters, the transistor read and the write codes, and the model in Icarus (tools/model_bench.py) |
