@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-98c0fab unless a row names
+included. The figures below come from the clean-clone CI run ci-ace3b26 unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -33,8 +33,8 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
-| standby_current | at most 2 uA | 5.84 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
-| active_current | at most 10 uA | 64.7 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| standby_current | at most 2 uA | 5.91 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 65.5 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
 | model_access | at most 15 % | 2.00 % at ss (0.70 to 2.00 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
@@ -51,15 +51,16 @@ Rows of our own:
 | standby_data | 0 bit errors after standby | 0 | standby |
 | pin_hold | 0 wrong captures with inputs moving at the CLK rise | 0 at every corner | ctrl_timing |
 | wake_cycle | no access in the wake-up cycle | 0 at every corner | ctrl_timing |
-| clk_to_wlen | at most 15 ns | 12.85 ns at ss, 12.38 ns at sf, 0.75 V, 0 C | ctrl_timing |
+| clk_to_wlen | at most 15 ns | 13.02 ns at ss, 12.60 ns at sf, 0.75 V, 0 C | ctrl_timing |
 | trim_table | trim agrees with trim/codes.toml | agrees at every corner | trim |
 | cell_write1_cold, cell_write0_cold | 0 fails | 0 at tt, ss, sf, fs, 0 C | cell_write1, cell_write0 |
 | pulse_range_slow | at most 55 ns | 46.4 ns at ss (25.2 to 46.4 at ss, sf, fs) | dline_range |
 | boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
-| read_recovery | 0 wrong reads, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with SO at most 164 mV at the end of a read of 1 (fs; 179 mV with the 1 ns step of commit 61bc5bf), extracted column and schematic write driver | read_recovery |
+| read_recovery | 0 wrong reads, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with SO at most 215 mV at the end of a read of 1 (fs), extracted column and schematic write driver | read_recovery |
 | row_select | 0 wordlines, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with every other wordline at most 4.5 mV in an access phase (fs) | rowdec_select |
+| ctrl_mismatch | 0 wrong levels, each sample | 0 at ss, sf and fs, 0.75 V, 0 C, schematic ctrl. CI runs 4 samples a corner. 200 a corner ran with the command of `make ctrl-mismatch` on commit ace3b26; at sf that run was stopped after 89 samples and samples 90 to 200 ran on its deck with their own seeds | ctrl_mismatch |
 
 read_mismatch is unmet at fs, 0 C: 57.5 ns, with 3 of 200 samples above 55 ns (mean 44.0 ns,
 sigma 4.2 ns), and met at ss with 54.6 ns (mean 42.6 ns, sigma 3.8 ns). The column without
@@ -68,6 +69,12 @@ corners and its three devices redraw every sample of the column. With that sprea
 of 200 samples lies about 2.7 sigma above the mean, so the row needs a read about 2 ns faster
 at fs; the attempts are in doc/failures.md and the row stands in signoff/pending (runs of
 `signoff sim ... read_margin --corner fs --at temp=0` on commit 98c0fab and on fcade8b, the column before it).
+
+ctrl_mismatch also prints the latest PRE_N fall after a rise that ends an access. Over 200
+samples a corner it is 58.0 ns at fs, 75.5 ns at ss and 68.5 ns at sf, and 11 samples at ss
+and 2 at sf fall later than read_recovery's PRE_N, which falls 66 ns after the rise that ends
+a read. read_recovery therefore does not cover the slowest ctrl samples, and no testbench yet
+runs the two blocks together under mismatch.
 
 The drawn column also has its own configuration, signoff/column.toml (kind analog). It
 passes DRC in the kit's KLayout deck and Magic's full rules, LVS (151 devices, 23 ports) and
@@ -86,7 +93,7 @@ Planted faults:
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-98c0fab (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-ace3b26 (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
@@ -95,17 +102,17 @@ plan.
 | rowdec | 0.42 uA | 0.15 uA |
 | wdrv x16 | 3.48 uA | 0.30 uA |
 | dline | 0.04 uA | 0.05 uA |
-| ctrl | 1.06 uA | 0.25 uA |
-| total | 5.84 uA | 1.5 uA (limit 2 uA) |
+| ctrl | 1.12 uA | 0.25 uA |
+| total | 5.91 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
-| column x16 | 0.11 pC | 2.04 pC | 1.03 pC | 0.1, 1.4 pC |
+| column x16 | 0.12 pC | 2.07 pC | 1.05 pC | 0.1, 1.4 pC |
 | rowdec | 0.54 pC | 0.56 pC | 0.55 pC | 0.45 pC |
-| wdrv x16 | 20.58 pC | 1.34 pC | 11.00 pC | 2.5, 0.6 pC |
+| wdrv x16 | 20.57 pC | 1.34 pC | 10.96 pC | 2.5, 0.6 pC |
 | dline | 0.28 pC | 0.28 pC | 0.28 pC | 0.1 pC |
-| ctrl | 4.38 pC | 3.48 pC | 3.92 pC | 0.45 pC |
-| total | 25.89 pC (64.7 uA) | 7.70 pC (19.2 uA) | 16.77 pC (41.9 uA) | 3.6, 3.0 pC |
+| ctrl | 4.68 pC | 3.83 pC | 4.18 pC | 0.45 pC |
+| total | 26.18 pC (65.5 uA) | 8.09 pC (20.2 uA) | 17.02 pC (42.5 uA) | 3.6, 3.0 pC |
 
 Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
 per pair. The write drivers dominate both rows: each write-1 costs about 1.28 pC in the
@@ -149,19 +156,20 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-98c0fab was made on a clean clone of commit 98c0fab with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` returned 0 and took 135.0 minutes and 654 core-minutes
-(37,286 s user and 1,961 s system CPU). That is past the 120 minutes after which a run does
-not land, against the aim of 30 minutes and the budget of 60 minutes. The peak memory, sampled
-from MemAvailable every 5 s, was 19.6 GiB (21.1 GB) in use, of which 0.5 GiB was in use before
-the run: 1.1 GB over the 20 GB budget. Against ci-989652c (100.0 minutes, 489 core-minutes) the
-run added 57 core-minutes in read_recovery's 600 samples (6.5 s each at its 0.5 ns step; the
-1 ns step of commit 61bc5bf takes 3.8 s), 88 core-minutes in row_select (8.8 s per sample
-against about 5 s) and 173 core-minutes in the four whole-macro testbenches (138 for eight runs
-before). From the files' times, half_select took 122 core-minutes and macro_corners 104. The
-rows gave the figures of ci-989652c except those that the column's SO reset moves: read_access, model_access,
-column_read, read_mismatch, the current rows and the column's standby and charge in the tables
-above. Later commits change the time step of bench/read_recovery.sp and documents only.
+CI run ci-ace3b26 was made on a clean clone of commit ace3b26 with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` returned 0 and took 107.0 minutes and 523 core-minutes
+(29,715 s user and 1,693 s system CPU). That is within the 120 minutes after which a run does
+not land, and past the aim of 30 minutes and the budget of 60 minutes. From minute 29 to
+minute 51, three ngspice runs of the ctrl_mismatch sweep at sf ran beside it on the same
+machine, outside its CPU count, so its wall time is somewhat long. The peak memory, sampled
+from MemAvailable every 5 s, was 19.3 GiB (20.7 GB) in use at minute 22, while five
+whole-macro runs were running, of which 0.4 GiB was in use before the run: 0.7 GB over the
+20 GB budget. From the files' times, the eight whole-macro runs took 172 core-minutes,
+half_select 104, row_select 49 (88 in ci-98c0fab with the same testbench), read_recovery 16
+(57 at its former 0.5 ns step) and ctrl_mismatch's 12 runs 3. The rows gave the figures of
+ci-98c0fab except clk_to_wlen, the current rows and ctrl's standby and charge, which the new
+ctrl moves, and read_recovery's SO level, which its longer steps and its copy of the new
+input inverter move.
 
 In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
 asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
@@ -187,7 +195,7 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | WE | input | write enable, sampled at CLK rise |
 | A[3:0] | input | word address, sampled at CLK rise |
 | D[15:0] | input | write data, sampled at CLK rise |
-| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends. At ss, 0.75 V, 0 C it settles about 50 ns after that rise (macro_corners, commit 7241e2d) |
+| Q[15:0] | output | read data, taken at the CLK rise that ends the read and held until the next read ends. With 20 fF on each Q at 0.75 V, 0 C it settles within 54.8 ns of that rise at ss, 71.6 ns at sf and 48.5 ns at fs over 200 mismatch samples of the schematic ctrl (`make ctrl-mismatch` on commit ace3b26) |
 | PW[2:0] | input | WWLA pulse-width trim code, 0 is the shortest |
 | AS[1:0] | input | WWLB assist-depth trim code, 3 is the deepest |
 | VDD, VSS | supply | rail and ground |

@@ -71,7 +71,7 @@ wakes the macro and that cycle performs no access.
 | clock period | 200 ns | 5 MHz |
 | setup, CE, WE, A, D to CLK rise | 40 ns | every corner |
 | hold, CE, WE, A, D after CLK rise | 0 ns | every corner |
-| Q valid after the CLK rise that ends the read | about 50 ns | ss, 0.75 V, 0 C (macro_corners on commit 7241e2d) |
+| Q valid after the CLK rise that ends the read, 20 fF load | 54.8 ns | ss, 0.75 V, 0 C, latest of 200 mismatch samples of the schematic ctrl (48.5 ns at fs, 71.6 ns at sf; `make ctrl-mismatch` on commit ace3b26) |
 
 The setup and hold figures are checked by the ctrl_timing and macro_corners testbenches, which
 move the inputs at those limits (rows pin_hold and wake_cycle).
@@ -115,8 +115,8 @@ judge the self-test controller (README, section Self-test controller).
 | read_access | at most 60 ns | 41.54 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
 | write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
 | half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
-| standby_current | at most 2 uA | 5.845 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
-| active_current | at most 10 uA | 64.73 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| standby_current | at most 2 uA | 5.905 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 65.45 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
 | model_access | at most 15 % | 2 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
 | assist_floor | at least -350 mV | -316 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
 | pulse_startup | at most 5 % | 0.4496 % | sf, worst of 5 runs | schematic | met |
@@ -147,14 +147,15 @@ judge the self-test controller (README, section Self-test controller).
 | pulse_range_slow | at most 55 ns | 46.41 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | pin_hold | at most 0 bits | 0 bits | tt, worst of 5 runs | schematic | met |
 | wake_cycle | at most 0 events | 0 events | tt, worst of 5 runs | schematic | met |
-| clk_to_wlen | at most 15 ns | 12.85 ns | ss temp=0 vdd=0.75, worst of 2 runs | schematic | met |
+| clk_to_wlen | at most 15 ns | 13.02 ns | ss temp=0 vdd=0.75, worst of 2 runs | schematic | met |
 | boost_cold | at least 450 mV | 482.5 mV | sf temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | wordline_release | at most 30 ns | 25.71 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | unselected_wordlines | at most 50 mV | 10.16 mV | ff, worst of 4 runs | schematic | met |
 | row_select | at most 0 wordlines, each of 200 samples | 0 wordlines | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | schematic | met |
 | read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
+| ctrl_mismatch | at most 0 events, each of 4 samples | 0 events | ss temp=0 vdd=0.75 sample 1, worst of 12 runs | schematic | met |
 
-Figures from CI run ci-98c0fab (clean clone of commit 98c0fab, see the README).
+Figures from CI run ci-ace3b26 (clean clone of commit ace3b26).
 <!-- end of electrical table -->
 
 ## Curves
@@ -177,7 +178,7 @@ write_trimmed covers.
 ![current by block](img/power_blocks.png)
 
 Charge per write-and-read pair and standby current of each block, each from its own supply
-source in the power and standby testbenches of CI run ci-d1b02ed.
+source in the power and standby testbenches of CI run ci-ace3b26.
 
 ![drawn column](../layout/column.png)
 
@@ -190,12 +191,12 @@ under the electrical table (extracted column, the rest schematic).
 
 | block | charge per write-and-read pair, 0xFFFF | 0x0000 | standby |
 |---|---|---|---|
-| column x16 | 0.11 pC | 2.04 pC | 0.85 uA |
+| column x16 | 0.12 pC | 2.07 pC | 0.85 uA |
 | rowdec | 0.54 pC | 0.56 pC | 0.42 uA |
-| wdrv x16 | 20.58 pC | 1.34 pC | 3.48 uA |
+| wdrv x16 | 20.57 pC | 1.34 pC | 3.48 uA |
 | dline | 0.28 pC | 0.28 pC | 0.04 uA |
-| ctrl | 4.38 pC | 3.48 pC | 1.06 uA |
-| total | 25.89 pC (64.7 uA) | 7.70 pC (19.2 uA) | 5.84 uA |
+| ctrl | 4.68 pC | 3.83 pC | 1.12 uA |
+| total | 26.18 pC (65.5 uA) | 8.09 pC (20.2 uA) | 5.91 uA |
 
 Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
 4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
@@ -215,12 +216,12 @@ only the column is drawn.
 Both current rows are missed, and they stay on the pending list with three recorded attempts
 each (doc/failures.md).
 
-- Standby current is 5.84 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
-  that rest off take 3.48 uA of it, ctrl 1.06 uA, the columns 0.85 uA and the decoder 0.42 uA.
-- Average current is 64.7 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+- Standby current is 5.91 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.48 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA.
+- Average current is 65.5 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
   costs about 1.28 pC in the write driver's grounded MIM on WWLB and in the overlap of its
-  ground switch and pull-up, so 16 of them take 20.6 pC of the 25.8 pC per write-and-read
-  pair. ctrl takes 4.4 pC.
+  ground switch and pull-up, so 16 of them take 20.6 pC of the 26.2 pC per write-and-read
+  pair. ctrl takes 4.7 pC.
 
 Below the specified supply the cold corners stop working within the 200 ns cycle. At 0.70 V
 and 0 C no PW and AS code writes at ss, sf or fs, because WLEN cuts the write pulse before it
