@@ -218,10 +218,10 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 
 ## ctrl stopped reads under mismatch at the cold corners
 
-- Seen in ctrl_mismatch (ctrl with the top level's loads, 0.75 V, 0 C, a wake cycle, a read, a read, a write and a read in which every Q flips). On the previous ctrl 8 of 8 samples failed at fs and 7 of 8 at ss, and none of 8 at sf. Most Q kept their old value, and in some samples ACT, the write state or the registers came a cycle late. The nominal die passed at every corner.
+- Seen in ctrl_mismatch (ctrl with the top level's loads, 0.75 V, 0 C, a wake cycle, a read, a read, a write and a read in which every Q flips). On the previous ctrl 8 of 8 samples failed at fs and 7 of 8 at ss, and none of 8 at sf. Most Q kept their old value, and in some samples ACT, the write state or the registers came a cycle late. The nominal die passed at tt, ss, sf and fs.
 - Cause: most of ctrl's gates had 0.42 um NMOS. At fs, 0 C such an NMOS draws about 15 pA at half the supply against 256 pA for a 1 um one (model vth 0.89 against 0.83 V), and its mismatch is larger. ACT's NAND, the read flag and the window's reset stages switched on those currents. The output latch was written on X alone through a window of about 12 ns at fs, and its inverter's 0.42 um NMOS could not turn XB within it. ctrl_timing and the whole-macro testbenches ran the nominal die only.
 - First attempt: every 0.42 um NMOS at 1 um. 6 of 6 samples passed at fs, but one output bit took 79 ns of the 100 ns phase. The latch inverter's PMOS at 2 um made it worse (2 of 8 failed at fs), because X then carried more gate.
-- Second attempt: both sides of the output latch written through the window, X from SOB and XB from a second inverter. 24 of 24 samples passed with every Q within 53 ns, but PRE_N fell 72 ns after the rise that ends a read at ss (64.7 ns before), because OPENB carried twice the pass PMOS.
+- Second attempt: both sides of the output latch written through the window, X from SOB and XB from a second inverter. 23 of 24 samples passed with every Q within 53 ns, but PRE_N fell 72 ns after the rise that ends a read at ss on the nominal die (64.7 ns before), because OPENB carried twice the pass PMOS. In the sample that failed at ss PRE_N fell 88 ns after the rise, and WLEN then rose 20 ns after the CLK fall.
 - Third attempt, kept: the pass PMOS at 1 um, the OPENB pull-up on SHUT at 32 um, OPENB at the top of the PRE_N stack, and the window chain's PMOS in 1 um fingers. On the nominal die PRE_N falls 61.1, 57.2 and 40.9 ns after the rise that ends a read at ss, sf and fs (64.7, 65.6 and 41.0 ns before). In 200 samples at fs, 6 kept one Q on its old side: X shares its charge with SOB as the window opens, and the 1 um input NMOS could not pull both down in time. With that NMOS at 2 um the six pass, with every Q within 40 ns.
 - With 200 samples a corner the row passes at fs, ss and sf. The latest Q comes 48.5 ns after the rise at fs, 54.8 ns at ss and 71.6 ns at sf. The latest PRE_N fall after a read is 58.0, 75.5 and 68.5 ns, and 11 samples at ss and 2 at sf fall later than the 66 ns at which read_recovery runs the column. That bench therefore does not cover the slowest ctrl samples.
 - A first version of the testbench gave the wake cycle a 50 ns low phase. At sf CKB then rose too late for the CE register and every sample failed on the bench, not on ctrl. The wake cycle now has the 100 ns phase of the pins' timing.
