@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
-# A whole-macro run holds about 3.8 GiB, and eight of them may start together.
+# A whole-macro run holds about 3.8 GiB, and eleven of them may start together.
 # Five at once hold about 19 GiB, at the edge of the 20 GB budget.
 JOBS ?= 5
 

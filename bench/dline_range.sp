@@ -35,17 +35,18 @@ XC WSTART WLCUT HI HI HI CE WPC VDD 0 dline
 XL LO LO HI HI HI CEOFF WPL VDDL 0 dline
 
 * LOADS
-* 16 minimum write-driver gates and 15 fF of wire
-CL0 WP0 0 47f
-CL1 WP1 0 47f
-CL2 WP2 0 47f
-CL3 WP3 0 47f
-CL4 WP4 0 47f
-CL5 WP5 0 47f
-CL6 WP6 0 47f
-CL7 WP7 0 47f
-CLC WPC 0 47f
-CLL WPL 0 47f
+* the 16 write drivers' local WP buffers and the wire
+.include bench/wp_load.spice
+XL0 WP0 VDD 0 wp_load
+XL1 WP1 VDD 0 wp_load
+XL2 WP2 VDD 0 wp_load
+XL3 WP3 VDD 0 wp_load
+XL4 WP4 VDD 0 wp_load
+XL5 WP5 VDD 0 wp_load
+XL6 WP6 VDD 0 wp_load
+XL7 WP7 VDD 0 wp_load
+XLC WPC VDD 0 wp_load
+XLL WPL VDD 0 wp_load
 
 .save v(VDD) v(WSTART) v(WLCUT) v(WP0) v(WP1) v(WP2) v(WP3) v(WP4) v(WP5) v(WP6) v(WP7) v(WPC) i(VDDB) i(VDDL) i(VDDP)
 .tran 0.1n 240n

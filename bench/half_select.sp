@@ -4,13 +4,13 @@ half-selected cells of a written column at PW 7 and AS 3, typed out by tools/gen
 VDD VDD 0 {vdd}
 
 * PHASE SIGNALS
-VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 162n {1*vdd} 164n {0*vdd} 210n {0*vdd} 212n {1*vdd} 362n {1*vdd} 364n {0*vdd})
+VPRE_N PRE_N_SRC 0 pwl(0 {0*vdd} 10n {0*vdd} 12n {1*vdd} 162n {1*vdd} 164n {0*vdd} 1210n {0*vdd} 1212n {1*vdd} 1362n {1*vdd} 1364n {0*vdd})
 RPRE_N PRE_N_SRC PRE_N 1k
-VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 20n {0*vdd} 22n {1*vdd} 108n {1*vdd} 110n {0*vdd} 220n {0*vdd} 222n {1*vdd} 308n {1*vdd} 310n {0*vdd})
+VWLEN WLEN_SRC 0 pwl(0 {0*vdd} 20n {0*vdd} 22n {1*vdd} 108n {1*vdd} 110n {0*vdd} 1220n {0*vdd} 1222n {1*vdd} 1308n {1*vdd} 1310n {0*vdd})
 RWLEN WLEN_SRC WLEN 1k
-VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 35n {0*vdd} 37n {1*vdd} 108n {1*vdd} 110n {0*vdd} 235n {0*vdd} 237n {1*vdd} 308n {1*vdd} 310n {0*vdd})
+VWBOOST WBOOST_SRC 0 pwl(0 {0*vdd} 35n {0*vdd} 37n {1*vdd} 108n {1*vdd} 110n {0*vdd} 1235n {0*vdd} 1237n {1*vdd} 1308n {1*vdd} 1310n {0*vdd})
 RWBOOST WBOOST_SRC WBOOST 1k
-VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 34n {0*vdd} 36n {1*vdd} 108n {1*vdd} 110n {0*vdd} 234n {0*vdd} 236n {1*vdd} 308n {1*vdd} 310n {0*vdd})
+VWSTART WSTART_SRC 0 pwl(0 {0*vdd} 34n {0*vdd} 36n {1*vdd} 108n {1*vdd} 110n {0*vdd} 1234n {0*vdd} 1236n {1*vdd} 1308n {1*vdd} 1310n {0*vdd})
 RWSTART WSTART_SRC WSTART 1k
 VD D_SRC 0 pwl(0 {1*vdd} 158n {1*vdd} 160n {0*vdd})
 RD D_SRC D 1k
@@ -36,8 +36,70 @@ XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 * the other 15 columns on word 0: 44 fF of pass gates and 35 fF of drawn
 * wordline. The column's own wires are in its extraction.
 CWL0 WL0 0 79f
-CWP WP 0 40f
 CSO SO 0 10f
+* WP: the local WP buffers of the other 15 write drivers and the wire of
+* spice/wires.spice
+XWIP1 wpb1 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN1 wpb1 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP1 wpl1 wpb1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN1 wpl1 wpb1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP2 wpb2 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN2 wpb2 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP2 wpl2 wpb2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN2 wpl2 wpb2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP3 wpb3 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN3 wpb3 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP3 wpl3 wpb3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN3 wpl3 wpb3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP4 wpb4 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN4 wpb4 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP4 wpl4 wpb4 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN4 wpl4 wpb4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP5 wpb5 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN5 wpb5 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP5 wpl5 wpb5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN5 wpl5 wpb5 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP6 wpb6 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN6 wpb6 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP6 wpl6 wpb6 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN6 wpl6 wpb6 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP7 wpb7 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN7 wpb7 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP7 wpl7 wpb7 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN7 wpl7 wpb7 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP8 wpb8 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN8 wpb8 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP8 wpl8 wpb8 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN8 wpl8 wpb8 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP9 wpb9 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN9 wpb9 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP9 wpl9 wpb9 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN9 wpl9 wpb9 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP10 wpb10 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN10 wpb10 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP10 wpl10 wpb10 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN10 wpl10 wpb10 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP11 wpb11 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN11 wpb11 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP11 wpl11 wpb11 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN11 wpl11 wpb11 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP12 wpb12 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN12 wpb12 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP12 wpl12 wpb12 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN12 wpl12 wpb12 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP13 wpb13 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN13 wpb13 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP13 wpl13 wpb13 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN13 wpl13 wpb13 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP14 wpb14 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN14 wpb14 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP14 wpl14 wpb14 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN14 wpl14 wpb14 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWIP15 wpb15 WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
+XWIN15 wpb15 WP 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+XWPP15 wpl15 wpb15 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
+XWPN15 wpl15 wpb15 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+CWP WP 0 15f
 
 * STORED DATA
 .ic v(xcol.x0.q)=0 v(xcol.x0.qb)={vdd}
@@ -59,41 +121,41 @@ CSO SO 0 10f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 415n 0 4n
-.meas tran q_one find v(xcol.x0.q) at=215n
-.meas tran q_zero find v(xcol.x0.q) at=415n
+.tran 0.5n 2415n 0 4n
+.meas tran q_one find v(xcol.x0.q) at=1215n
+.meas tran q_zero find v(xcol.x0.q) at=2415n
 .meas tran wwlb_low min v(wwlb) from=20n to=108n
 .meas tran wwlb_min_mv param='wwlb_low*1e3'
-.meas tran h1 find v(xcol.x1.q) at=415n
-.meas tran d1 min v(xcol.x1.q) from=20n to=415n
-.meas tran h2 find v(xcol.x2.q) at=415n
-.meas tran d2 max v(xcol.x2.q) from=20n to=415n
-.meas tran h3 find v(xcol.x3.q) at=415n
-.meas tran d3 min v(xcol.x3.q) from=20n to=415n
-.meas tran h4 find v(xcol.x4.q) at=415n
-.meas tran d4 max v(xcol.x4.q) from=20n to=415n
-.meas tran h5 find v(xcol.x5.q) at=415n
-.meas tran d5 min v(xcol.x5.q) from=20n to=415n
-.meas tran h6 find v(xcol.x6.q) at=415n
-.meas tran d6 max v(xcol.x6.q) from=20n to=415n
-.meas tran h7 find v(xcol.x7.q) at=415n
-.meas tran d7 min v(xcol.x7.q) from=20n to=415n
-.meas tran h8 find v(xcol.x8.q) at=415n
-.meas tran d8 max v(xcol.x8.q) from=20n to=415n
-.meas tran h9 find v(xcol.x9.q) at=415n
-.meas tran d9 min v(xcol.x9.q) from=20n to=415n
-.meas tran h10 find v(xcol.x10.q) at=415n
-.meas tran d10 max v(xcol.x10.q) from=20n to=415n
-.meas tran h11 find v(xcol.x11.q) at=415n
-.meas tran d11 min v(xcol.x11.q) from=20n to=415n
-.meas tran h12 find v(xcol.x12.q) at=415n
-.meas tran d12 max v(xcol.x12.q) from=20n to=415n
-.meas tran h13 find v(xcol.x13.q) at=415n
-.meas tran d13 min v(xcol.x13.q) from=20n to=415n
-.meas tran h14 find v(xcol.x14.q) at=415n
-.meas tran d14 max v(xcol.x14.q) from=20n to=415n
-.meas tran h15 find v(xcol.x15.q) at=415n
-.meas tran d15 min v(xcol.x15.q) from=20n to=415n
+.meas tran h1 find v(xcol.x1.q) at=2415n
+.meas tran d1 min v(xcol.x1.q) from=20n to=2415n
+.meas tran h2 find v(xcol.x2.q) at=2415n
+.meas tran d2 max v(xcol.x2.q) from=20n to=2415n
+.meas tran h3 find v(xcol.x3.q) at=2415n
+.meas tran d3 min v(xcol.x3.q) from=20n to=2415n
+.meas tran h4 find v(xcol.x4.q) at=2415n
+.meas tran d4 max v(xcol.x4.q) from=20n to=2415n
+.meas tran h5 find v(xcol.x5.q) at=2415n
+.meas tran d5 min v(xcol.x5.q) from=20n to=2415n
+.meas tran h6 find v(xcol.x6.q) at=2415n
+.meas tran d6 max v(xcol.x6.q) from=20n to=2415n
+.meas tran h7 find v(xcol.x7.q) at=2415n
+.meas tran d7 min v(xcol.x7.q) from=20n to=2415n
+.meas tran h8 find v(xcol.x8.q) at=2415n
+.meas tran d8 max v(xcol.x8.q) from=20n to=2415n
+.meas tran h9 find v(xcol.x9.q) at=2415n
+.meas tran d9 min v(xcol.x9.q) from=20n to=2415n
+.meas tran h10 find v(xcol.x10.q) at=2415n
+.meas tran d10 max v(xcol.x10.q) from=20n to=2415n
+.meas tran h11 find v(xcol.x11.q) at=2415n
+.meas tran d11 min v(xcol.x11.q) from=20n to=2415n
+.meas tran h12 find v(xcol.x12.q) at=2415n
+.meas tran d12 max v(xcol.x12.q) from=20n to=2415n
+.meas tran h13 find v(xcol.x13.q) at=2415n
+.meas tran d13 min v(xcol.x13.q) from=20n to=2415n
+.meas tran h14 find v(xcol.x14.q) at=2415n
+.meas tran d14 max v(xcol.x14.q) from=20n to=2415n
+.meas tran h15 find v(xcol.x15.q) at=2415n
+.meas tran d15 min v(xcol.x15.q) from=20n to=2415n
 .meas tran flips param='(h1 < vdd/2) + (h2 > vdd/2) + (h3 < vdd/2) + (h4 > vdd/2) + (h5 < vdd/2) + (h6 > vdd/2) + (h7 < vdd/2) + (h8 > vdd/2) + (h9 < vdd/2) + (h10 > vdd/2) + (h11 < vdd/2) + (h12 > vdd/2) + (h13 < vdd/2) + (h14 > vdd/2) + (h15 < vdd/2)'
 .meas tran disturb_mv param='(max(max(max(max(max(max(max(max(max(max(max(max(max(max(vdd - d1, d2), vdd - d3), d4), vdd - d5), d6), vdd - d7), d8), vdd - d9), d10), vdd - d11), d12), vdd - d13), d14), vdd - d15))*1e3'
 

@@ -15,9 +15,10 @@ VWS WSS 0 pwl(0 0 413n 0 415n {vdd} 500n {vdd} 502n 0 1413n 0 1415n {vdd} 1500n 
 RWS WSS WSTART 1k
 
 * DEVICE AND LOAD
-* 16 minimum write-driver gates and 15 fF of wire
+* the 16 write drivers' local WP buffers and the wire
+.include bench/wp_load.spice
 XDUT WSTART WLEN VDD VDD VDD CE WP VDD 0 dline
-CL WP 0 47f
+XL WP VDD 0 wp_load
 
 .save v(VDD) v(WP) v(WLEN)
 .tran 0.2n 1550n

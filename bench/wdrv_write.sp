@@ -33,13 +33,15 @@ RON HI ON 1k
 ROFF 0 OFF 1k
 
 * PULSES
-* PW 7, PW 1 and PW 0, each loaded by the other write drivers and the wire
+* PW 7, PW 1 and PW 0, each loaded by 16 local WP buffers and the wire, one or
+* two buffers more than the top level gives, beside the drivers below
+.include bench/wp_load.spice
 XDL7 WSTART WLEN ON ON ON CE WP7 VDD 0 dline
 XDL1 WSTART WLEN ON OFF OFF CE WP1 VDD 0 dline
 XDL0 WSTART WLEN OFF OFF OFF CE WP0 VDD 0 dline
-CWP7 WP7 0 40f
-CWP1 WP1 0 40f
-CWP0 WP0 0 40f
+XLWP7 WP7 VDD 0 wp_load
+XLWP1 WP1 VDD 0 wp_load
+XLWP0 WP0 VDD 0 wp_load
 
 * AS 3, PW 7, COLUMN STORING 0
 XWZ D WE WLEN WP7 ON ON BLZ WWLAZ WWLBZ VDDZ 0 wdrv

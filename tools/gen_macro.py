@@ -103,9 +103,10 @@ def pwl(points):
     return " ".join(f"{time * 1e9:.3f}n {{{level}*vdd}}" for time, level in points)
 
 
-def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
+def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=(), contents=None, saves=()):
     """A whole-macro deck. With windows, each block is fed from its own rail source
-    and the deck prints each block's average current over every window."""
+    and the deck prints each block's average current over every window. contents gives
+    the power-up value of each word (power_up_word by default), and saves adds vectors."""
     cycles = program.cycles
     checks = program.expected_reads()
     end = rise(len(cycles)) + PERIOD if checks else rise(len(cycles))
@@ -142,11 +143,11 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=()):
     for bit in range(BITS):
         lines.append(f"CQ{bit} Q{bit} 0 20f")
     lines += ["", ".include spice/wires.spice", ".include spice/rowdec.spice", ".include spice/ram16x16.spice", ""]
-    lines += initial_contents(prefix)
+    lines += initial_contents(prefix, contents or power_up_word)
     lines += [".option method=gear", ".csparam half={vdd/2}", ""]
-    saves = " ".join(f"v(Q{bit})" for bit in range(BITS))
+    outputs = " ".join(f"v(Q{bit})" for bit in range(BITS))
     currents = " ".join(f"i(V{rail})" for rail in gen_top.RAILS) if split else "i(VDD)"
-    lines.append(f".save {saves} {currents}")
+    lines.append(" ".join([f".save {outputs} {currents}"] + list(saves)))
     lines.append(f".tran 0.5n {end * 1e9:.1f}n 0 4n")
     lines += ["", ".control", "set num_threads=1", "run"]
     for name, start, stop in windows:
@@ -200,11 +201,11 @@ def power_up_word(word):
     return 0x0F0F if word % 2 else 0xF0F0
 
 
-def initial_contents(prefix):
+def initial_contents(prefix, contents):
     """Cell nodes by their names in the extracted column, which is flat."""
     lines = ["* POWER-UP CONTENTS"]
     for word in range(16):
-        value = power_up_word(word)
+        value = contents(word)
         states = []
         for bit in range(BITS):
             high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
@@ -267,6 +268,74 @@ def power():
         windows.append((name, start, rise(len(program.cycles))))
     program.read(2)
     return program, windows
+
+
+# Lowest WWLB that counts as a kick, on a column whose cells store 0: the write driver's
+# budget asks that the trimmed AS code reach it within WP at ss, sf and fs, 0 C.
+KICK_FLOOR = -0.060
+ASSIST_WORDS = (0, 1, 2, 3)
+
+
+def assist_program():
+    """Writes of 0xFFFF into words 0, 1 and 2 back to back, a read, a write of 0xFFFF into
+    word 3 right after it, and the reads of all four."""
+    program = woken()
+    for word in ASSIST_WORDS[:3]:
+        program.write(word, 0xFFFF)
+    program.read(0)
+    program.write(3, 0xFFFF)
+    for word in ASSIST_WORDS[1:]:
+        program.read(word)
+    return program
+
+
+def kick_measures(program):
+    """For each write of 1 and each column, the lowest WWLB while that column's write driver
+    holds its buffered WP (wp_local) above VDD/2, from the CLK fall that starts the write's
+    access phase to the next CLK fall: the kick can only land there. A write whose pulse
+    never reaches the driver leaves its column at 0 V, a lost kick. The same lowest level
+    while the delay line's own WP is above VDD/2 is printed beside it, with no count."""
+    lines = ["let wp_high = v(xram.xcore.wp) gt $&half",
+             f"let kick_floor = {KICK_FLOOR}",
+             "let kicks_lost = 0",
+             "let kick_highest = -1",
+             "let shared_highest = -1"]
+    for bit in range(BITS):
+        lines.append(f"let kick{bit} = v(xram.xcore.wwlb{bit}) * (v(xram.xcore.xwd{bit}.wp_local) gt $&half)")
+        lines.append(f"let shared{bit} = v(xram.xcore.wwlb{bit}) * wp_high")
+    for index, cycle in enumerate(program.cycles):
+        if not (cycle["we"] and cycle["ce"] and cycle["data"]):
+            continue
+        start, stop = rise(index) + PERIOD / 2, rise(index + 1) + PERIOD / 2
+        window = f"from={start * 1e9:.1f}n to={stop * 1e9:.1f}n"
+        for bit in range(BITS):
+            name, shared = f"k{index}_{bit}", f"s{index}_{bit}"
+            lines += [f"meas tran {name} min kick{bit} {window}",
+                      f"meas tran {shared} min shared{bit} {window}",
+                      f"let kicks_lost = kicks_lost + ({name} gt kick_floor)",
+                      f"if {name} > kick_highest",
+                      f"let kick_highest = {name}",
+                      "end",
+                      f"if {shared} > shared_highest",
+                      f"let shared_highest = {shared}",
+                      "end"]
+    lines += ["let kick_highest_mv = kick_highest*1e3",
+              "let shared_highest_mv = shared_highest*1e3",
+              "echo \"kicks_lost = $&kicks_lost\"",
+              "echo \"kick_highest_mv = $&kick_highest_mv\"",
+              "echo \"shared_highest_mv = $&shared_highest_mv\""]
+    return lines
+
+
+def assist_deck(pw, assist):
+    """The whole macro at codes pw and assist, every cell of the written words starting at 0."""
+    program = assist_program()
+    saves = ["v(xram.xcore.wp)"] + [f"v(xram.xcore.wwlb{bit}) v(xram.xcore.xwd{bit}.wp_local)"
+                                    for bit in range(BITS)]
+    return deck(f"whole macro, writes of 0xFFFF back to back and after a read at PW {pw} and AS {assist}, "
+                "typed out by tools/gen_macro.py", program, scheme="early", pw=pw, assist=assist,
+                extra=kick_measures(program), saves=saves,
+                contents=lambda word: 0 if word in ASSIST_WORDS else power_up_word(word))
 
 
 def outputs():

@@ -9,13 +9,15 @@ DEFAULT_AS = 2
 LONGEST_PW = 7
 DEEPEST_AS = 3
 
-# Two 200 ns cycles with the phase timing of the first build's ctrl at ss, 0.75 V,
+# Two write cycles with the phase timing of the first build's ctrl at ss, 0.75 V,
 # 0 C, which is later than the present ctrl's (12.9 ns): WLEN from 17.6 ns after
 # CLK fall to 6 ns after CLK rise, PRE_N high from 10 ns before
 # WLEN until 54 ns after it, WBOOST and WSTART 15 and 14 ns after WLEN. The first
-# cycle writes 1 into cell 0 and the second writes 0.
-ACCESS = ((20, 108), (220, 308))
-CHECKS = (215, 415)
+# cycle writes 1 into cell 0 and the second writes 0. Each write is judged SETTLE
+# after it ends, so that a cell left near its trip point has fallen to one side.
+SETTLE = 1000
+ACCESS = ((20, 108), (20 + SETTLE + 200, 108 + SETTLE + 200))
+CHECKS = (ACCESS[1][0] - 5, ACCESS[1][1] + SETTLE + 107)
 PRECHARGE_LEAD = 10
 PRECHARGE_LAG = 54
 BOOST_DELAY = 15
@@ -31,6 +33,35 @@ def ramp(events):
         points.append(f"{time + 2}n {{{new}*vdd}}")
         level = new
     return " ".join(points)
+
+
+def wp_load(drivers=range(1, 16), rails=("VDD", "0")):
+    """The WP load of write drivers that a testbench leaves out: each one's local WP buffer
+    (XWIP and XWIN, then XWPP and XWPN), copied from spice/wdrv.spice. The gates that its
+    output drives are left out."""
+    names = ("XWIP", "XWIN", "XWPP", "XWPN")
+    devices = [line.split() for line in (ROOT / "spice" / "wdrv.spice").read_text().splitlines()
+               if line.split()[:1] and line.split()[0] in names]
+    if [fields[0] for fields in devices] != list(names) or devices[0][2] != "WP":
+        raise ValueError("spice/wdrv.spice: the local WP buffer is not XWIP, XWIN, XWPP and XWPN on WP")
+    lines = []
+    for driver in drivers:
+        nodes = {"VDD": rails[0], "VSS": rails[1], "WP": "WP", "wp_n": f"wpb{driver}",
+                 "wp_local": f"wpl{driver}"}
+        for fields in devices:
+            terminals = [nodes[node] for node in fields[1:5]]
+            lines.append(" ".join([f"{fields[0]}{driver}"] + terminals + fields[5:]))
+    return lines
+
+
+def wp_load_file():
+    """bench/wp_load.spice: the delay line's whole load, for testbenches without write drivers."""
+    lines = ["* WP load of the 16 write drivers' local buffers and the wire of spice/wires.spice,",
+             "* typed out by tools/gen_write.py from spice/wdrv.spice",
+             ".subckt wp_load WP VDD VSS"]
+    lines += wp_load(range(16), ("VDD", "VSS"))
+    lines += ["CW WP VSS 15f", ".ends wp_load"]
+    return "\n".join(lines) + "\n"
 
 
 def body(pw, assist, others, figures):
@@ -76,8 +107,11 @@ def body(pw, assist, others, figures):
         "* the other 15 columns on word 0: 44 fF of pass gates and 35 fF of drawn",
         "* wordline. The column's own wires are in its extraction.",
         "CWL0 WL0 0 79f",
-        "CWP WP 0 40f",
         "CSO SO 0 10f",
+        "* WP: the local WP buffers of the other 15 write drivers and the wire of",
+        "* spice/wires.spice",
+    ] + wp_load() + [
+        "CWP WP 0 15f",
         "",
         "* STORED DATA",
     ]
@@ -128,7 +162,8 @@ def write_deck(pw, assist, title):
 
 
 def outputs():
-    return {"bench/write_default.sp": write_deck(
+    return {"bench/wp_load.spice": wp_load_file(),
+            "bench/write_default.sp": write_deck(
         DEFAULT_PW, DEFAULT_AS,
         f"column write of 1 then 0 at the default codes PW {DEFAULT_PW} and AS {DEFAULT_AS}, "
         "typed out by tools/gen_write.py"),

@@ -20,7 +20,7 @@ READ_DECK = ROOT / "bench" / "read_access.sp"
 GENERATOR = "tools/model_bench.py"
 SO_LOAD = "10f"          # the load on SO in bench/read_access.sp
 WORDLINE_WIRE = 2.35e-15  # F per column, from the extracted column
-DLINE_LOAD = "47f"       # 16 write-driver gates and the wire, as in bench/dline_range.sp
+DLINE_LOAD = ROOT / "bench" / "wp_load.spice"  # the 16 local WP buffers and the wire, as in bench/dline_range.sp
 TIMEOUT = 900
 
 
@@ -208,14 +208,14 @@ CWL WL0 0 {16 * WORDLINE_WIRE:.4g}
 
 def pulse_widths(corner):
     vdd = corner.vdd
-    lines = [f"VDD VDD 0 {vdd}", f"VHI HI 0 {vdd}", "VLO LO 0 0",
+    lines = [f".include {DLINE_LOAD}", f"VDD VDD 0 {vdd}", f"VHI HI 0 {vdd}", "VLO LO 0 0",
              f"VCE CES 0 {vdd}", "RCE CES CE 1k",
              f"VWL WLS 0 pwl(0 0 98n 0 100n {vdd} 290n {vdd} 292n 0)", "RWL WLS WLEN 1k",
              f"VWS WSS 0 pwl(0 0 128n 0 130n {vdd} 290n {vdd} 292n 0)", "RWS WSS WSTART 1k"]
     for code in range(8):
         bits = " ".join("HI" if (code >> bit) & 1 else "LO" for bit in range(3))
         lines.append(f"X{code} WSTART WLEN {bits} CE WP{code} VDD 0 dline")
-        lines.append(f"CL{code} WP{code} 0 {DLINE_LOAD}")
+        lines.append(f"XL{code} WP{code} VDD 0 wp_load")
     lines += [".save v(wstart) " + " ".join(f"v(wp{code})" for code in range(8)), ".tran 0.5n 290n"]
     for code in range(8):
         lines.append(f".meas tran width{code} trig v(wp{code}) val={vdd / 2} rise=1 "
@@ -432,7 +432,8 @@ def transistor_grid(corner):
                 steps.append(f"alter vpw{bit} dc = {vdd if (pw >> bit) & 1 else 0}")
             for bit in range(2):
                 steps.append(f"alter vas{bit} dc = {vdd if (assist >> bit) & 1 else 0}")
-            steps += [f"echo \"grid_case = {pw * 4 + assist}\"", "tran 0.5n 415n 0 4n", "destroy all"]
+            steps += [f"echo \"grid_case = {pw * 4 + assist}\"", f"tran 0.5n {gen_write.CHECKS[1]}n 0 4n",
+                      "destroy all"]
     output = corner.run("write_grid", "column write of 1 then 0 at every PW and AS", body + control(*steps))
     return modelfit.write_grid(output, vdd)
 

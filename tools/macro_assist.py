@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""macro_assist testbench: the whole macro at the codes that trim/codes.toml holds for this
+corner, writing 0xFFFF back to back and after a read (tools/gen_macro.py, assist_deck). It
+prints the read-back errors, the writes and columns whose WWLB did not reach the kick floor
+while their write driver's buffered WP was high, the highest of those lowest levels, and the
+highest lowest level while the delay line's WP was high."""
+import pathlib
+import subprocess
+import sys
+
+import columnsim
+import gen_macro
+from write_trimmed import CODES, trimmed_codes
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURES = ("bit_errors", "bits_read", "kicks_lost", "kick_highest_mv", "shared_highest_mv")
+
+
+def checked(result, deck):
+    """The output of a finished ngspice run. ngspice exits 0 after errors in its control
+    section (a missing vector leaves a measure undone and the count short), so any error
+    on standard error fails the run."""
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise columnsim.SimulationError(f"ngspice failed on {deck}: see macro_assist.log")
+    return result.stdout
+
+
+def main():
+    try:
+        corner = columnsim.environment("SIGNOFF_CORNER")
+        folder = pathlib.Path(columnsim.environment("SIGNOFF_DIR"))
+        header = columnsim.environment("SIGNOFF_HEADER")
+        netlist = columnsim.environment("SIGNOFF_NETLIST")
+        pw, assist = trimmed_codes(CODES, corner)
+        text = gen_macro.assist_deck(pw, assist)
+        title, rest = text.split("\n", 1)
+        for name in ("wires", "rowdec", "ram16x16"):
+            rest = rest.replace(f".include spice/{name}.spice", f".include {ROOT}/spice/{name}.spice")
+        deck = folder / "macro_assist.sp"
+        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=3000)
+        (folder / "macro_assist.log").write_text(result.stdout + result.stderr)
+        values = columnsim.parse_measures(checked(result, deck.name), FIGURES)
+    except (columnsim.SimulationError, subprocess.TimeoutExpired) as error:
+        print(f"macro_assist: {error}", file=sys.stderr)
+        return 1
+    print(f"pw = {pw}")
+    print(f"as = {assist}")
+    for name in FIGURES:
+        print(f"{name} = {values[name]:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
