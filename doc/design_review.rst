@@ -260,3 +260,8 @@ Faults found in the second build
      - blocks
      - NMOS 1 um or wider, output latch written on both sides
      - ctrl_mismatch at ss, sf and fs
+   * - D4
+     - At 0.75 V, 0 C WP was a runt on the 16 local buffers and re-armed late, so the kick never fired
+     - blocks
+     - 16 um WP driver, 4 um buffer inputs, re-arm from WLEN
+     - assist_macro, write_trimmed

@@ -57,10 +57,13 @@ XBLN BL down VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.81 as=1.62 pd=
 * LOCAL PULSE BUFFER
 * WP is shared by the 16 write drivers, so each one buffers it for its own
 * gates. Without it the delay line sees about 600 fF and WP comes after WLEN at ss.
-XWIP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.675 as=0.675 pd=6.35 ps=6.35
-XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
-XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.215 as=1.215 pd=11.43 ps=11.43
-XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+* The input stage is small, because the delay line drives 16 of them; at 8 um
+* of gate each WP was a runt at ss and sf. XWPP rests off, so it is 4 um,
+* enough for the 14 um of gate on wp_local.
+XWIP wp_n WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
+XWIN wp_n WP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+XWPP wp_local wp_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
+XWPN wp_local wp_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 
 * WWLA PULSE
 Xzero wp_local down zero_n VDD VSS wdrv_nand2
@@ -75,8 +78,10 @@ XMPU WWLB one VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=32 ad=4.32 as=4.59 
 
 * GROUND SWITCH
 * WWLB is grounded from WLEN rise until the kick fires. The gate is a NOR, so
-* that at the kick its pull-down never fights a pull-up that is still on.
-XGPA ground_mid up_b VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
+* that at the kick its pull-down never fights a pull-up that is still on. XGPA
+* takes up_n, the select itself, which is two stages ahead of up_b: at sf the
+* first write's kick otherwise came after the local pulse.
+XGPA ground_mid up_n VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
 XGPB ground fire ground_mid VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=24 ad=3.375 as=3.375 pd=31.75 ps=31.75
 XGNA ground up_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XGNB ground fire VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.7 as=2.7 pd=21.35 ps=21.35

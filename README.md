@@ -210,8 +210,8 @@ CE must be low at the first CLK rise after power-up, which clears the write stat
 | bitcell | spice/bitcell.spice | 9T cell: stacked inverter PUL1, PUL2, PDL1, PDL2, Schmitt inverter PUR, PDR1, PDR2 with feedback NF, pass gate PG |
 | column | spice/column.spice, layout/column.py | 16 cells, 6 um precharge, 0.42/0.5 um keeper, skewed sense inverter, and a 1 um NMOS that pulls SO down while PRE_N is low, from a local inverter of PRE_N; drawn and simulated from its extraction |
 | rowdec | spice/rowdec.spice, spice/rowpre.spice, spice/wlgroup.spice | predecoder in 1 um fingers with L 0.15 PMOS, so that its lines settle before WLEN under mismatch, and four groups of four 12 um wordline drivers with a release pull-down, each group on its own rail with a 13.5 x 13.5 um MIM bootstrap, kicked only when addressed |
-| wdrv | spice/wdrv.spice | bitline driver gated by WLEN, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
-| dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles |
+| wdrv | spice/wdrv.spice | bitline driver gated by WLEN, a local WP buffer with 4 um of input gate, WWLA pulse, WWLB ground-then-kick assist on 20 equal MIM units, 11 of them grounded |
+| dline | spice/dline.spice | pulse generator from a long NMOS discharging the code capacitors, 3-bit code, cut by WLEN, started only in write cycles and re-armed from WLEN's fall, with a 16 um output PMOS for the 16 write drivers' local WP buffers |
 | ctrl | spice/ctrl.spice | input registers on a gated clock, wake flag, phase logic with PRE_N driven from CLK, WLEN and WEQ drivers behind a header, output latches written on both sides in a window after the CLK rise. Every NMOS is 1 um or wider, so that no gate rests on a narrow NMOS far below threshold at 0.75 V, 0 C |
 | ram16x16 | spice/ram16x16.spice | the top, typed out by tools/gen_top.py with spice/wires.spice (estimated wire loads of the periphery, the column's own wires being in its extraction). ram16x16_core gives each block its own rail for the power and standby testbenches, and ram16x16 ties them to VDD |
 
@@ -225,6 +225,7 @@ that the committed decks equal their generators' output.
 |---|---|
 | macro_pattern | whole macro, checkerboard into 16 words and back, inverse into 4 words and back |
 | macro_corners | whole macro, both data values in two words, reads right after writes of the opposite data, inputs moving exactly at the hold and setup limits |
+| macro_assist | whole macro at the codes of trim/codes.toml, every cell of words 0 to 3 starting at 0: 0xFFFF written into words 0, 1 and 2 back to back, a read, 0xFFFF into word 3, and the four read back; for each write and column the lowest WWLB while the write driver's buffered WP is high (tools/macro_assist.py, deck from tools/gen_macro.py) |
 | standby | whole macro in standby right after writes of 0x0000 and 0xFFFF, CE lowered 5 ns after the last write's rise, data read back afterwards, with each block's standby current from its own supply source |
 | power | whole macro alternating read and write of 0xFFFF, 0x0000 and a checkerboard at AS 3, largest average current, with each block's charge per write-and-read pair from its own supply source |
 | read_access | one column with the decoder and the other 15 cells of the wordline as load |
@@ -232,10 +233,10 @@ that the committed decks equal their generators' output.
 | read_margin | one column reading a stored 0 with mismatch |
 | read_recovery | the column with its write driver and the top level's SO load at ctrl's latest PRE_N fall of the cold corners, with mismatch: a read of 1 right after a write of 0, the 0, and a 1 right after it, judged at the CLK rise that ends each read |
 | read_snm | read butterfly of one cell, measured by tools/snm.py |
-| write_trimmed | column write of 1 then 0 at the codes of trim/codes.toml, through tools/write_trimmed.py |
+| write_trimmed | column write of 1 then 0 at the codes of trim/codes.toml, through tools/write_trimmed.py. In every column write testbench WP also carries the local WP buffers of the other 15 write drivers and the 15 fF wire, and each write is judged 1 us after it ends |
 | write_default, half_select | column write at the default codes, and the other cells of the written column at PW 7, AS 3 |
 | assist | lowest node at AS 3, column of ones and column of zeros |
-| startup | first write pulse after CE rises against a settled one |
+| startup | first write pulse after CE rises against a settled one. startup, dline_range, wdrv_write and the model's pulse widths load WP with bench/wp_load.spice, the 16 local WP buffers typed out by tools/gen_write.py from spice/wdrv.spice |
 | cell_write1, cell_write0 | one-cell write cases at the cold corners |
 | wdrv_write | four write drivers with their columns at the ss phase timing, with delay lines: depth, kick time, charge and standby per driver |
 | rowdec_select | the decoder with mismatch at ctrl's latest address and earliest WLEN of the cold corners, each address bit rising and falling alone in writes, judged by tools/wordline_select.py |
