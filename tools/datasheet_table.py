@@ -15,6 +15,7 @@ END = "<!-- end of electrical table -->"
 SOURCE = {
     "macro_pattern": "extracted column, schematic periphery",
     "macro_corners": "extracted column, schematic periphery",
+    "macro_assist": "extracted column, schematic periphery",
     "standby": "extracted column, schematic periphery",
     "power": "extracted column, schematic periphery",
     "read_access": "extracted column, schematic decoder",

@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-ace3b26 unless a row names
+included. The figures below come from the clean-clone CI run ci-b4a9d4d unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -33,10 +33,10 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
-| standby_current | at most 2 uA | 5.91 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
-| active_current | at most 10 uA | 65.5 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
-| assist_floor | at least -350 mV | -316.0 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
-| pulse_startup | at most 5 % | 0.45 % | sf | startup | met |
+| standby_current | at most 2 uA | 5.76 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 60.8 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| assist_floor | at least -350 mV | -316.5 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
+| pulse_startup | at most 5 % | 0.003 % | fs | startup, with the 16 local WP buffers on WP | met |
 | model_access | at most 15 % | 2.00 % at ss (0.70 to 2.00 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
 | bist_bench | 0 failures | 0 of 23 cases | | Icarus, controller around the model | met |
 | bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
@@ -54,7 +54,9 @@ Rows of our own:
 | clk_to_wlen | at most 15 ns | 13.02 ns at ss, 12.60 ns at sf, 0.75 V, 0 C | ctrl_timing |
 | trim_table | trim agrees with trim/codes.toml | agrees at every corner | trim |
 | cell_write1_cold, cell_write0_cold | 0 fails | 0 at tt, ss, sf, fs, 0 C | cell_write1, cell_write0 |
-| pulse_range_slow | at most 55 ns | 46.4 ns at ss (25.2 to 46.4 at ss, sf, fs) | dline_range |
+| assist_macro | 0 kicks lost | 0 of 64 at ss, sf and fs, 0.75 V, 0 C, at PW 1 and AS 1; the shallowest kick while a driver's buffered WP is high is -144.0, -136.8 and -137.6 mV, extracted column | macro_assist |
+| assist_macro_errors, assist_macro_reads | 0 bit errors, at least 64 bits compared | 0 of 64 at ss, sf and fs | macro_assist |
+| pulse_range_slow | at most 55 ns | 52.9 ns at ss (28.6 to 52.9 at ss, sf, fs), with the 16 local WP buffers on WP | dline_range |
 | boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
@@ -76,6 +78,14 @@ and 2 at sf fall later than read_recovery's PRE_N, which falls 66 ns after the r
 a read. read_recovery therefore does not cover the slowest ctrl samples, and no testbench yet
 runs the two blocks together under mismatch.
 
+macro_assist also prints the lowest WWLB while the delay line's own WP is above VDD/2:
+-23.0, -27.4 and -25.3 mV at ss, sf and fs. The kick lands after that WP has fallen: at ss
+it reaches -60 mV 12 to 16 ns after the CLK rise that ends the write, as the wordline is
+released, and WWLB stays near -144 mV for about another 50 ns, in which the written cell
+rises from 0.58 to 0.74 V and the write completes (a rerun of macro_assist's ss deck with its
+waveforms saved, on the circuits of commit b4a9d4d). After WP the kick passes seven stages,
+and doc/failures.md keeps this open.
+
 The drawn column also has its own configuration, signoff/column.toml (kind analog). It
 passes DRC in the kit's KLayout deck and Magic's full rules, LVS (151 devices, 23 ports) and
 its row column_read, wordline to SO on the extracted column with an ideal wordline edge, at
@@ -87,37 +97,38 @@ Planted faults:
 |---|---|---|
 | tests/faults/short_grounded_mim.patch | three of the eleven grounded MIM units on WWLB placed | assist_floor (-438.4 mV at fs, 0.85 V, 0 C) |
 | tests/faults/bitline_contacts_on_track.patch | the pass gate's bitline contacts drawn one track from the gate, which adds junction on the bitline | column_read (35.7 ns at fs) |
-| tests/faults/wordline_pullup_long.patch | the decoder's wordline pull-up drawn at L 0.25 um, as if it were a resting-off device kept long for leakage, which slows the wordline that the model takes its slope from | read_access (75.4 ns at ss, 0.75 V, 0 C) |
+| tests/faults/wordline_pullup_long.patch | the decoder's wordline pull-up drawn at L 0.25 um, as if it were a resting-off device kept long for leakage, which slows the wordline that the model takes its slope from | read_access (76.0 ns at ss, 0.75 V, 0 C) |
 | tests/faults/bist_m3_ascending.patch | the controller's third march element decoded as ascending | bist_bench (1 failure) |
 
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-ace3b26 (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-b4a9d4d (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
 |---|---|---|
 | column x16 | 0.85 uA | 0.75 uA |
 | rowdec | 0.42 uA | 0.15 uA |
-| wdrv x16 | 3.48 uA | 0.30 uA |
-| dline | 0.04 uA | 0.05 uA |
+| wdrv x16 | 3.32 uA | 0.30 uA |
+| dline | 0.06 uA | 0.05 uA |
 | ctrl | 1.12 uA | 0.25 uA |
-| total | 5.91 uA | 1.5 uA (limit 2 uA) |
+| total | 5.76 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
-| column x16 | 0.12 pC | 2.07 pC | 1.05 pC | 0.1, 1.4 pC |
-| rowdec | 0.54 pC | 0.56 pC | 0.55 pC | 0.45 pC |
-| wdrv x16 | 20.57 pC | 1.34 pC | 10.96 pC | 2.5, 0.6 pC |
-| dline | 0.28 pC | 0.28 pC | 0.28 pC | 0.1 pC |
-| ctrl | 4.68 pC | 3.83 pC | 4.18 pC | 0.45 pC |
-| total | 26.18 pC (65.5 uA) | 8.09 pC (20.2 uA) | 17.02 pC (42.5 uA) | 3.6, 3.0 pC |
+| column x16 | 0.11 pC | 2.07 pC | 1.05 pC | 0.1, 1.4 pC |
+| rowdec | 0.55 pC | 0.56 pC | 0.55 pC | 0.45 pC |
+| wdrv x16 | 18.80 pC | 1.16 pC | 9.98 pC | 2.5, 0.6 pC |
+| dline | 0.26 pC | 0.26 pC | 0.26 pC | 0.1 pC |
+| ctrl | 4.63 pC | 3.85 pC | 4.20 pC | 0.45 pC |
+| total | 24.34 pC (60.8 uA) | 7.90 pC (19.7 uA) | 16.05 pC (40.1 uA) | 3.6, 3.0 pC |
 
 Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
-per pair. The write drivers dominate both rows: each write-1 costs about 1.28 pC in the
-grounded MIM on WWLB and in the overlaps of its ground switch and pull-up, and about 90 um
-of short PMOS per driver rests off in standby. Three attempts on each row are recorded in
+per pair. The write drivers dominate both rows: each write-1 costs about 1.18 pC in the
+grounded MIM on WWLB and in the overlaps of its ground switch and pull-up, and about 86 um
+of short PMOS per driver rests off in standby. The delay line's 16 um output PMOS, which
+rests off, puts its standby 0.01 uA over its budget. Three attempts on each row are recorded in
 doc/failures.md, and both rows are listed in signoff/pending.
 
 ## Layout
@@ -156,20 +167,23 @@ Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB
 instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
 so that at most five simulations run at once.
 
-CI run ci-ace3b26 was made on a clean clone of commit ace3b26 with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` returned 0 and took 107.0 minutes and 523 core-minutes
-(29,715 s user and 1,693 s system CPU). That is within the 120 minutes after which a run does
-not land, and past the aim of 30 minutes and the budget of 60 minutes. From minute 29 to
-minute 51, three ngspice runs of the ctrl_mismatch sweep at sf ran beside it on the same
-machine, outside its CPU count, so its wall time is somewhat long. The peak memory, sampled
-from MemAvailable every 5 s, was 19.3 GiB (20.7 GB) in use at minute 22, while five
-whole-macro runs were running, of which 0.4 GiB was in use before the run: 0.7 GB over the
-20 GB budget. From the files' times, the eight whole-macro runs took 172 core-minutes,
-half_select 104, row_select 49 (88 in ci-98c0fab with the same testbench), read_recovery 16
-(57 at its former 0.5 ns step) and ctrl_mismatch's 12 runs 3. The rows gave the figures of
-ci-98c0fab except clk_to_wlen, the current rows and ctrl's standby and charge, which the new
-ctrl moves, and read_recovery's SO level, which its longer steps and its copy of the new
-input inverter move.
+CI run ci-b4a9d4d was made on a clean clone of commit b4a9d4d with an empty HOME on this
+8-core, 24 GB machine: `bash .ci/run` returned 0 and took 96.0 minutes and 471 core-minutes
+(26,675 s user and 1,572 s system CPU). That is within the 120 minutes after which a run does
+not land, and past the aim of 30 minutes and the budget of 60 minutes. The peak memory,
+sampled from MemAvailable every 5 s, was 20.3 GiB (21.8 GB) in use at minute 2.6, while five
+whole-macro runs were running, of which 0.5 GiB was in use before the run: 1.8 GB over the 20
+GB budget. From minute 2 to minute 9 single ngspice runs of ctrl_timing ran beside it on the
+same machine, one at a time, and part of that peak is theirs; ci-ace3b26 peaked at 19.3 GiB
+with the same five runs. From the files' times, the eleven whole-macro runs took 107
+core-minutes (macro_assist's three 34), half_select 132, write_trimmed 108, row_select 45,
+the model testbench 16, read_recovery 15, write_default 12 and ctrl_mismatch's 12 runs 3. The
+column write testbenches now run 2.4 us per sample, a write judged 1 us after it, at about
+3.5 s a sample. The rows gave the figures of ci-ace3b26 except those that the delay line and
+the write driver of this build move: the current rows and their blocks' shares,
+pulse_range_slow, pulse_startup and assist_floor (-316.5 against -316.0 mV), and the new rows
+of macro_assist. The planted wordline fault reads in 76.0 ns; the 75.4 ns that this README
+gave before is from an earlier run, since read_access holds neither block.
 
 In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
 asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
@@ -257,16 +271,17 @@ that step would go past the last code. `make trim` runs it through signoff at ev
 writes trim/codes.toml, which write_trimmed reads. The row trim_table reruns the search and
 must agree with the committed table. On this build it picks PW 1 and AS 1 at every corner.
 
-The depth of each AS code, the lowest WWLB in the assist testbench with a 50 ns pulse, on
-the extracted column storing all 1s and all 0s (`signoff sim ... assist --at as0=... --at
-as1=...` on commit 4761289):
+The depth of each AS code, the lowest WWLB in the assist testbench with an ideal 50 ns pulse
+on WP, on the extracted column storing all 1s and all 0s (`signoff sim ... assist --at
+as0=... --at as1=...` on commit b4a9d4d). With WP from the delay line, macro_assist's
+shallowest kicks at AS 1 are in the rows above:
 
 | AS | tt, 0.8 V, 27 C, ones | tt, zeros | fs, 0.75 V, 0 C, ones | fs, zeros |
 |---|---|---|---|---|
 | 0 | -123.6 mV | -94.0 mV | -113.1 mV | -66.9 mV |
-| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -98.9 mV |
-| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.4 mV |
-| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
+| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -99.0 mV |
+| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.5 mV |
+| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -177.1 mV |
 
 
 ## Model

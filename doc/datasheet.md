@@ -89,12 +89,16 @@ self-test (rtl/bist.sv) as the pass criterion, and then holds the chosen codes o
 | AS | WWLB depth, tt, 0.8 V, 27 C, column of 1s | column of 0s | fs, 0.75 V, 0 C, 1s | fs, 0s |
 |---|---|---|---|---|
 | 0 | -123.6 mV | -94.0 mV | -113.1 mV | -66.9 mV |
-| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -98.9 mV |
-| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.4 mV |
-| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -176.9 mV |
+| 1 | -180.3 mV | -136.7 mV | -168.5 mV | -99.0 mV |
+| 2 | -235.7 mV | -179.1 mV | -223.7 mV | -135.5 mV |
+| 3 | -291.6 mV | -220.5 mV | -278.2 mV | -177.1 mV |
 
-These depths come from the assist testbench on the extracted column (signoff sim on commit
-4761289).
+These depths come from the assist testbench on the extracted column, whose write driver takes
+an ideal 50 ns pulse on WP (signoff sim on commit b4a9d4d). In the whole macro at PW 1 and
+AS 1, with WP from the delay line and mixed data in the columns, the shallowest kick of 64 is
+-144.0, -136.8 and -137.6 mV at ss, sf and fs, 0.75 V, 0 C (macro_assist in CI run
+ci-b4a9d4d). There the kick lands after the delay line's WP has fallen, at ss 12 to 16 ns
+after the CLK rise that ends the write.
 
 ## Electrical characteristics
 
@@ -115,11 +119,11 @@ judge the self-test controller (README, section Self-test controller).
 | read_access | at most 60 ns | 41.54 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
 | write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
 | half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
-| standby_current | at most 2 uA | 5.905 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
-| active_current | at most 10 uA | 65.45 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| standby_current | at most 2 uA | 5.763 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 60.85 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
 | model_access | at most 15 % | 2 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
-| assist_floor | at least -350 mV | -316 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
-| pulse_startup | at most 5 % | 0.4496 % | sf, worst of 5 runs | schematic | met |
+| assist_floor | at least -350 mV | -316.5 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
+| pulse_startup | at most 5 % | 0.002793 % | fs, worst of 5 runs | schematic | met |
 | read_snm_mean_tt | at least 30 mV (mean of 200) | 215.8 mV | tt vdd=0.75 | schematic cell | met |
 | read_snm_sigma_tt | at most 86 mV (sigma of 200) | 7.782 mV | tt vdd=0.75 | schematic cell | met |
 | read_snm_mean_ss | at least 30 mV (mean of 200) | 212 mV | ss vdd=0.75 | schematic cell | met |
@@ -140,11 +144,14 @@ judge the self-test controller (README, section Self-test controller).
 | bist_setup_fast | at least 0 ns | 49.76 ns | tt | OpenROAD, sky130hd | met |
 | bist_hold_fast | at least 0 ns | 0.0988 ns | tt | OpenROAD, sky130hd | met |
 | cell_write1_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
+| assist_macro | at most 0 kicks | 0 kicks | ss temp=0 vdd=0.75, worst of 3 runs | extracted column, schematic periphery | met |
+| assist_macro_errors | at most 0 bits | 0 bits | ss temp=0 vdd=0.75, worst of 3 runs | extracted column, schematic periphery | met |
+| assist_macro_reads | at least 64 bits | 64 bits | ss temp=0 vdd=0.75, worst of 3 runs | extracted column, schematic periphery | met |
 | cell_write0_cold | at most 0 fails | 0 fails | tt temp=0 vdd=0.75, worst of 4 runs | schematic | met |
 | trim_table | at most 0 corners | 0 corners | tt temp=27 vdd=0.75, worst of 5 runs | extracted column, schematic write path | met |
 | read_mismatch | at most 55 ns, each of 200 samples | 57.46 ns | fs temp=0 vdd=0.75 sample 60, worst of 400 runs | extracted column, schematic decoder | unmet, pending |
 | standby_data | at most 0 bits | 0 bits | ff temp=70 vdd=0.85 | extracted column, schematic periphery | met |
-| pulse_range_slow | at most 55 ns | 46.41 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
+| pulse_range_slow | at most 55 ns | 52.92 ns | ss temp=0 vdd=0.75, worst of 3 runs | schematic | met |
 | pin_hold | at most 0 bits | 0 bits | tt, worst of 5 runs | schematic | met |
 | wake_cycle | at most 0 events | 0 events | tt, worst of 5 runs | schematic | met |
 | clk_to_wlen | at most 15 ns | 13.02 ns | ss temp=0 vdd=0.75, worst of 2 runs | schematic | met |
@@ -155,7 +162,7 @@ judge the self-test controller (README, section Self-test controller).
 | read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
 | ctrl_mismatch | at most 0 events, each of 4 samples | 0 events | ss temp=0 vdd=0.75 sample 1, worst of 12 runs | schematic | met |
 
-Figures from CI run ci-ace3b26 (clean clone of commit ace3b26).
+Figures from CI run ci-b4a9d4d, a clean clone of commit b4a9d4d.
 <!-- end of electrical table -->
 
 ## Curves
@@ -169,16 +176,17 @@ commit 91ea61b). At 0.65 V and 0 C, ss, sf and fs give no read within the testbe
 ![write shmoo](img/write_shmoo.png)
 
 Write of 1 then 0 into one cell of the extracted column over every PW and AS code at the cold
-corners, on the nominal die (`make datasheet`, same run). Every code writes at 0.75 V and none
-at 0.70 V. The number in each cell is the margin of the cell node at the end of the writes
-against VDD/2, which hardly moves with the codes, because on the nominal die the boosted
-wordline finishes the write at every code. The codes matter against mismatch, which
+corners, on the nominal die, with the 16 local WP buffers on WP (the write_shmoo sweep of
+`make datasheet` on commit b4a9d4d). Every code writes at 0.75 V and none at 0.70 V. The
+number in each cell is the cell node 1 us after each write against VDD/2, the lesser of the
+two writes: a write that passes has settled at its rail, and one that fails at the other. On
+the nominal die every code passes at 0.75 V; the codes matter against mismatch, which
 write_trimmed covers.
 
 ![current by block](img/power_blocks.png)
 
 Charge per write-and-read pair and standby current of each block, each from its own supply
-source in the power and standby testbenches of CI run ci-ace3b26.
+source in the power and standby testbenches of CI run ci-b4a9d4d.
 
 ![drawn column](../layout/column.png)
 
@@ -191,12 +199,12 @@ under the electrical table (extracted column, the rest schematic).
 
 | block | charge per write-and-read pair, 0xFFFF | 0x0000 | standby |
 |---|---|---|---|
-| column x16 | 0.12 pC | 2.07 pC | 0.85 uA |
-| rowdec | 0.54 pC | 0.56 pC | 0.42 uA |
-| wdrv x16 | 20.57 pC | 1.34 pC | 3.48 uA |
-| dline | 0.28 pC | 0.28 pC | 0.04 uA |
-| ctrl | 4.68 pC | 3.83 pC | 1.12 uA |
-| total | 26.18 pC (65.5 uA) | 8.09 pC (20.2 uA) | 5.91 uA |
+| column x16 | 0.11 pC | 2.07 pC | 0.85 uA |
+| rowdec | 0.55 pC | 0.56 pC | 0.42 uA |
+| wdrv x16 | 18.80 pC | 1.16 pC | 3.32 uA |
+| dline | 0.26 pC | 0.26 pC | 0.06 uA |
+| ctrl | 4.63 pC | 3.85 pC | 1.12 uA |
+| total | 24.34 pC (60.8 uA) | 7.90 pC (19.7 uA) | 5.76 uA |
 
 Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
 4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
@@ -216,14 +224,13 @@ only the column is drawn.
 Both current rows are missed, and they stay on the pending list with three recorded attempts
 each (doc/failures.md).
 
-- Standby current is 5.91 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
-  that rest off take 3.48 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA.
-- Average current is 65.5 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
-  costs about 1.28 pC in the write driver's grounded MIM on WWLB and in the overlap of its
-  ground switch and pull-up, so 16 of them take 20.6 pC of the 26.2 pC per write-and-read
-  pair. ctrl takes 4.7 pC.
+- Standby current is 5.76 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.32 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA.
+- Average current is 60.8 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+  costs about 1.18 pC in the write driver's grounded MIM on WWLB and in the overlap of its
+  ground switch and pull-up, so 16 of them take 18.8 pC of the 24.3 pC per write-and-read
+  pair. ctrl takes 4.6 pC.
 
 Below the specified supply the cold corners stop working within the 200 ns cycle. At 0.70 V
-and 0 C no PW and AS code writes at ss, sf or fs, because WLEN cuts the write pulse before it
-starts, and at 0.65 V and 0 C the wordline does not rise far enough to read within the access
-phase at ss, sf and fs.
+and 0 C no PW and AS code writes at ss, sf or fs (the write shmoo above), and at 0.65 V and
+0 C the wordline does not rise far enough to read within the access phase at ss, sf and fs.

@@ -232,6 +232,7 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - The datasheet sweeps (`make datasheet`) found no write that passes at ss, sf and fs, 0 C at 0.70 V (0 of 32 codes at each corner, against 32 of 32 at 0.75 V), and no read within the testbench's window at 0.65 V, 0 C at ss, sf and fs.
 - Cause: at 0.70 V, ss, 0 C the wordline reaches half the supply 50 ns after WLEN, and WP reaches only 0.47 V by the end of the write phase, so WLEN cuts the write pulse before it starts. At 0.65 V, fs, 0 C the wordline rises only to 0.12 V in the phase.
 - Not mended: the specification's supply range starts at 0.75 V, where every code writes at those corners. The datasheet gives the limit.
+- With the delay line that drives the 16 local WP buffers (commit b4a9d4d), the write shmoo still finds no passing code at 0.70 V at ss, sf or fs; the cause there was not traced again.
 
 ## The first model read too fast at ss and sf
 
@@ -248,5 +249,5 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - Seen in the whole macro at the trimmed codes (PW 1, AS 1) at 0.75 V, 0 C. At fs one mismatch sample left 16 of 208 cells written with 1 at about 0.58 V, and they fell back, with 15 wrong bits read back. On the nominal die at ss WP peaked at 0.57 V in the first write after a read or an idle cycle, which never switched the write drivers' local WP buffers, and in back-to-back writes WP did not rise at all. macro_assist on that build loses 64 of 64 kicks at ss and at sf (WWLB never below 0 V while a driver's buffered WP is high). write_trimmed with the real WP load and each write judged 1 us after it failed 6 of 200 samples at ss, 0 C.
 - Cause: dline's 8 um output PMOS drove the 16 local buffers, 8 um of gate each, about 270 fF; at ss, 0 C it carries about 0.8 uA/um, so WP took about 30 ns to reach 0.57 V and the ramp detector ended the pulse first. Between two writes the detector re-armed only from WSTART's fall, about 45 ns after the CLK rise, through a 1 um PMOS on SB, the precharge of the ramp and a 0.42 um PMOS on DNB, and DNB was still at 0.16 V at the next start. The column write testbenches put 40 fF on WP, ran one write from rest and judged the cell 107 ns after it, while a cell near its trip point was still resolving; dline_range and startup put 47 fF on WP.
 - Fix: the line's start gate also takes WLEN, so the detector re-arms from WLEN's fall, with its reset NMOS at 1 um and DNB's pull-up at 2 um. The output PMOS is 16 um, its NMOS 4 um, and the gate stack before it 4 um. Each write driver's buffer has 4 um of input gate and a 4 um second-stage PMOS, which rests off. The ground switch's first PMOS takes the write-1 select itself, two stages ahead, because at sf the first write's kick otherwise came after the local pulse (-29 against -90 mV in a column deck with the top level's phase timing). The testbenches now load WP with the 16 local buffers (bench/wp_load.spice, typed out from spice/wdrv.spice) and judge each write 1 us after it ends.
-- Now, on the nominal die: WP reaches 0.77 V at ss and sf, and macro_assist loses no kick at ss, sf or fs, the shallowest at -137 mV at sf and fs. write_trimmed passes 200 of 200 samples at ss, 0 C, with the written 1 at least 86 mV above VDD/2. The longest code lasts 52.9 ns at ss against 46.4 ns with the old load (at most 55 ns).
+- Now, on the nominal die: WP reaches 0.77 V at ss and sf, and macro_assist loses no kick at ss, sf or fs, the shallowest at -137 mV at sf and fs. In CI run ci-b4a9d4d write_trimmed and half_select pass 2000 of 2000 samples (every corner, 0 and 70 C), the written 1 at least 86 mV above VDD/2. The longest code lasts 52.9 ns at ss against 46.4 ns with the old load (at most 55 ns). Standby went from 5.91 to 5.76 uA and the 0xFFFF pair from 26.2 to 24.3 pC.
 - Still open: the kick lands late. In the whole macro at ss it reaches WWLB's floor 12 to 16 ns after the CLK rise that ends the write, as the wordline is released, and the write of 1 completes on it after the wordline has fallen. While the delay line's own WP is above VDD/2, WWLB goes no lower than -23 to -27 mV at ss, sf and fs. After WP the kick passes seven stages (the local buffer, the fire gate and four inverters), and the ground step runs in the access phase. Wider kick stages (the replica's, fire's and the plate gate's PMOS doubled) left that figure at -29 mV at sf in the column deck and would add to the standby current, so they were not kept.
