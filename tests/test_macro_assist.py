@@ -1,5 +1,6 @@
 """The kick count of the whole-macro assist testbench (gen_macro.kick_measures), run through
-ngspice on made-up waveforms with known answers, and macro_assist's handling of a failed run."""
+ngspice on made-up waveforms with known answers, and the check of a failed run that
+macro_assist and the column write testbench share (columnsim.checked)."""
 import os
 import pathlib
 import shutil
@@ -13,7 +14,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import columnsim  # noqa: E402
 import gen_macro  # noqa: E402
-import macro_assist  # noqa: E402
+
+DECK = pathlib.Path("kicks.sp")
 
 # One write of 0xFFFF, the third cycle: its access phase runs from 700 to 800 ns, and the
 # measures look until the next CLK fall at 900 ns.
@@ -64,15 +66,15 @@ def deck(columns, shared=(720, 760), drop=None):
 def simulate(text):
     folder = pathlib.Path(tempfile.mkdtemp())
     try:
-        (folder / "kicks.sp").write_text(text)
-        return subprocess.run(["ngspice", "-b", "kicks.sp"], cwd=folder, capture_output=True,
+        (folder / DECK).write_text(text)
+        return subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
                               text=True, timeout=120, env=dict(os.environ, HOME=str(folder)))
     finally:
         shutil.rmtree(folder)
 
 
 def figures(text):
-    output = macro_assist.checked(simulate(text), "kicks.sp")
+    output = columnsim.checked(simulate(text), DECK)
     return columnsim.parse_measures(output, ("kicks_lost", "kick_highest_mv", "shared_highest_mv"))
 
 
@@ -132,15 +134,15 @@ class Kicks(unittest.TestCase):
         result = simulate(deck([(dip(-0.12, 740, 780), LOCAL)] * 16, drop=5))
         self.assertIn("kicks_lost = 0", result.stdout)
         with self.assertRaises(columnsim.SimulationError):
-            macro_assist.checked(result, "kicks.sp")
+            columnsim.checked(result, DECK)
 
     def test_failed_ngspice_fails(self):
         result = subprocess.CompletedProcess(["ngspice"], 1, "kicks_lost = 0\n", "")
         with self.assertRaises(columnsim.SimulationError):
-            macro_assist.checked(result, "kicks.sp")
+            columnsim.checked(result, DECK)
         # bit_errors on standard output is a figure, not an error
         result = subprocess.CompletedProcess(["ngspice"], 0, "bit_errors = 0\n", "")
-        self.assertEqual(macro_assist.checked(result, "kicks.sp"), "bit_errors = 0\n")
+        self.assertEqual(columnsim.checked(result, DECK), "bit_errors = 0\n")
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(columnsim.SimulationError):

@@ -47,6 +47,26 @@ def extracted_names(body):
     return re.sub(r"\b(xcol\w*\.x\d+)\.", r"\1_", body)
 
 
+def checked(result, deck):
+    """The standard output of a finished ngspice run on deck. ngspice exits 0 after errors in
+    its control section (a missing vector leaves a measure undone and a count short), so any
+    error on standard error fails the run."""
+    if result.returncode != 0 or "error" in result.stderr.lower():
+        raise SimulationError(f"ngspice failed on {deck.name}: see {deck.stem}.log")
+    return result.stdout
+
+
+def run_deck(deck, timeout):
+    """Runs ngspice on deck in its folder with one thread, keeps DECK.log beside it and returns
+    the checked standard output."""
+    folder = deck.parent
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout)
+    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
+    return checked(result, deck)
+
+
 def simulate(pw, assist, tag):
     """Writes 1 then 0 into cell 0 at the codes and returns the measures."""
     if pw not in PW_CODES or assist not in AS_CODES:
@@ -61,10 +81,5 @@ def simulate(pw, assist, tag):
     deck.write_text(
         f"column write at PW {pw} and AS {assist}\n"
         f".include {header}\n.include {netlist}\n\n" + body + ".end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True, timeout=600)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise SimulationError(f"ngspice failed on {deck.name}: see {deck.stem}.log")
-    return parse_measures(result.stdout, ("q_one", "q_zero", "write_fails", "margin_mv", "wwlb_min_mv"))
+    output = run_deck(deck, 600)
+    return parse_measures(output, ("q_one", "q_zero", "write_fails", "margin_mv", "wwlb_min_mv"))

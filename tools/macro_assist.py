@@ -16,15 +16,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ("bit_errors", "bits_read", "kicks_lost", "kick_highest_mv", "shared_highest_mv")
 
 
-def checked(result, deck):
-    """The output of a finished ngspice run. ngspice exits 0 after errors in its control
-    section (a missing vector leaves a measure undone and the count short), so any error
-    on standard error fails the run."""
-    if result.returncode != 0 or "error" in result.stderr.lower():
-        raise columnsim.SimulationError(f"ngspice failed on {deck}: see macro_assist.log")
-    return result.stdout
-
-
 def main():
     try:
         corner = columnsim.environment("SIGNOFF_CORNER")
@@ -38,11 +29,7 @@ def main():
             rest = rest.replace(f".include spice/{name}.spice", f".include {ROOT}/spice/{name}.spice")
         deck = folder / "macro_assist.sp"
         deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=3000)
-        (folder / "macro_assist.log").write_text(result.stdout + result.stderr)
-        values = columnsim.parse_measures(checked(result, deck.name), FIGURES)
+        values = columnsim.parse_measures(columnsim.run_deck(deck, 3000), FIGURES)
     except (columnsim.SimulationError, subprocess.TimeoutExpired) as error:
         print(f"macro_assist: {error}", file=sys.stderr)
         return 1
