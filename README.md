@@ -185,6 +185,13 @@ pulse_range_slow, pulse_startup and assist_floor (-316.5 against -316.0 mV), and
 of macro_assist. The planted wordline fault reads in 76.0 ns; the 75.4 ns that this README
 gave before is from an earlier run, since read_access holds neither block.
 
+CI run ci-0c9f5da, a clean clone of commit 0c9f5da (one ngspice runner shared by the column
+write testbench and macro_assist) with an empty HOME, returned 0 in 101.5 minutes and 494
+core-minutes (28,070 s user and 1,593 s system CPU), with nothing else running on the
+machine. Its peak memory was 19.3 GiB (20.7 GB) in use at minute 5.6, with five whole-macro
+runs, 0.7 GB over the 20 GB budget, of which 0.5 GiB was in use before the run. It was 5.5
+minutes slower than ci-b4a9d4d. The same three pending rows failed with the same figures.
+
 In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
 asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
 core-minutes (3.9 and 3.7 s per sample), write_default 10 and read_mismatch 5. The eight
