@@ -4,9 +4,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/ram16x16.toml
 CORNERS := tt ss ff sf fs
 SIM := build/signoff/ram16x16.sim
-# A whole-macro run holds about 3.8 GiB, and eleven of them may start together.
-# Five at once hold about 19 GiB, at the edge of the 20 GB budget.
-JOBS ?= 5
+# A whole-macro run holds about 3.9 GB and waits for one of four slots
+# (tools/macroslot.py), so that eight simulations at once stay within 20 GB.
+JOBS ?= 8
 
 .PHONY: all generate layout pattern test unit signoff pending trim cell-writes ctrl-mismatch crossings datasheet clean
 

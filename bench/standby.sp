@@ -90,27 +90,46 @@ CQ15 Q15 0 20f
 .include spice/ram16x16.spice
 
 * POWER-UP CONTENTS
-.ic v(xram.xcol0.x0_q)=0 v(xram.xcol0.x0_qb)={vdd} v(xram.xcol1.x0_q)=0 v(xram.xcol1.x0_qb)={vdd} v(xram.xcol2.x0_q)=0 v(xram.xcol2.x0_qb)={vdd} v(xram.xcol3.x0_q)=0 v(xram.xcol3.x0_qb)={vdd} v(xram.xcol4.x0_q)={vdd} v(xram.xcol4.x0_qb)=0 v(xram.xcol5.x0_q)={vdd} v(xram.xcol5.x0_qb)=0 v(xram.xcol6.x0_q)={vdd} v(xram.xcol6.x0_qb)=0 v(xram.xcol7.x0_q)={vdd} v(xram.xcol7.x0_qb)=0 v(xram.xcol8.x0_q)=0 v(xram.xcol8.x0_qb)={vdd} v(xram.xcol9.x0_q)=0 v(xram.xcol9.x0_qb)={vdd} v(xram.xcol10.x0_q)=0 v(xram.xcol10.x0_qb)={vdd} v(xram.xcol11.x0_q)=0 v(xram.xcol11.x0_qb)={vdd} v(xram.xcol12.x0_q)={vdd} v(xram.xcol12.x0_qb)=0 v(xram.xcol13.x0_q)={vdd} v(xram.xcol13.x0_qb)=0 v(xram.xcol14.x0_q)={vdd} v(xram.xcol14.x0_qb)=0 v(xram.xcol15.x0_q)={vdd} v(xram.xcol15.x0_qb)=0
-.ic v(xram.xcol0.x1_q)={vdd} v(xram.xcol0.x1_qb)=0 v(xram.xcol1.x1_q)={vdd} v(xram.xcol1.x1_qb)=0 v(xram.xcol2.x1_q)={vdd} v(xram.xcol2.x1_qb)=0 v(xram.xcol3.x1_q)={vdd} v(xram.xcol3.x1_qb)=0 v(xram.xcol4.x1_q)=0 v(xram.xcol4.x1_qb)={vdd} v(xram.xcol5.x1_q)=0 v(xram.xcol5.x1_qb)={vdd} v(xram.xcol6.x1_q)=0 v(xram.xcol6.x1_qb)={vdd} v(xram.xcol7.x1_q)=0 v(xram.xcol7.x1_qb)={vdd} v(xram.xcol8.x1_q)={vdd} v(xram.xcol8.x1_qb)=0 v(xram.xcol9.x1_q)={vdd} v(xram.xcol9.x1_qb)=0 v(xram.xcol10.x1_q)={vdd} v(xram.xcol10.x1_qb)=0 v(xram.xcol11.x1_q)={vdd} v(xram.xcol11.x1_qb)=0 v(xram.xcol12.x1_q)=0 v(xram.xcol12.x1_qb)={vdd} v(xram.xcol13.x1_q)=0 v(xram.xcol13.x1_qb)={vdd} v(xram.xcol14.x1_q)=0 v(xram.xcol14.x1_qb)={vdd} v(xram.xcol15.x1_q)=0 v(xram.xcol15.x1_qb)={vdd}
-.ic v(xram.xcol0.x2_q)=0 v(xram.xcol0.x2_qb)={vdd} v(xram.xcol1.x2_q)=0 v(xram.xcol1.x2_qb)={vdd} v(xram.xcol2.x2_q)=0 v(xram.xcol2.x2_qb)={vdd} v(xram.xcol3.x2_q)=0 v(xram.xcol3.x2_qb)={vdd} v(xram.xcol4.x2_q)={vdd} v(xram.xcol4.x2_qb)=0 v(xram.xcol5.x2_q)={vdd} v(xram.xcol5.x2_qb)=0 v(xram.xcol6.x2_q)={vdd} v(xram.xcol6.x2_qb)=0 v(xram.xcol7.x2_q)={vdd} v(xram.xcol7.x2_qb)=0 v(xram.xcol8.x2_q)=0 v(xram.xcol8.x2_qb)={vdd} v(xram.xcol9.x2_q)=0 v(xram.xcol9.x2_qb)={vdd} v(xram.xcol10.x2_q)=0 v(xram.xcol10.x2_qb)={vdd} v(xram.xcol11.x2_q)=0 v(xram.xcol11.x2_qb)={vdd} v(xram.xcol12.x2_q)={vdd} v(xram.xcol12.x2_qb)=0 v(xram.xcol13.x2_q)={vdd} v(xram.xcol13.x2_qb)=0 v(xram.xcol14.x2_q)={vdd} v(xram.xcol14.x2_qb)=0 v(xram.xcol15.x2_q)={vdd} v(xram.xcol15.x2_qb)=0
-.ic v(xram.xcol0.x3_q)={vdd} v(xram.xcol0.x3_qb)=0 v(xram.xcol1.x3_q)={vdd} v(xram.xcol1.x3_qb)=0 v(xram.xcol2.x3_q)={vdd} v(xram.xcol2.x3_qb)=0 v(xram.xcol3.x3_q)={vdd} v(xram.xcol3.x3_qb)=0 v(xram.xcol4.x3_q)=0 v(xram.xcol4.x3_qb)={vdd} v(xram.xcol5.x3_q)=0 v(xram.xcol5.x3_qb)={vdd} v(xram.xcol6.x3_q)=0 v(xram.xcol6.x3_qb)={vdd} v(xram.xcol7.x3_q)=0 v(xram.xcol7.x3_qb)={vdd} v(xram.xcol8.x3_q)={vdd} v(xram.xcol8.x3_qb)=0 v(xram.xcol9.x3_q)={vdd} v(xram.xcol9.x3_qb)=0 v(xram.xcol10.x3_q)={vdd} v(xram.xcol10.x3_qb)=0 v(xram.xcol11.x3_q)={vdd} v(xram.xcol11.x3_qb)=0 v(xram.xcol12.x3_q)=0 v(xram.xcol12.x3_qb)={vdd} v(xram.xcol13.x3_q)=0 v(xram.xcol13.x3_qb)={vdd} v(xram.xcol14.x3_q)=0 v(xram.xcol14.x3_qb)={vdd} v(xram.xcol15.x3_q)=0 v(xram.xcol15.x3_qb)={vdd}
-.ic v(xram.xcol0.x4_q)=0 v(xram.xcol0.x4_qb)={vdd} v(xram.xcol1.x4_q)=0 v(xram.xcol1.x4_qb)={vdd} v(xram.xcol2.x4_q)=0 v(xram.xcol2.x4_qb)={vdd} v(xram.xcol3.x4_q)=0 v(xram.xcol3.x4_qb)={vdd} v(xram.xcol4.x4_q)={vdd} v(xram.xcol4.x4_qb)=0 v(xram.xcol5.x4_q)={vdd} v(xram.xcol5.x4_qb)=0 v(xram.xcol6.x4_q)={vdd} v(xram.xcol6.x4_qb)=0 v(xram.xcol7.x4_q)={vdd} v(xram.xcol7.x4_qb)=0 v(xram.xcol8.x4_q)=0 v(xram.xcol8.x4_qb)={vdd} v(xram.xcol9.x4_q)=0 v(xram.xcol9.x4_qb)={vdd} v(xram.xcol10.x4_q)=0 v(xram.xcol10.x4_qb)={vdd} v(xram.xcol11.x4_q)=0 v(xram.xcol11.x4_qb)={vdd} v(xram.xcol12.x4_q)={vdd} v(xram.xcol12.x4_qb)=0 v(xram.xcol13.x4_q)={vdd} v(xram.xcol13.x4_qb)=0 v(xram.xcol14.x4_q)={vdd} v(xram.xcol14.x4_qb)=0 v(xram.xcol15.x4_q)={vdd} v(xram.xcol15.x4_qb)=0
-.ic v(xram.xcol0.x5_q)={vdd} v(xram.xcol0.x5_qb)=0 v(xram.xcol1.x5_q)={vdd} v(xram.xcol1.x5_qb)=0 v(xram.xcol2.x5_q)={vdd} v(xram.xcol2.x5_qb)=0 v(xram.xcol3.x5_q)={vdd} v(xram.xcol3.x5_qb)=0 v(xram.xcol4.x5_q)=0 v(xram.xcol4.x5_qb)={vdd} v(xram.xcol5.x5_q)=0 v(xram.xcol5.x5_qb)={vdd} v(xram.xcol6.x5_q)=0 v(xram.xcol6.x5_qb)={vdd} v(xram.xcol7.x5_q)=0 v(xram.xcol7.x5_qb)={vdd} v(xram.xcol8.x5_q)={vdd} v(xram.xcol8.x5_qb)=0 v(xram.xcol9.x5_q)={vdd} v(xram.xcol9.x5_qb)=0 v(xram.xcol10.x5_q)={vdd} v(xram.xcol10.x5_qb)=0 v(xram.xcol11.x5_q)={vdd} v(xram.xcol11.x5_qb)=0 v(xram.xcol12.x5_q)=0 v(xram.xcol12.x5_qb)={vdd} v(xram.xcol13.x5_q)=0 v(xram.xcol13.x5_qb)={vdd} v(xram.xcol14.x5_q)=0 v(xram.xcol14.x5_qb)={vdd} v(xram.xcol15.x5_q)=0 v(xram.xcol15.x5_qb)={vdd}
-.ic v(xram.xcol0.x6_q)=0 v(xram.xcol0.x6_qb)={vdd} v(xram.xcol1.x6_q)=0 v(xram.xcol1.x6_qb)={vdd} v(xram.xcol2.x6_q)=0 v(xram.xcol2.x6_qb)={vdd} v(xram.xcol3.x6_q)=0 v(xram.xcol3.x6_qb)={vdd} v(xram.xcol4.x6_q)={vdd} v(xram.xcol4.x6_qb)=0 v(xram.xcol5.x6_q)={vdd} v(xram.xcol5.x6_qb)=0 v(xram.xcol6.x6_q)={vdd} v(xram.xcol6.x6_qb)=0 v(xram.xcol7.x6_q)={vdd} v(xram.xcol7.x6_qb)=0 v(xram.xcol8.x6_q)=0 v(xram.xcol8.x6_qb)={vdd} v(xram.xcol9.x6_q)=0 v(xram.xcol9.x6_qb)={vdd} v(xram.xcol10.x6_q)=0 v(xram.xcol10.x6_qb)={vdd} v(xram.xcol11.x6_q)=0 v(xram.xcol11.x6_qb)={vdd} v(xram.xcol12.x6_q)={vdd} v(xram.xcol12.x6_qb)=0 v(xram.xcol13.x6_q)={vdd} v(xram.xcol13.x6_qb)=0 v(xram.xcol14.x6_q)={vdd} v(xram.xcol14.x6_qb)=0 v(xram.xcol15.x6_q)={vdd} v(xram.xcol15.x6_qb)=0
-.ic v(xram.xcol0.x7_q)={vdd} v(xram.xcol0.x7_qb)=0 v(xram.xcol1.x7_q)={vdd} v(xram.xcol1.x7_qb)=0 v(xram.xcol2.x7_q)={vdd} v(xram.xcol2.x7_qb)=0 v(xram.xcol3.x7_q)={vdd} v(xram.xcol3.x7_qb)=0 v(xram.xcol4.x7_q)=0 v(xram.xcol4.x7_qb)={vdd} v(xram.xcol5.x7_q)=0 v(xram.xcol5.x7_qb)={vdd} v(xram.xcol6.x7_q)=0 v(xram.xcol6.x7_qb)={vdd} v(xram.xcol7.x7_q)=0 v(xram.xcol7.x7_qb)={vdd} v(xram.xcol8.x7_q)={vdd} v(xram.xcol8.x7_qb)=0 v(xram.xcol9.x7_q)={vdd} v(xram.xcol9.x7_qb)=0 v(xram.xcol10.x7_q)={vdd} v(xram.xcol10.x7_qb)=0 v(xram.xcol11.x7_q)={vdd} v(xram.xcol11.x7_qb)=0 v(xram.xcol12.x7_q)=0 v(xram.xcol12.x7_qb)={vdd} v(xram.xcol13.x7_q)=0 v(xram.xcol13.x7_qb)={vdd} v(xram.xcol14.x7_q)=0 v(xram.xcol14.x7_qb)={vdd} v(xram.xcol15.x7_q)=0 v(xram.xcol15.x7_qb)={vdd}
-.ic v(xram.xcol0.x8_q)=0 v(xram.xcol0.x8_qb)={vdd} v(xram.xcol1.x8_q)=0 v(xram.xcol1.x8_qb)={vdd} v(xram.xcol2.x8_q)=0 v(xram.xcol2.x8_qb)={vdd} v(xram.xcol3.x8_q)=0 v(xram.xcol3.x8_qb)={vdd} v(xram.xcol4.x8_q)={vdd} v(xram.xcol4.x8_qb)=0 v(xram.xcol5.x8_q)={vdd} v(xram.xcol5.x8_qb)=0 v(xram.xcol6.x8_q)={vdd} v(xram.xcol6.x8_qb)=0 v(xram.xcol7.x8_q)={vdd} v(xram.xcol7.x8_qb)=0 v(xram.xcol8.x8_q)=0 v(xram.xcol8.x8_qb)={vdd} v(xram.xcol9.x8_q)=0 v(xram.xcol9.x8_qb)={vdd} v(xram.xcol10.x8_q)=0 v(xram.xcol10.x8_qb)={vdd} v(xram.xcol11.x8_q)=0 v(xram.xcol11.x8_qb)={vdd} v(xram.xcol12.x8_q)={vdd} v(xram.xcol12.x8_qb)=0 v(xram.xcol13.x8_q)={vdd} v(xram.xcol13.x8_qb)=0 v(xram.xcol14.x8_q)={vdd} v(xram.xcol14.x8_qb)=0 v(xram.xcol15.x8_q)={vdd} v(xram.xcol15.x8_qb)=0
-.ic v(xram.xcol0.x9_q)={vdd} v(xram.xcol0.x9_qb)=0 v(xram.xcol1.x9_q)={vdd} v(xram.xcol1.x9_qb)=0 v(xram.xcol2.x9_q)={vdd} v(xram.xcol2.x9_qb)=0 v(xram.xcol3.x9_q)={vdd} v(xram.xcol3.x9_qb)=0 v(xram.xcol4.x9_q)=0 v(xram.xcol4.x9_qb)={vdd} v(xram.xcol5.x9_q)=0 v(xram.xcol5.x9_qb)={vdd} v(xram.xcol6.x9_q)=0 v(xram.xcol6.x9_qb)={vdd} v(xram.xcol7.x9_q)=0 v(xram.xcol7.x9_qb)={vdd} v(xram.xcol8.x9_q)={vdd} v(xram.xcol8.x9_qb)=0 v(xram.xcol9.x9_q)={vdd} v(xram.xcol9.x9_qb)=0 v(xram.xcol10.x9_q)={vdd} v(xram.xcol10.x9_qb)=0 v(xram.xcol11.x9_q)={vdd} v(xram.xcol11.x9_qb)=0 v(xram.xcol12.x9_q)=0 v(xram.xcol12.x9_qb)={vdd} v(xram.xcol13.x9_q)=0 v(xram.xcol13.x9_qb)={vdd} v(xram.xcol14.x9_q)=0 v(xram.xcol14.x9_qb)={vdd} v(xram.xcol15.x9_q)=0 v(xram.xcol15.x9_qb)={vdd}
-.ic v(xram.xcol0.x10_q)=0 v(xram.xcol0.x10_qb)={vdd} v(xram.xcol1.x10_q)=0 v(xram.xcol1.x10_qb)={vdd} v(xram.xcol2.x10_q)=0 v(xram.xcol2.x10_qb)={vdd} v(xram.xcol3.x10_q)=0 v(xram.xcol3.x10_qb)={vdd} v(xram.xcol4.x10_q)={vdd} v(xram.xcol4.x10_qb)=0 v(xram.xcol5.x10_q)={vdd} v(xram.xcol5.x10_qb)=0 v(xram.xcol6.x10_q)={vdd} v(xram.xcol6.x10_qb)=0 v(xram.xcol7.x10_q)={vdd} v(xram.xcol7.x10_qb)=0 v(xram.xcol8.x10_q)=0 v(xram.xcol8.x10_qb)={vdd} v(xram.xcol9.x10_q)=0 v(xram.xcol9.x10_qb)={vdd} v(xram.xcol10.x10_q)=0 v(xram.xcol10.x10_qb)={vdd} v(xram.xcol11.x10_q)=0 v(xram.xcol11.x10_qb)={vdd} v(xram.xcol12.x10_q)={vdd} v(xram.xcol12.x10_qb)=0 v(xram.xcol13.x10_q)={vdd} v(xram.xcol13.x10_qb)=0 v(xram.xcol14.x10_q)={vdd} v(xram.xcol14.x10_qb)=0 v(xram.xcol15.x10_q)={vdd} v(xram.xcol15.x10_qb)=0
-.ic v(xram.xcol0.x11_q)={vdd} v(xram.xcol0.x11_qb)=0 v(xram.xcol1.x11_q)={vdd} v(xram.xcol1.x11_qb)=0 v(xram.xcol2.x11_q)={vdd} v(xram.xcol2.x11_qb)=0 v(xram.xcol3.x11_q)={vdd} v(xram.xcol3.x11_qb)=0 v(xram.xcol4.x11_q)=0 v(xram.xcol4.x11_qb)={vdd} v(xram.xcol5.x11_q)=0 v(xram.xcol5.x11_qb)={vdd} v(xram.xcol6.x11_q)=0 v(xram.xcol6.x11_qb)={vdd} v(xram.xcol7.x11_q)=0 v(xram.xcol7.x11_qb)={vdd} v(xram.xcol8.x11_q)={vdd} v(xram.xcol8.x11_qb)=0 v(xram.xcol9.x11_q)={vdd} v(xram.xcol9.x11_qb)=0 v(xram.xcol10.x11_q)={vdd} v(xram.xcol10.x11_qb)=0 v(xram.xcol11.x11_q)={vdd} v(xram.xcol11.x11_qb)=0 v(xram.xcol12.x11_q)=0 v(xram.xcol12.x11_qb)={vdd} v(xram.xcol13.x11_q)=0 v(xram.xcol13.x11_qb)={vdd} v(xram.xcol14.x11_q)=0 v(xram.xcol14.x11_qb)={vdd} v(xram.xcol15.x11_q)=0 v(xram.xcol15.x11_qb)={vdd}
-.ic v(xram.xcol0.x12_q)=0 v(xram.xcol0.x12_qb)={vdd} v(xram.xcol1.x12_q)=0 v(xram.xcol1.x12_qb)={vdd} v(xram.xcol2.x12_q)=0 v(xram.xcol2.x12_qb)={vdd} v(xram.xcol3.x12_q)=0 v(xram.xcol3.x12_qb)={vdd} v(xram.xcol4.x12_q)={vdd} v(xram.xcol4.x12_qb)=0 v(xram.xcol5.x12_q)={vdd} v(xram.xcol5.x12_qb)=0 v(xram.xcol6.x12_q)={vdd} v(xram.xcol6.x12_qb)=0 v(xram.xcol7.x12_q)={vdd} v(xram.xcol7.x12_qb)=0 v(xram.xcol8.x12_q)=0 v(xram.xcol8.x12_qb)={vdd} v(xram.xcol9.x12_q)=0 v(xram.xcol9.x12_qb)={vdd} v(xram.xcol10.x12_q)=0 v(xram.xcol10.x12_qb)={vdd} v(xram.xcol11.x12_q)=0 v(xram.xcol11.x12_qb)={vdd} v(xram.xcol12.x12_q)={vdd} v(xram.xcol12.x12_qb)=0 v(xram.xcol13.x12_q)={vdd} v(xram.xcol13.x12_qb)=0 v(xram.xcol14.x12_q)={vdd} v(xram.xcol14.x12_qb)=0 v(xram.xcol15.x12_q)={vdd} v(xram.xcol15.x12_qb)=0
-.ic v(xram.xcol0.x13_q)={vdd} v(xram.xcol0.x13_qb)=0 v(xram.xcol1.x13_q)={vdd} v(xram.xcol1.x13_qb)=0 v(xram.xcol2.x13_q)={vdd} v(xram.xcol2.x13_qb)=0 v(xram.xcol3.x13_q)={vdd} v(xram.xcol3.x13_qb)=0 v(xram.xcol4.x13_q)=0 v(xram.xcol4.x13_qb)={vdd} v(xram.xcol5.x13_q)=0 v(xram.xcol5.x13_qb)={vdd} v(xram.xcol6.x13_q)=0 v(xram.xcol6.x13_qb)={vdd} v(xram.xcol7.x13_q)=0 v(xram.xcol7.x13_qb)={vdd} v(xram.xcol8.x13_q)={vdd} v(xram.xcol8.x13_qb)=0 v(xram.xcol9.x13_q)={vdd} v(xram.xcol9.x13_qb)=0 v(xram.xcol10.x13_q)={vdd} v(xram.xcol10.x13_qb)=0 v(xram.xcol11.x13_q)={vdd} v(xram.xcol11.x13_qb)=0 v(xram.xcol12.x13_q)=0 v(xram.xcol12.x13_qb)={vdd} v(xram.xcol13.x13_q)=0 v(xram.xcol13.x13_qb)={vdd} v(xram.xcol14.x13_q)=0 v(xram.xcol14.x13_qb)={vdd} v(xram.xcol15.x13_q)=0 v(xram.xcol15.x13_qb)={vdd}
-.ic v(xram.xcol0.x14_q)=0 v(xram.xcol0.x14_qb)={vdd} v(xram.xcol1.x14_q)=0 v(xram.xcol1.x14_qb)={vdd} v(xram.xcol2.x14_q)=0 v(xram.xcol2.x14_qb)={vdd} v(xram.xcol3.x14_q)=0 v(xram.xcol3.x14_qb)={vdd} v(xram.xcol4.x14_q)={vdd} v(xram.xcol4.x14_qb)=0 v(xram.xcol5.x14_q)={vdd} v(xram.xcol5.x14_qb)=0 v(xram.xcol6.x14_q)={vdd} v(xram.xcol6.x14_qb)=0 v(xram.xcol7.x14_q)={vdd} v(xram.xcol7.x14_qb)=0 v(xram.xcol8.x14_q)=0 v(xram.xcol8.x14_qb)={vdd} v(xram.xcol9.x14_q)=0 v(xram.xcol9.x14_qb)={vdd} v(xram.xcol10.x14_q)=0 v(xram.xcol10.x14_qb)={vdd} v(xram.xcol11.x14_q)=0 v(xram.xcol11.x14_qb)={vdd} v(xram.xcol12.x14_q)={vdd} v(xram.xcol12.x14_qb)=0 v(xram.xcol13.x14_q)={vdd} v(xram.xcol13.x14_qb)=0 v(xram.xcol14.x14_q)={vdd} v(xram.xcol14.x14_qb)=0 v(xram.xcol15.x14_q)={vdd} v(xram.xcol15.x14_qb)=0
-.ic v(xram.xcol0.x15_q)={vdd} v(xram.xcol0.x15_qb)=0 v(xram.xcol1.x15_q)={vdd} v(xram.xcol1.x15_qb)=0 v(xram.xcol2.x15_q)={vdd} v(xram.xcol2.x15_qb)=0 v(xram.xcol3.x15_q)={vdd} v(xram.xcol3.x15_qb)=0 v(xram.xcol4.x15_q)=0 v(xram.xcol4.x15_qb)={vdd} v(xram.xcol5.x15_q)=0 v(xram.xcol5.x15_qb)={vdd} v(xram.xcol6.x15_q)=0 v(xram.xcol6.x15_qb)={vdd} v(xram.xcol7.x15_q)=0 v(xram.xcol7.x15_qb)={vdd} v(xram.xcol8.x15_q)={vdd} v(xram.xcol8.x15_qb)=0 v(xram.xcol9.x15_q)={vdd} v(xram.xcol9.x15_qb)=0 v(xram.xcol10.x15_q)={vdd} v(xram.xcol10.x15_qb)=0 v(xram.xcol11.x15_q)={vdd} v(xram.xcol11.x15_qb)=0 v(xram.xcol12.x15_q)=0 v(xram.xcol12.x15_qb)={vdd} v(xram.xcol13.x15_q)=0 v(xram.xcol13.x15_qb)={vdd} v(xram.xcol14.x15_q)=0 v(xram.xcol14.x15_qb)={vdd} v(xram.xcol15.x15_q)=0 v(xram.xcol15.x15_qb)={vdd}
+.ic v(xram.xcol0.x0_q)=0 v(xram.xcol1.x0_q)=0 v(xram.xcol2.x0_q)=0 v(xram.xcol3.x0_q)=0 v(xram.xcol4.x0_q)={vdd} v(xram.xcol5.x0_q)={vdd} v(xram.xcol6.x0_q)={vdd} v(xram.xcol7.x0_q)={vdd} v(xram.xcol8.x0_q)=0 v(xram.xcol9.x0_q)=0 v(xram.xcol10.x0_q)=0 v(xram.xcol11.x0_q)=0 v(xram.xcol12.x0_q)={vdd} v(xram.xcol13.x0_q)={vdd} v(xram.xcol14.x0_q)={vdd} v(xram.xcol15.x0_q)={vdd}
+.ic v(xram.xcol0.x1_q)={vdd} v(xram.xcol1.x1_q)={vdd} v(xram.xcol2.x1_q)={vdd} v(xram.xcol3.x1_q)={vdd} v(xram.xcol4.x1_q)=0 v(xram.xcol5.x1_q)=0 v(xram.xcol6.x1_q)=0 v(xram.xcol7.x1_q)=0 v(xram.xcol8.x1_q)={vdd} v(xram.xcol9.x1_q)={vdd} v(xram.xcol10.x1_q)={vdd} v(xram.xcol11.x1_q)={vdd} v(xram.xcol12.x1_q)=0 v(xram.xcol13.x1_q)=0 v(xram.xcol14.x1_q)=0 v(xram.xcol15.x1_q)=0
+.ic v(xram.xcol0.x2_q)=0 v(xram.xcol1.x2_q)=0 v(xram.xcol2.x2_q)=0 v(xram.xcol3.x2_q)=0 v(xram.xcol4.x2_q)={vdd} v(xram.xcol5.x2_q)={vdd} v(xram.xcol6.x2_q)={vdd} v(xram.xcol7.x2_q)={vdd} v(xram.xcol8.x2_q)=0 v(xram.xcol9.x2_q)=0 v(xram.xcol10.x2_q)=0 v(xram.xcol11.x2_q)=0 v(xram.xcol12.x2_q)={vdd} v(xram.xcol13.x2_q)={vdd} v(xram.xcol14.x2_q)={vdd} v(xram.xcol15.x2_q)={vdd}
+.ic v(xram.xcol0.x3_q)={vdd} v(xram.xcol1.x3_q)={vdd} v(xram.xcol2.x3_q)={vdd} v(xram.xcol3.x3_q)={vdd} v(xram.xcol4.x3_q)=0 v(xram.xcol5.x3_q)=0 v(xram.xcol6.x3_q)=0 v(xram.xcol7.x3_q)=0 v(xram.xcol8.x3_q)={vdd} v(xram.xcol9.x3_q)={vdd} v(xram.xcol10.x3_q)={vdd} v(xram.xcol11.x3_q)={vdd} v(xram.xcol12.x3_q)=0 v(xram.xcol13.x3_q)=0 v(xram.xcol14.x3_q)=0 v(xram.xcol15.x3_q)=0
+.ic v(xram.xcol0.x4_q)=0 v(xram.xcol1.x4_q)=0 v(xram.xcol2.x4_q)=0 v(xram.xcol3.x4_q)=0 v(xram.xcol4.x4_q)={vdd} v(xram.xcol5.x4_q)={vdd} v(xram.xcol6.x4_q)={vdd} v(xram.xcol7.x4_q)={vdd} v(xram.xcol8.x4_q)=0 v(xram.xcol9.x4_q)=0 v(xram.xcol10.x4_q)=0 v(xram.xcol11.x4_q)=0 v(xram.xcol12.x4_q)={vdd} v(xram.xcol13.x4_q)={vdd} v(xram.xcol14.x4_q)={vdd} v(xram.xcol15.x4_q)={vdd}
+.ic v(xram.xcol0.x5_q)={vdd} v(xram.xcol1.x5_q)={vdd} v(xram.xcol2.x5_q)={vdd} v(xram.xcol3.x5_q)={vdd} v(xram.xcol4.x5_q)=0 v(xram.xcol5.x5_q)=0 v(xram.xcol6.x5_q)=0 v(xram.xcol7.x5_q)=0 v(xram.xcol8.x5_q)={vdd} v(xram.xcol9.x5_q)={vdd} v(xram.xcol10.x5_q)={vdd} v(xram.xcol11.x5_q)={vdd} v(xram.xcol12.x5_q)=0 v(xram.xcol13.x5_q)=0 v(xram.xcol14.x5_q)=0 v(xram.xcol15.x5_q)=0
+.ic v(xram.xcol0.x6_q)=0 v(xram.xcol1.x6_q)=0 v(xram.xcol2.x6_q)=0 v(xram.xcol3.x6_q)=0 v(xram.xcol4.x6_q)={vdd} v(xram.xcol5.x6_q)={vdd} v(xram.xcol6.x6_q)={vdd} v(xram.xcol7.x6_q)={vdd} v(xram.xcol8.x6_q)=0 v(xram.xcol9.x6_q)=0 v(xram.xcol10.x6_q)=0 v(xram.xcol11.x6_q)=0 v(xram.xcol12.x6_q)={vdd} v(xram.xcol13.x6_q)={vdd} v(xram.xcol14.x6_q)={vdd} v(xram.xcol15.x6_q)={vdd}
+.ic v(xram.xcol0.x7_q)={vdd} v(xram.xcol1.x7_q)={vdd} v(xram.xcol2.x7_q)={vdd} v(xram.xcol3.x7_q)={vdd} v(xram.xcol4.x7_q)=0 v(xram.xcol5.x7_q)=0 v(xram.xcol6.x7_q)=0 v(xram.xcol7.x7_q)=0 v(xram.xcol8.x7_q)={vdd} v(xram.xcol9.x7_q)={vdd} v(xram.xcol10.x7_q)={vdd} v(xram.xcol11.x7_q)={vdd} v(xram.xcol12.x7_q)=0 v(xram.xcol13.x7_q)=0 v(xram.xcol14.x7_q)=0 v(xram.xcol15.x7_q)=0
+.ic v(xram.xcol0.x8_q)=0 v(xram.xcol1.x8_q)=0 v(xram.xcol2.x8_q)=0 v(xram.xcol3.x8_q)=0 v(xram.xcol4.x8_q)={vdd} v(xram.xcol5.x8_q)={vdd} v(xram.xcol6.x8_q)={vdd} v(xram.xcol7.x8_q)={vdd} v(xram.xcol8.x8_q)=0 v(xram.xcol9.x8_q)=0 v(xram.xcol10.x8_q)=0 v(xram.xcol11.x8_q)=0 v(xram.xcol12.x8_q)={vdd} v(xram.xcol13.x8_q)={vdd} v(xram.xcol14.x8_q)={vdd} v(xram.xcol15.x8_q)={vdd}
+.ic v(xram.xcol0.x9_q)={vdd} v(xram.xcol1.x9_q)={vdd} v(xram.xcol2.x9_q)={vdd} v(xram.xcol3.x9_q)={vdd} v(xram.xcol4.x9_q)=0 v(xram.xcol5.x9_q)=0 v(xram.xcol6.x9_q)=0 v(xram.xcol7.x9_q)=0 v(xram.xcol8.x9_q)={vdd} v(xram.xcol9.x9_q)={vdd} v(xram.xcol10.x9_q)={vdd} v(xram.xcol11.x9_q)={vdd} v(xram.xcol12.x9_q)=0 v(xram.xcol13.x9_q)=0 v(xram.xcol14.x9_q)=0 v(xram.xcol15.x9_q)=0
+.ic v(xram.xcol0.x10_q)=0 v(xram.xcol1.x10_q)=0 v(xram.xcol2.x10_q)=0 v(xram.xcol3.x10_q)=0 v(xram.xcol4.x10_q)={vdd} v(xram.xcol5.x10_q)={vdd} v(xram.xcol6.x10_q)={vdd} v(xram.xcol7.x10_q)={vdd} v(xram.xcol8.x10_q)=0 v(xram.xcol9.x10_q)=0 v(xram.xcol10.x10_q)=0 v(xram.xcol11.x10_q)=0 v(xram.xcol12.x10_q)={vdd} v(xram.xcol13.x10_q)={vdd} v(xram.xcol14.x10_q)={vdd} v(xram.xcol15.x10_q)={vdd}
+.ic v(xram.xcol0.x11_q)={vdd} v(xram.xcol1.x11_q)={vdd} v(xram.xcol2.x11_q)={vdd} v(xram.xcol3.x11_q)={vdd} v(xram.xcol4.x11_q)=0 v(xram.xcol5.x11_q)=0 v(xram.xcol6.x11_q)=0 v(xram.xcol7.x11_q)=0 v(xram.xcol8.x11_q)={vdd} v(xram.xcol9.x11_q)={vdd} v(xram.xcol10.x11_q)={vdd} v(xram.xcol11.x11_q)={vdd} v(xram.xcol12.x11_q)=0 v(xram.xcol13.x11_q)=0 v(xram.xcol14.x11_q)=0 v(xram.xcol15.x11_q)=0
+.ic v(xram.xcol0.x12_q)=0 v(xram.xcol1.x12_q)=0 v(xram.xcol2.x12_q)=0 v(xram.xcol3.x12_q)=0 v(xram.xcol4.x12_q)={vdd} v(xram.xcol5.x12_q)={vdd} v(xram.xcol6.x12_q)={vdd} v(xram.xcol7.x12_q)={vdd} v(xram.xcol8.x12_q)=0 v(xram.xcol9.x12_q)=0 v(xram.xcol10.x12_q)=0 v(xram.xcol11.x12_q)=0 v(xram.xcol12.x12_q)={vdd} v(xram.xcol13.x12_q)={vdd} v(xram.xcol14.x12_q)={vdd} v(xram.xcol15.x12_q)={vdd}
+.ic v(xram.xcol0.x13_q)={vdd} v(xram.xcol1.x13_q)={vdd} v(xram.xcol2.x13_q)={vdd} v(xram.xcol3.x13_q)={vdd} v(xram.xcol4.x13_q)=0 v(xram.xcol5.x13_q)=0 v(xram.xcol6.x13_q)=0 v(xram.xcol7.x13_q)=0 v(xram.xcol8.x13_q)={vdd} v(xram.xcol9.x13_q)={vdd} v(xram.xcol10.x13_q)={vdd} v(xram.xcol11.x13_q)={vdd} v(xram.xcol12.x13_q)=0 v(xram.xcol13.x13_q)=0 v(xram.xcol14.x13_q)=0 v(xram.xcol15.x13_q)=0
+.ic v(xram.xcol0.x14_q)=0 v(xram.xcol1.x14_q)=0 v(xram.xcol2.x14_q)=0 v(xram.xcol3.x14_q)=0 v(xram.xcol4.x14_q)={vdd} v(xram.xcol5.x14_q)={vdd} v(xram.xcol6.x14_q)={vdd} v(xram.xcol7.x14_q)={vdd} v(xram.xcol8.x14_q)=0 v(xram.xcol9.x14_q)=0 v(xram.xcol10.x14_q)=0 v(xram.xcol11.x14_q)=0 v(xram.xcol12.x14_q)={vdd} v(xram.xcol13.x14_q)={vdd} v(xram.xcol14.x14_q)={vdd} v(xram.xcol15.x14_q)={vdd}
+.ic v(xram.xcol0.x15_q)={vdd} v(xram.xcol1.x15_q)={vdd} v(xram.xcol2.x15_q)={vdd} v(xram.xcol3.x15_q)={vdd} v(xram.xcol4.x15_q)=0 v(xram.xcol5.x15_q)=0 v(xram.xcol6.x15_q)=0 v(xram.xcol7.x15_q)=0 v(xram.xcol8.x15_q)={vdd} v(xram.xcol9.x15_q)={vdd} v(xram.xcol10.x15_q)={vdd} v(xram.xcol11.x15_q)={vdd} v(xram.xcol12.x15_q)=0 v(xram.xcol13.x15_q)=0 v(xram.xcol14.x15_q)=0 v(xram.xcol15.x15_q)=0
+* ctrl in standby: the CE, ACT and WE registers low, each output bit high
+.ic v(xram.xctrl.xrac.m)=0 v(xram.xctrl.xrac.s)={vdd} v(xram.xctrl.xrce.m)=0 v(xram.xctrl.xrce.s)={vdd} v(xram.xctrl.xrwe.m)=0 v(xram.xctrl.xrwe.s)={vdd}
+.ic v(xram.xctrl.xq0.x)={vdd} v(xram.xctrl.xq0.xb)=0
+.ic v(xram.xctrl.xq1.x)={vdd} v(xram.xctrl.xq1.xb)=0
+.ic v(xram.xctrl.xq2.x)={vdd} v(xram.xctrl.xq2.xb)=0
+.ic v(xram.xctrl.xq3.x)={vdd} v(xram.xctrl.xq3.xb)=0
+.ic v(xram.xctrl.xq4.x)={vdd} v(xram.xctrl.xq4.xb)=0
+.ic v(xram.xctrl.xq5.x)={vdd} v(xram.xctrl.xq5.xb)=0
+.ic v(xram.xctrl.xq6.x)={vdd} v(xram.xctrl.xq6.xb)=0
+.ic v(xram.xctrl.xq7.x)={vdd} v(xram.xctrl.xq7.xb)=0
+.ic v(xram.xctrl.xq8.x)={vdd} v(xram.xctrl.xq8.xb)=0
+.ic v(xram.xctrl.xq9.x)={vdd} v(xram.xctrl.xq9.xb)=0
+.ic v(xram.xctrl.xq10.x)={vdd} v(xram.xctrl.xq10.xb)=0
+.ic v(xram.xctrl.xq11.x)={vdd} v(xram.xctrl.xq11.xb)=0
+.ic v(xram.xctrl.xq12.x)={vdd} v(xram.xctrl.xq12.xb)=0
+.ic v(xram.xctrl.xq13.x)={vdd} v(xram.xctrl.xq13.xb)=0
+.ic v(xram.xctrl.xq14.x)={vdd} v(xram.xctrl.xq14.xb)=0
+.ic v(xram.xctrl.xq15.x)={vdd} v(xram.xctrl.xq15.xb)=0
 
 .option method=gear
 .csparam half={vdd/2}
+* The cells' values at the operating point are counted among the bit errors below.
 
-.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VVDDCOL) i(VVDDROW) i(VVDDWD) i(VVDDDL) i(VVDDCT)
+.save v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) i(VVDDCOL) i(VVDDROW) i(VVDDWD) i(VVDDDL) i(VVDDCT) v(xram.xcol0.x0_q) v(xram.xcol1.x0_q) v(xram.xcol2.x0_q) v(xram.xcol3.x0_q) v(xram.xcol4.x0_q) v(xram.xcol5.x0_q) v(xram.xcol6.x0_q) v(xram.xcol7.x0_q) v(xram.xcol8.x0_q) v(xram.xcol9.x0_q) v(xram.xcol10.x0_q) v(xram.xcol11.x0_q) v(xram.xcol12.x0_q) v(xram.xcol13.x0_q) v(xram.xcol14.x0_q) v(xram.xcol15.x0_q) v(xram.xcol0.x1_q) v(xram.xcol1.x1_q) v(xram.xcol2.x1_q) v(xram.xcol3.x1_q) v(xram.xcol4.x1_q) v(xram.xcol5.x1_q) v(xram.xcol6.x1_q) v(xram.xcol7.x1_q) v(xram.xcol8.x1_q) v(xram.xcol9.x1_q) v(xram.xcol10.x1_q) v(xram.xcol11.x1_q) v(xram.xcol12.x1_q) v(xram.xcol13.x1_q) v(xram.xcol14.x1_q) v(xram.xcol15.x1_q) v(xram.xcol0.x2_q) v(xram.xcol1.x2_q) v(xram.xcol2.x2_q) v(xram.xcol3.x2_q) v(xram.xcol4.x2_q) v(xram.xcol5.x2_q) v(xram.xcol6.x2_q) v(xram.xcol7.x2_q) v(xram.xcol8.x2_q) v(xram.xcol9.x2_q) v(xram.xcol10.x2_q) v(xram.xcol11.x2_q) v(xram.xcol12.x2_q) v(xram.xcol13.x2_q) v(xram.xcol14.x2_q) v(xram.xcol15.x2_q) v(xram.xcol0.x3_q) v(xram.xcol1.x3_q) v(xram.xcol2.x3_q) v(xram.xcol3.x3_q) v(xram.xcol4.x3_q) v(xram.xcol5.x3_q) v(xram.xcol6.x3_q) v(xram.xcol7.x3_q) v(xram.xcol8.x3_q) v(xram.xcol9.x3_q) v(xram.xcol10.x3_q) v(xram.xcol11.x3_q) v(xram.xcol12.x3_q) v(xram.xcol13.x3_q) v(xram.xcol14.x3_q) v(xram.xcol15.x3_q) v(xram.xcol0.x4_q) v(xram.xcol1.x4_q) v(xram.xcol2.x4_q) v(xram.xcol3.x4_q) v(xram.xcol4.x4_q) v(xram.xcol5.x4_q) v(xram.xcol6.x4_q) v(xram.xcol7.x4_q) v(xram.xcol8.x4_q) v(xram.xcol9.x4_q) v(xram.xcol10.x4_q) v(xram.xcol11.x4_q) v(xram.xcol12.x4_q) v(xram.xcol13.x4_q) v(xram.xcol14.x4_q) v(xram.xcol15.x4_q) v(xram.xcol0.x5_q) v(xram.xcol1.x5_q) v(xram.xcol2.x5_q) v(xram.xcol3.x5_q) v(xram.xcol4.x5_q) v(xram.xcol5.x5_q) v(xram.xcol6.x5_q) v(xram.xcol7.x5_q) v(xram.xcol8.x5_q) v(xram.xcol9.x5_q) v(xram.xcol10.x5_q) v(xram.xcol11.x5_q) v(xram.xcol12.x5_q) v(xram.xcol13.x5_q) v(xram.xcol14.x5_q) v(xram.xcol15.x5_q) v(xram.xcol0.x6_q) v(xram.xcol1.x6_q) v(xram.xcol2.x6_q) v(xram.xcol3.x6_q) v(xram.xcol4.x6_q) v(xram.xcol5.x6_q) v(xram.xcol6.x6_q) v(xram.xcol7.x6_q) v(xram.xcol8.x6_q) v(xram.xcol9.x6_q) v(xram.xcol10.x6_q) v(xram.xcol11.x6_q) v(xram.xcol12.x6_q) v(xram.xcol13.x6_q) v(xram.xcol14.x6_q) v(xram.xcol15.x6_q) v(xram.xcol0.x7_q) v(xram.xcol1.x7_q) v(xram.xcol2.x7_q) v(xram.xcol3.x7_q) v(xram.xcol4.x7_q) v(xram.xcol5.x7_q) v(xram.xcol6.x7_q) v(xram.xcol7.x7_q) v(xram.xcol8.x7_q) v(xram.xcol9.x7_q) v(xram.xcol10.x7_q) v(xram.xcol11.x7_q) v(xram.xcol12.x7_q) v(xram.xcol13.x7_q) v(xram.xcol14.x7_q) v(xram.xcol15.x7_q) v(xram.xcol0.x8_q) v(xram.xcol1.x8_q) v(xram.xcol2.x8_q) v(xram.xcol3.x8_q) v(xram.xcol4.x8_q) v(xram.xcol5.x8_q) v(xram.xcol6.x8_q) v(xram.xcol7.x8_q) v(xram.xcol8.x8_q) v(xram.xcol9.x8_q) v(xram.xcol10.x8_q) v(xram.xcol11.x8_q) v(xram.xcol12.x8_q) v(xram.xcol13.x8_q) v(xram.xcol14.x8_q) v(xram.xcol15.x8_q) v(xram.xcol0.x9_q) v(xram.xcol1.x9_q) v(xram.xcol2.x9_q) v(xram.xcol3.x9_q) v(xram.xcol4.x9_q) v(xram.xcol5.x9_q) v(xram.xcol6.x9_q) v(xram.xcol7.x9_q) v(xram.xcol8.x9_q) v(xram.xcol9.x9_q) v(xram.xcol10.x9_q) v(xram.xcol11.x9_q) v(xram.xcol12.x9_q) v(xram.xcol13.x9_q) v(xram.xcol14.x9_q) v(xram.xcol15.x9_q) v(xram.xcol0.x10_q) v(xram.xcol1.x10_q) v(xram.xcol2.x10_q) v(xram.xcol3.x10_q) v(xram.xcol4.x10_q) v(xram.xcol5.x10_q) v(xram.xcol6.x10_q) v(xram.xcol7.x10_q) v(xram.xcol8.x10_q) v(xram.xcol9.x10_q) v(xram.xcol10.x10_q) v(xram.xcol11.x10_q) v(xram.xcol12.x10_q) v(xram.xcol13.x10_q) v(xram.xcol14.x10_q) v(xram.xcol15.x10_q) v(xram.xcol0.x11_q) v(xram.xcol1.x11_q) v(xram.xcol2.x11_q) v(xram.xcol3.x11_q) v(xram.xcol4.x11_q) v(xram.xcol5.x11_q) v(xram.xcol6.x11_q) v(xram.xcol7.x11_q) v(xram.xcol8.x11_q) v(xram.xcol9.x11_q) v(xram.xcol10.x11_q) v(xram.xcol11.x11_q) v(xram.xcol12.x11_q) v(xram.xcol13.x11_q) v(xram.xcol14.x11_q) v(xram.xcol15.x11_q) v(xram.xcol0.x12_q) v(xram.xcol1.x12_q) v(xram.xcol2.x12_q) v(xram.xcol3.x12_q) v(xram.xcol4.x12_q) v(xram.xcol5.x12_q) v(xram.xcol6.x12_q) v(xram.xcol7.x12_q) v(xram.xcol8.x12_q) v(xram.xcol9.x12_q) v(xram.xcol10.x12_q) v(xram.xcol11.x12_q) v(xram.xcol12.x12_q) v(xram.xcol13.x12_q) v(xram.xcol14.x12_q) v(xram.xcol15.x12_q) v(xram.xcol0.x13_q) v(xram.xcol1.x13_q) v(xram.xcol2.x13_q) v(xram.xcol3.x13_q) v(xram.xcol4.x13_q) v(xram.xcol5.x13_q) v(xram.xcol6.x13_q) v(xram.xcol7.x13_q) v(xram.xcol8.x13_q) v(xram.xcol9.x13_q) v(xram.xcol10.x13_q) v(xram.xcol11.x13_q) v(xram.xcol12.x13_q) v(xram.xcol13.x13_q) v(xram.xcol14.x13_q) v(xram.xcol15.x13_q) v(xram.xcol0.x14_q) v(xram.xcol1.x14_q) v(xram.xcol2.x14_q) v(xram.xcol3.x14_q) v(xram.xcol4.x14_q) v(xram.xcol5.x14_q) v(xram.xcol6.x14_q) v(xram.xcol7.x14_q) v(xram.xcol8.x14_q) v(xram.xcol9.x14_q) v(xram.xcol10.x14_q) v(xram.xcol11.x14_q) v(xram.xcol12.x14_q) v(xram.xcol13.x14_q) v(xram.xcol14.x14_q) v(xram.xcol15.x14_q) v(xram.xcol0.x15_q) v(xram.xcol1.x15_q) v(xram.xcol2.x15_q) v(xram.xcol3.x15_q) v(xram.xcol4.x15_q) v(xram.xcol5.x15_q) v(xram.xcol6.x15_q) v(xram.xcol7.x15_q) v(xram.xcol8.x15_q) v(xram.xcol9.x15_q) v(xram.xcol10.x15_q) v(xram.xcol11.x15_q) v(xram.xcol12.x15_q) v(xram.xcol13.x15_q) v(xram.xcol14.x15_q) v(xram.xcol15.x15_q)
 .tran 0.5n 3200.0n 0 4n
 
 .control
@@ -134,6 +153,264 @@ echo "i_standby_ctrl_ua = $&i_standby_ctrl_ua"
 let i_standby_ua = i_standby_column_ua + i_standby_rowdec_ua + i_standby_wdrv_ua + i_standby_dline_ua + i_standby_ctrl_ua
 echo "i_standby_ua = $&i_standby_ua"
 let errors = 0
+* each cell that does not start at its power-up contents
+let errors = errors + abs((v(xram.xcol0.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x0_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x0_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x1_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x1_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x2_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x2_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x3_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x3_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x4_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x4_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x5_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x5_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x6_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x6_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x7_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x7_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x8_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x8_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x9_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x9_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x10_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x10_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x11_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x11_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x12_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x12_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x13_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x13_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol0.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol1.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol2.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol3.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol4.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol5.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol6.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol7.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol8.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol9.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol10.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol11.x14_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol12.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol13.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol14.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol15.x14_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol0.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol1.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol2.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol3.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol4.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol5.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol6.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol7.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol8.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol9.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol10.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol11.x15_q)[0] gt $&half) - 1)
+let errors = errors + abs((v(xram.xcol12.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol13.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol14.x15_q)[0] gt $&half) - 0)
+let errors = errors + abs((v(xram.xcol15.x15_q)[0] gt $&half) - 0)
+* each bit read wrong
 meas tran c0_0 find v(Q0) at=1120.0n
 let errors = errors + abs((c0_0 gt $&half) - 1)
 meas tran c0_1 find v(Q1) at=1120.0n

@@ -37,68 +37,12 @@ XCOL BL WL0 WL1 WL2 WL3 0 0 0 0 0 0 0 0 0 0 0 0 WWLA WWLB PRE_N SO VDD 0 column
 * wordline. The column's own wires are in its extraction.
 CWL0 WL0 0 79f
 CSO SO 0 10f
-* WP: the local WP buffers of the other 15 write drivers and the wire of
-* spice/wires.spice
-XWIP1 wpb1 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN1 wpb1 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP1 wpl1 wpb1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN1 wpl1 wpb1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP2 wpb2 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN2 wpb2 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP2 wpl2 wpb2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN2 wpl2 wpb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP3 wpb3 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN3 wpb3 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP3 wpl3 wpb3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN3 wpl3 wpb3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP4 wpb4 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN4 wpb4 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP4 wpl4 wpb4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN4 wpl4 wpb4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP5 wpb5 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN5 wpb5 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP5 wpl5 wpb5 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN5 wpl5 wpb5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP6 wpb6 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN6 wpb6 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP6 wpl6 wpb6 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN6 wpl6 wpb6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP7 wpb7 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN7 wpb7 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP7 wpl7 wpb7 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN7 wpl7 wpb7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP8 wpb8 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN8 wpb8 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP8 wpl8 wpb8 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN8 wpl8 wpb8 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP9 wpb9 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN9 wpb9 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP9 wpl9 wpb9 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN9 wpl9 wpb9 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP10 wpb10 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN10 wpb10 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP10 wpl10 wpb10 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN10 wpl10 wpb10 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP11 wpb11 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN11 wpb11 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP11 wpl11 wpb11 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN11 wpl11 wpb11 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP12 wpb12 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN12 wpb12 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP12 wpl12 wpb12 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN12 wpl12 wpb12 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP13 wpb13 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN13 wpb13 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP13 wpl13 wpb13 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN13 wpl13 wpb13 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP14 wpb14 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN14 wpb14 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP14 wpl14 wpb14 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN14 wpl14 wpb14 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWIP15 wpb15 WP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.27 as=0.54 pd=2.54 ps=5.08
-XWIN15 wpb15 WP 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
-XWPP15 wpl15 wpb15 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.54 as=0.81 pd=5.08 ps=7.62
-XWPN15 wpl15 wpb15 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
+* WP: the local WP buffers of the other 15 write drivers, as one buffer of
+* 15 times the width, and the wire of spice/wires.spice
+XWIPL wpbL WP VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 ad=4.05 as=8.1 pd=38.1 ps=76.2
+XWINL wpbL WP 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.1 as=8.1 pd=68.1 ps=68.1
+XWPPL wplL wpbL VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=60 ad=8.1 as=12.15 pd=76.2 ps=114.3
+XWPNL wplL wpbL 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=15 ad=8.1 as=8.1 pd=68.1 ps=68.1
 CWP WP 0 15f
 
 * STORED DATA
@@ -121,7 +65,7 @@ CWP WP 0 15f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 2415n 0 4n
+.tran 0.5n 2415n 0 20n
 .meas tran q_one find v(xcol.x0.q) at=1215n
 .meas tran q_zero find v(xcol.x0.q) at=2415n
 .meas tran wwlb_low min v(wwlb) from=20n to=108n

@@ -265,3 +265,8 @@ Faults found in the second build
      - blocks
      - 16 um WP driver, 4 um buffer inputs, re-arm from WLEN
      - assist_macro, write_trimmed
+   * - D6
+     - CI ran past 120 minutes: every whole-macro operating point took about 460 s
+     - blocks
+     - q and ctrl held at power-up, four whole-macro slots, -j 8
+     - CI time in the README

@@ -60,3 +60,39 @@ class Programs(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StartCheck(unittest.TestCase):
+    def test_each_cell_is_checked_against_its_power_up_bit(self):
+        states = dict(gen_macro.start_states("xram.xcore", gen_macro.power_up_word))
+        self.assertEqual(len(states), 256)
+        # word 1 holds 0x0F0F and word 0 holds 0xF0F0
+        self.assertEqual(states["v(xram.xcore.xcol0.x1_q)"], 1)
+        self.assertEqual(states["v(xram.xcore.xcol4.x1_q)"], 0)
+        self.assertEqual(states["v(xram.xcore.xcol0.x0_q)"], 0)
+        self.assertEqual(states["v(xram.xcore.xcol15.x0_q)"], 1)
+
+    def test_deck_counts_the_start_among_the_bit_errors(self):
+        text = gen_macro.outputs()["bench/macro_corners.sp"]
+        control = text[text.index(".control"):]
+        self.assertEqual(control.count("_q)[0] gt $&half)"), 256)
+        self.assertLess(control.index("_q)[0]"), control.index("echo \"bit_errors"))
+        self.assertIn(".ic v(xram.xcore.xctrl.xrac.m)=0", text)
+        self.assertNotIn("_qb)=", text)
+
+
+class LumpedLoad(unittest.TestCase):
+    def test_lumped_buffer_has_fifteen_times_the_devices(self):
+        single = [line.split() for line in gen_write.wp_load(drivers=[0])]
+        lumped = [line.split() for line in gen_write.lumped_wp_load(15)]
+        self.assertEqual(len(lumped), len(single))
+        for one, many in zip(single, lumped):
+            first = dict(field.split("=") for field in one[6:])
+            second = dict(field.split("=") for field in many[6:])
+            self.assertEqual(one[5], many[5])
+            self.assertEqual(one[2] == "WP", many[2] == "WP")
+            self.assertAlmostEqual(float(second["w"]), 15 * float(first["w"]))
+            self.assertAlmostEqual(float(second["ad"]), 15 * float(first["ad"]))
+            self.assertAlmostEqual(float(second["w"]) / float(second["nf"]),
+                                   float(first["w"]) / float(first.get("nf", 1)))
+            self.assertEqual(first["l"], second["l"])

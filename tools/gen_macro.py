@@ -143,17 +143,25 @@ def deck(title, program, scheme, pw=7, assist=3, windows=(), extra=(), contents=
     for bit in range(BITS):
         lines.append(f"CQ{bit} Q{bit} 0 20f")
     lines += ["", ".include spice/wires.spice", ".include spice/rowdec.spice", ".include spice/ram16x16.spice", ""]
-    lines += initial_contents(prefix, contents or power_up_word)
-    lines += [".option method=gear", ".csparam half={vdd/2}", ""]
+    contents = contents or power_up_word
+    lines += initial_contents(prefix, contents)
+    lines += [".option method=gear", ".csparam half={vdd/2}",
+              "* The cells' values at the operating point are counted among the bit errors below.", ""]
     outputs = " ".join(f"v(Q{bit})" for bit in range(BITS))
     currents = " ".join(f"i(V{rail})" for rail in gen_top.RAILS) if split else "i(VDD)"
-    lines.append(" ".join([f".save {outputs} {currents}"] + list(saves)))
+    starts = start_states(prefix, contents)
+    cells = " ".join(node for node, _ in starts)
+    lines.append(" ".join([f".save {outputs} {currents}"] + list(saves) + [cells]))
     lines.append(f".tran 0.5n {end * 1e9:.1f}n 0 4n")
     lines += ["", ".control", "set num_threads=1", "run"]
     for name, start, stop in windows:
         lines += window_measures(name, start, stop)
     lines += list(extra)
     lines.append("let errors = 0")
+    lines.append("* each cell that does not start at its power-up contents")
+    for node, value in starts:
+        lines.append(f"let errors = errors + abs(({node}[0] gt $&half) - {value})")
+    lines.append("* each bit read wrong")
     for number, (time, word) in enumerate(checks):
         for bit in range(BITS):
             lines.append(f"meas tran c{number}_{bit} find v(Q{bit}) at={time * 1e9:.1f}n")
@@ -201,17 +209,32 @@ def power_up_word(word):
     return 0x0F0F if word % 2 else 0xF0F0
 
 
+def start_states(prefix, contents):
+    """(vector of each cell's q, the bit that it starts with)."""
+    return [(f"v({prefix}.xcol{bit}.x{word}_q)", (contents(word) >> bit) & 1)
+            for word in range(16) for bit in range(BITS)]
+
+
 def initial_contents(prefix, contents):
-    """Cell nodes by their names in the extracted column, which is flat."""
+    """The power-up state: each cell's q, by its name in the extracted column, which is flat,
+    and ctrl's registers as in bench/ctrl_timing.sp.
+
+    ngspice holds each .ic node through the operating point, and each held node costs time
+    in every iteration of it. With q and qb of every cell and ctrl left free, the whole macro
+    needed gmin stepping and about 460 s at ss; with q alone and ctrl's state, Newton's
+    method converges in about 90 iterations and 46 s at tt. The cell sets qb itself."""
     lines = ["* POWER-UP CONTENTS"]
     for word in range(16):
         value = contents(word)
-        states = []
-        for bit in range(BITS):
-            high, low = ("{vdd}", "0") if (value >> bit) & 1 else ("0", "{vdd}")
-            cell = f"{prefix}.xcol{bit}.x{word}"
-            states.append(f"v({cell}_q)={high} v({cell}_qb)={low}")
+        states = [f"v({prefix}.xcol{bit}.x{word}_q)={'{vdd}' if (value >> bit) & 1 else 0}"
+                  for bit in range(BITS)]
         lines.append(".ic " + " ".join(states))
+    ctrl = f"{prefix}.xctrl"
+    lines.append("* ctrl in standby: the CE, ACT and WE registers low, each output bit high")
+    lines.append(".ic " + " ".join(f"v({ctrl}.{flop}.m)=0 v({ctrl}.{flop}.s)={{vdd}}"
+                                   for flop in ("xrac", "xrce", "xrwe")))
+    for bit in range(BITS):
+        lines.append(f".ic v({ctrl}.xq{bit}.x)={{vdd}} v({ctrl}.xq{bit}.xb)=0")
     lines.append("")
     return lines
 

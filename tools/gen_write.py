@@ -18,6 +18,9 @@ DEEPEST_AS = 3
 SETTLE = 1000
 ACCESS = ((20, 108), (20 + SETTLE + 200, 108 + SETTLE + 200))
 CHECKS = (ACCESS[1][0] - 5, ACCESS[1][1] + SETTLE + 107)
+# Longest time step, ns: the settling after each write is quiet, and a 4 ns step there
+# took a third of the transient's iterations.
+MAX_STEP = 20
 PRECHARGE_LEAD = 10
 PRECHARGE_LAG = 54
 BOOST_DELAY = 15
@@ -51,6 +54,23 @@ def wp_load(drivers=range(1, 16), rails=("VDD", "0")):
         for fields in devices:
             terminals = [nodes[node] for node in fields[1:5]]
             lines.append(" ".join([f"{fields[0]}{driver}"] + terminals + fields[5:]))
+    return lines
+
+
+def lumped_wp_load(count=15):
+    """The local WP buffers of count write drivers as one buffer whose devices have count
+    times the fingers, width, junction areas and perimeters of wdrv's: the same gate load
+    and drive on WP at a quarter of the devices' simulation cost, with one mismatch draw
+    for each summed device (count separate draws average to the same spread)."""
+    lines = []
+    for fields in (line.split() for line in wp_load(drivers=[0])):
+        params = dict(field.split("=") for field in fields[6:])
+        params.setdefault("nf", "1")
+        for key in ("w", "nf", "ad", "as", "pd", "ps"):
+            params[key] = f"{float(params[key]) * count:g}"
+        terminals = [node[:-1] + "L" if node.startswith("wp") else node for node in fields[1:5]]
+        lines.append(" ".join([fields[0][:-1] + "L"] + terminals + [fields[5]] +
+                              [f"{key}={params[key]}" for key in ("w", "l", "nf", "ad", "as", "pd", "ps")]))
     return lines
 
 
@@ -108,9 +128,9 @@ def body(pw, assist, others, figures):
         "* wordline. The column's own wires are in its extraction.",
         "CWL0 WL0 0 79f",
         "CSO SO 0 10f",
-        "* WP: the local WP buffers of the other 15 write drivers and the wire of",
-        "* spice/wires.spice",
-    ] + wp_load() + [
+        "* WP: the local WP buffers of the other 15 write drivers, as one buffer of",
+        "* 15 times the width, and the wire of spice/wires.spice",
+    ] + lumped_wp_load(15) + [
         "CWP WP 0 15f",
         "",
         "* STORED DATA",
@@ -126,7 +146,7 @@ def body(pw, assist, others, figures):
     lines.append(".option method=gear")
     saves = ["v(xcol.x0.q)"] + [f"v(xcol.x{index}.q)" for index in range(1, 16)]
     lines.append(".save " + " ".join(saves) + " v(wwlb)")
-    lines.append(f".tran 0.5n {CHECKS[1]}n 0 4n")
+    lines.append(f".tran 0.5n {CHECKS[1]}n 0 {MAX_STEP}n")
     lines.append(f".meas tran q_one find v(xcol.x0.q) at={CHECKS[0]}n")
     lines.append(f".meas tran q_zero find v(xcol.x0.q) at={CHECKS[1]}n")
     (start1, stop1), _ = ACCESS

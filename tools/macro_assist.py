@@ -3,13 +3,15 @@
 corner, writing 0xFFFF back to back and after a read (tools/gen_macro.py, assist_deck). It
 prints the read-back errors, the writes and columns whose WWLB did not reach the kick floor
 while their write driver's buffered WP was high, the highest of those lowest levels, and the
-highest lowest level while the delay line's WP was high."""
+highest lowest level while the delay line's WP was high. It waits for a whole-macro slot
+(tools/macroslot.py)."""
 import pathlib
 import subprocess
 import sys
 
 import columnsim
 import gen_macro
+import macroslot
 from write_trimmed import CODES, trimmed_codes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -29,7 +31,9 @@ def main():
             rest = rest.replace(f".include spice/{name}.spice", f".include {ROOT}/spice/{name}.spice")
         deck = folder / "macro_assist.sp"
         deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
-        values = columnsim.parse_measures(columnsim.run_deck(deck, 3000), FIGURES)
+        with macroslot.acquire():
+            output = columnsim.run_deck(deck, 3000)
+        values = columnsim.parse_measures(output, FIGURES)
     except (columnsim.SimulationError, subprocess.TimeoutExpired) as error:
         print(f"macro_assist: {error}", file=sys.stderr)
         return 1

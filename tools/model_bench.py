@@ -432,7 +432,7 @@ def transistor_grid(corner):
                 steps.append(f"alter vpw{bit} dc = {vdd if (pw >> bit) & 1 else 0}")
             for bit in range(2):
                 steps.append(f"alter vas{bit} dc = {vdd if (assist >> bit) & 1 else 0}")
-            steps += [f"echo \"grid_case = {pw * 4 + assist}\"", f"tran 0.5n {gen_write.CHECKS[1]}n 0 4n",
+            steps += [f"echo \"grid_case = {pw * 4 + assist}\"", f"tran 0.5n {gen_write.CHECKS[1]}n 0 {gen_write.MAX_STEP}n",
                       "destroy all"]
     output = corner.run("write_grid", "column write of 1 then 0 at every PW and AS", body + control(*steps))
     return modelfit.write_grid(output, vdd)
