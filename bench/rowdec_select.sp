@@ -83,7 +83,10 @@ CW15 WL15 0 81f
 .option method=gear
 .save v(VDD) v(aq0) v(aq1) v(aq2) v(aq3) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-.tran 1n 1800n
+* A 4 ns longest step: a wrong word stays selected for its whole access phase. On one
+* sample at ss the 1 ns default took about 40 % longer for the same counts, and its
+* highest unaddressed level read 3.5 mV against 2.9 mV.
+.tran 1n 1800n 0 4n
 .control
 set num_threads=1
 set wr_singlescale

@@ -65,7 +65,7 @@ CWP WP 0 15f
 
 .option method=gear
 .save v(xcol.x0.q) v(xcol.x1.q) v(xcol.x2.q) v(xcol.x3.q) v(xcol.x4.q) v(xcol.x5.q) v(xcol.x6.q) v(xcol.x7.q) v(xcol.x8.q) v(xcol.x9.q) v(xcol.x10.q) v(xcol.x11.q) v(xcol.x12.q) v(xcol.x13.q) v(xcol.x14.q) v(xcol.x15.q) v(wwlb)
-.tran 0.5n 2415n 0 20n
+.tran 0.5n 2415n 0 4n
 .meas tran q_one find v(xcol.x0.q) at=1215n
 .meas tran q_zero find v(xcol.x0.q) at=2415n
 .meas tran wwlb_low min v(wwlb) from=20n to=108n

@@ -18,9 +18,11 @@ DEEPEST_AS = 3
 SETTLE = 1000
 ACCESS = ((20, 108), (20 + SETTLE + 200, 108 + SETTLE + 200))
 CHECKS = (ACCESS[1][0] - 5, ACCESS[1][1] + SETTLE + 107)
-# Longest time step, ns: the settling after each write is quiet, and a 4 ns step there
-# took a third of the transient's iterations.
-MAX_STEP = 20
+# Longest time step, ns. A cell that a write leaves near its trip point resolves in the
+# quiet time after it, and a longer step can tip it: at fs, 0 C, mismatch sample 89 stood
+# at 0.54 V 90 ns after its write of 1 and reached 0.75 V with 4 ns steps, but 0 V with
+# 20 ns steps and the lumped WP load.
+MAX_STEP = 4
 PRECHARGE_LEAD = 10
 PRECHARGE_LAG = 54
 BOOST_DELAY = 15

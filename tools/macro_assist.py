@@ -11,10 +11,10 @@ import sys
 
 import columnsim
 import gen_macro
+import macro_run
 import macroslot
 from write_trimmed import CODES, trimmed_codes
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ("bit_errors", "bits_read", "kicks_lost", "kick_highest_mv", "shared_highest_mv")
 
 
@@ -25,14 +25,10 @@ def main():
         header = columnsim.environment("SIGNOFF_HEADER")
         netlist = columnsim.environment("SIGNOFF_NETLIST")
         pw, assist = trimmed_codes(CODES, corner)
-        text = gen_macro.assist_deck(pw, assist)
-        title, rest = text.split("\n", 1)
-        for name in ("wires", "rowdec", "ram16x16"):
-            rest = rest.replace(f".include spice/{name}.spice", f".include {ROOT}/spice/{name}.spice")
         deck = folder / "macro_assist.sp"
-        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+        deck.write_text(macro_run.runnable(gen_macro.assist_deck(pw, assist), header, netlist))
         with macroslot.acquire():
-            output = columnsim.run_deck(deck, 3000)
+            output = columnsim.run_deck(deck, macro_run.TIMEOUT)
         values = columnsim.parse_measures(output, FIGURES)
     except (columnsim.SimulationError, subprocess.TimeoutExpired) as error:
         print(f"macro_assist: {error}", file=sys.stderr)

@@ -251,3 +251,11 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - Fix: the line's start gate also takes WLEN, so the detector re-arms from WLEN's fall, with its reset NMOS at 1 um and DNB's pull-up at 2 um. The output PMOS is 16 um, its NMOS 4 um, and the gate stack before it 4 um. Each write driver's buffer has 4 um of input gate and a 4 um second-stage PMOS, which rests off. The ground switch's first PMOS takes the write-1 select itself, two stages ahead, because at sf the first write's kick otherwise came after the local pulse (-29 against -90 mV in a column deck with the top level's phase timing). The testbenches now load WP with the 16 local buffers (bench/wp_load.spice, typed out from spice/wdrv.spice) and judge each write 1 us after it ends.
 - Now, on the nominal die: WP reaches 0.77 V at ss and sf, and macro_assist loses no kick at ss, sf or fs, the shallowest at -137 mV at sf and fs. In CI run ci-b4a9d4d write_trimmed and half_select pass 2000 of 2000 samples (every corner, 0 and 70 C), the written 1 at least 86 mV above VDD/2. The longest code lasts 52.9 ns at ss against 46.4 ns with the old load (at most 55 ns). Standby went from 5.91 to 5.76 uA and the 0xFFFF pair from 26.2 to 24.3 pC.
 - Still open: the kick lands late. In the whole macro at ss it reaches WWLB's floor 12 to 16 ns after the CLK rise that ends the write, as the wordline is released, and the write of 1 completes on it after the wordline has fallen. While the delay line's own WP is above VDD/2, WWLB goes no lower than -23 to -27 mV at ss, sf and fs. After WP the kick passes seven stages (the local buffer, the fire gate and four inverters), and the ground step runs in the access phase. Wider kick stages (the replica's, fire's and the plate gate's PMOS doubled) left that figure at -29 mV at sf in the column deck and would add to the standby current, so they were not kept.
+
+## CI ran past 120 minutes
+
+- Seen: the landing run of commit f1dad47 was stopped at 7200 s in the spec check. On this machine its clean-clone run ci-0c9f5da took 101.5 minutes and 494 core-minutes at `signoff run -j 5`.
+- Cause: every whole-macro deck held q and qb of all 256 cells with .ic and left ctrl's registers to the operating point. Newton's method failed there, and dynamic gmin stepping took about 460 s of the 615 s run of macro_corners at ss, at about 1 s an iteration, because ngspice works on every held node in every iteration. Five whole-macro runs of 3.9 GB at once set -j 5 for all of CI's simulations, and the column write testbenches spent a third of their Newton iterations at a 4 ns step in the quiet microsecond after each write.
+- Attempt: the operating point from ngspice's transient one (optran, with no first iteration and no gmin or source stepping) took 40 s, but at tt the 1s of word 15 were lost while the periphery came up from 0 V (8 bit errors at the operating point). Cells must be held through it.
+- Fix: each cell holds q alone and ctrl starts in standby, as in bench/ctrl_timing.sp; at tt the operating point converges in 88 iterations and 46 s. Each cell's value at the operating point counts among the bit errors. Whole-macro runs wait for one of four slots (tools/macroslot.py), so `signoff run -j 8` stays within the memory budget. The column write testbenches take a 20 ns longest step and one WP buffer of 15 times the width in place of 15 copies.
+- Figures that moved (signoff sim on commit 3f1ec2e): the first write after the wake at fs kicks to -126.5 mV against -137.6 mV when ctrl started wherever gmin stepping left it; standby 5.82 against 5.76 uA. The weakest write_trimmed sample at ss, a cell still resolving 1 us after its write, moves by 5 to 10 mV of margin with the step alone.
