@@ -17,13 +17,13 @@ module model_tb;
 
   always #100 CLK = ~CLK;
 
-  // inputs change 50 ns after the CLK fall, 50 ns ahead of the rise, so a write issued at
-  // the last rise has run when they change
+  // CE changes at the CLK fall, 100 ns ahead of the rise (its setup), and the other inputs
+  // 50 ns after the fall, so a write issued at the last rise has run when they change
   task automatic cycle(input logic enable, input logic write, input logic [3:0] address,
                        input logic [15:0] data);
     @(negedge CLK);
-    #50;
     CE = enable;
+    #50;
     WE = write;
     A = address;
     D = data;

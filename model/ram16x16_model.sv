@@ -14,8 +14,9 @@ module ram16x16_model (
 );
 
   // PIN RULES
-  localparam real SETUP = 40.0;  // ns, every input to the CLK rise
-  localparam real HOLD = 0.0;    // ns
+  localparam real SETUP = 40.0;     // ns, WE, A, D, PW and AS to the CLK rise
+  localparam real SETUP_CE = 100.0; // ns, CE to the CLK rise
+  localparam real HOLD = 0.0;       // ns, every input
 
   // PARAMETERS
   // Read from the file of +params=PATH at time 0, one "name value" per line in SI units.
@@ -341,8 +342,10 @@ module ram16x16_model (
   // sampled inputs, X where the setup time was not met
   task automatic sample(output logic [PINS-1:0] taken, output bit violation);
     realtime last;
+    real setup;
     violation = 0;
     for (int i = 0; i < PINS; i++) begin
+      setup = (i == PINS - 1) ? SETUP_CE : SETUP;  // CE is the top pin
       if (changed[i] == $realtime) begin
         taken[i] = pins_before[i];
         last = changed_before[i];
@@ -350,7 +353,7 @@ module ram16x16_model (
         taken[i] = pins_seen[i];
         last = changed[i];
       end
-      if ($realtime - last < SETUP && $realtime - last > HOLD) begin
+      if ($realtime - last < setup && $realtime - last > HOLD) begin
         taken[i] = 1'bx;
         violation = 1;
       end

@@ -61,6 +61,11 @@ class ElectricalTable(unittest.TestCase):
         self.assertIn("| 61.53 ns | tt temp=27 vdd=0.65 |", line)
         self.assertTrue(line.endswith("| met (stretch) |"))
 
+    def test_passing_row_under_its_own_pending_key_is_unmet(self):
+        self.assertTrue(self.rows(["read_access"])[2].endswith("| unmet, pending |"))
+        self.assertTrue(self.rows(["read_access_065"])[2].endswith("| met |"))
+        self.assertTrue(self.rows(["ram16x16:spec:read_access"])[2].endswith("| met |"))
+
     def test_row_missing_from_the_report_fails(self):
         rows = ROWS + [{"name": "bist_bench", "figure": "bist_bench.failures", "max": 0}]
         with self.assertRaises(datasheet_table.TableError):

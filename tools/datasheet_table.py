@@ -105,6 +105,10 @@ def table_rows(rows, report, pending):
         status = {"pass": "met", "fail": "unmet"}.get(item["status"], item["status"])
         if status == "unmet" and any(key.endswith(f":spec:{name}") for key in pending):
             status = "unmet, pending"
+        # a project key of the row's own name: its testbench passes, and signoff/pending says
+        # why the macro does not meet it
+        if name in pending:
+            status = "unmet, pending"
         if row.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {name} | {limit_text(row)} | {value} | {where} | {SOURCE[bench]} | {status} |")

@@ -368,7 +368,7 @@ def outputs():
         pattern(), scheme="mid")
     texts["bench/macro_corners.sp"] = deck(
         "whole macro, both data values, reads right after writes of the opposite data, "
-        "inputs at the setup and hold limits, typed out by tools/gen_macro.py",
+        "WE, A and D at the setup and hold limits, typed out by tools/gen_macro.py",
         corners(), scheme="limits")
     program = standby()
     texts["bench/standby.sp"] = deck(

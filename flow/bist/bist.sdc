@@ -27,9 +27,11 @@ foreach port [all_outputs] {
 }
 
 # MACRO PINS
-# The macro samples CE, WE, A and D at the CLK rise with 40 ns setup and 0 ns hold.
+# The macro samples CE, WE, A and D at the CLK rise with 0 ns hold, WE, A and D with 40 ns
+# setup and CE with 100 ns.
 set_output_delay -clock clk -max 40.0 $macro_outputs
 set_output_delay -clock clk -min 0.0 $macro_outputs
+set_output_delay -clock clk -max 100.0 [get_ports ram_ce]
 
 # Q settles up to about 50 ns after the CLK rise and changes no earlier than that rise.
 # ram_q is taken at the fall, so the setup check has 50 ns left and the hold check a half period.

@@ -30,12 +30,12 @@ module model_pins_tb;
     if (!good) errors++;
   endtask
 
-  // inputs change 50 ns after the CLK fall
+  // CE changes at the CLK fall (100 ns of setup) and the other inputs 50 ns after it
   task automatic cycle(input logic enable, input logic write, input logic [3:0] address,
                        input logic [15:0] data);
     @(negedge CLK);
-    #50;
     CE = enable;
+    #50;
     WE = write;
     A = address;
     D = data;
@@ -135,6 +135,23 @@ module model_pins_tb;
       @(posedge CLK);
       cycle(1, 0, 0, 0);
       check("setup_violation_unknown_word", dut.memory[4] === 16'hxxxx);
+
+      // CE SETUP: CE raised 60 ns before the rise that wakes the macro leaves the next access
+      // unknown, and raised 100 ns before it wakes the macro
+      cycle(0, 0, 0, 0);
+      @(negedge CLK);
+      #40;
+      CE = 1;
+      @(posedge CLK);
+      cycle(1, 0, 2, 0);
+      settle();
+      check("ce_setup_violation_unknown_q", Q === 16'hxxxx);
+      cycle(0, 0, 0, 0);
+      cycle(1, 0, 0, 0);
+      cycle(1, 0, 2, 0);
+      cycle(1, 0, 2, 0);
+      settle();
+      check("ce_setup_100ns_wakes", Q === 16'hbeef);
 
       // the predicted read timing is positive and ordered
       check("timing_ordered", dut.t_wl_so > 0 && dut.t_clk_so > dut.t_wl_so);

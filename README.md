@@ -27,8 +27,8 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | 0 of 320 bits | tt, 0.75 V | macro_pattern, extracted column | met |
 | function_corners | 0 bit errors | 0 of 80 bits at each corner | all five corners | macro_corners, extracted column | met |
-| read_access | at most 60 ns | 41.5 ns | ss, 0.75 V, 0 C | read_access, extracted column and schematic decoder | met |
-| read_access_065 (stretch) | at most 150 ns | 62.6 ns | tt, 0.65 V, 27 C | read_access, extracted column | met |
+| read_access | at most 60 ns | 41.5 ns, with WLEN from an ideal 2 ns edge and the bitline precharged by initial condition, no write before; in the whole macro the same wordline 50 % to SO 50 % is 15 to 18 % longer, most after a write in the same column | ss, 0.75 V, 0 C | read_access, extracted column and schematic decoder | met |
+| read_access_065 (stretch) | at most 150 ns | 62.6 ns in the column testbench: the read of a stored 0 from a bitline precharged by initial condition. The whole macro fails that read at 0.65 V: a read of 0xFFFF right after a write of 0x0000 returns 0x0000 | tt, 0.65 V, 27 C | read_access, extracted column | unmet, pending |
 | write_trimmed | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | write_trimmed, extracted column | met |
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
@@ -163,9 +163,10 @@ runs each block's shortest testbench at the crossings of the ranges (doc/crossin
 tools/datasheet_plots.py, which needs matplotlib (`pip install matplotlib`), and
 tools/datasheet_table.py types the datasheet's electrical table from a signoff report.
 
-Every deck sets one thread per ngspice run. A whole-macro run holds about 3.8 GB (each MOS
-instance costs about 1 MB with the kit's models), and `make test` runs `signoff run -j 5`,
-so that at most five simulations run at once.
+Every deck sets one thread per ngspice run. A whole-macro run holds about 3.9 GB (each MOS
+instance costs about 1 MB with the kit's models). `make test` runs `signoff run -j 8`, and each
+whole-macro run waits for one of four slots (tools/macroslot.py, a lock file each under
+build/slots), so that at most four of them run beside four smaller simulations.
 
 CI run ci-b4a9d4d was made on a clean clone of commit b4a9d4d with an empty HOME on this
 8-core, 24 GB machine: `bash .ci/run` returned 0 and took 96.0 minutes and 471 core-minutes
@@ -221,8 +222,15 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | AS[1:0] | input | WWLB assist-depth trim code, 3 is the deepest |
 | VDD, VSS | supply | rail and ground |
 
-Every input has a setup time of 40 ns and a hold time of 0 ns to the CLK rise at every corner.
-CE must be low at the first CLK rise after power-up, which clears the write state.
+WE, A and D have a setup time of 40 ns and a hold time of 0 ns to the CLK rise at every corner;
+macro_corners moves them exactly at those limits. CE has a setup time of 100 ns and a hold time
+of 0 ns: ctrl_timing raises CE 100 ns before the rise that wakes the macro at each of the five
+corners, and macro_corners holds it high. 40 ns is not enough for CE. At ss, 0.75 V, 0 C a CE
+that was low at the previous rise and rises 40 or 60 ns before the next one starts no access in
+the whole macro, and raised 80 ns ahead it does; in ctrl_timing with CE raised 40 ns ahead
+(bench/ctrl_timing.sp run on its own on commit b4a9d4d) sf, 0.75 V, 0 C gives 22 setup errors,
+with WEQ a cycle late, where ss and fs give none. CE must be low at the first CLK rise after
+power-up, which clears the write state.
 
 ## Blocks
 
@@ -245,7 +253,7 @@ that the committed decks equal their generators' output.
 | testbench | what it runs |
 |---|---|
 | macro_pattern | whole macro, checkerboard into 16 words and back, inverse into 4 words and back |
-| macro_corners | whole macro, both data values in two words, reads right after writes of the opposite data, inputs moving exactly at the hold and setup limits |
+| macro_corners | whole macro, both data values in two words, reads right after writes of the opposite data, WE, A and D moving exactly at their hold and setup limits, CE held high |
 | macro_assist | whole macro at the codes of trim/codes.toml, every cell of words 0 to 3 starting at 0: 0xFFFF written into words 0, 1 and 2 back to back, a read, 0xFFFF into word 3, and the four read back; for each write and column the lowest WWLB while the write driver's buffered WP is high (tools/macro_assist.py, deck from tools/gen_macro.py) |
 | standby | whole macro in standby right after writes of 0x0000 and 0xFFFF, CE lowered 5 ns after the last write's rise, data read back afterwards, with each block's standby current from its own supply source |
 | power | whole macro alternating read and write of 0xFFFF, 0x0000 and a checkerboard at AS 3, largest average current, with each block's charge per write-and-read pair from its own supply source |
@@ -294,9 +302,9 @@ shallowest kicks at AS 1 are in the rows above:
 ## Model
 
 model/ram16x16_model.sv is a real-number SystemVerilog model of the macro's pins, storage and
-timing, with the pin rules of the section Pins: the wake cycle, 40 ns setup and 0 ns hold (a
-violation makes Q unknown, or the written word for a write), unknown contents at power-up and
-data held through standby.
+timing, with the pin rules of the section Pins: the wake cycle, 40 ns setup for WE, A and D
+and 100 ns for CE, 0 ns hold (a violation makes Q unknown, or the written word for a write),
+unknown contents at power-up and data held through standby.
 
 - A read starts at the wordline's 50 % point. The wordline follows its 50 to 80 % slope and
   then settles. The cell's read current (an EKV form in the wordline, with an Early voltage
@@ -392,7 +400,8 @@ the final DRC count and the endpoint slacks. The flow's own `make lvs` is not us
 | constraint | value | reason |
 |---|---|---|
 | clk | 200 ns, uncertainty 0.25 ns setup and 0.10 ns hold | the macro's 5 MHz clock |
-| ram_ce, ram_we, ram_a, ram_d | output delay 40 ns max, 0 ns min | the macro's 40 ns setup and 0 ns hold at the CLK rise |
+| ram_we, ram_a, ram_d | output delay 40 ns max, 0 ns min | the macro's 40 ns setup and 0 ns hold at the CLK rise |
+| ram_ce | output delay 100 ns max, 0 ns min | the macro's 100 ns setup for CE and 0 ns hold |
 | ram_q | input delay 50 ns max, 0 ns min | Q settles up to 50 ns after the rise and is taken at the clk fall |
 | start, rst_n, done, fail, fail_addr, fail_bit | 40 ns in and out | slow tester pins |
 | derate | 0.95 early, 1.05 late | on cell and net delays |

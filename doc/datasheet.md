@@ -28,6 +28,19 @@ figure below names the run that made it and its source.
 
 PW and AS are static. They are set once from the trim table and held.
 
+### Pin loads and drive
+
+The pins have no buffers of their own. CLK drives the gate of PRE_N's 216 um pull-up
+directly, about 0.3 pF by its area at the kit's gate oxide (an estimate, not a simulated
+figure), beside ctrl's register clocks. The project's testbenches drive every input through
+1 kOhm from 2 ns edges, and the inputs need sources with edges of a few ns like those. The
+kit's standard cells on the macro's 0.75 to 0.85 V rail are far too slow at ss and sf, 0 C to
+drive CLK or to meet the setup of the other pins, so they cannot serve as its drivers. The
+self-test controller (rtl/bist.sv) is built from sky130_fd_sc_hd cells and timed at the kit's
+1.60 to 1.95 V Liberty corners, so it runs on its own 1.8 V rail: CLK, CE, WE, A and D need
+level shifting down to the macro's rail, and Q up to the controller's. No level shifter is
+part of this macro or of the controller's flow.
+
 ## Operation
 
 One access takes one 200 ns cycle and uses both phases.
@@ -50,7 +63,7 @@ it stays there until the next read ends. Writes do not change Q.
                             |<--------- 200 ns -------->|<--------- 200 ns -------->|
 CLK       __________________/~~~~~~~~~~~~~\_____________/~~~~~~~~~~~~~\_____________/~~~~~~~~~
 CE WE A D ============X=====X=====================X=====X=====================================
-                      |<--->| 40 ns setup, 0 ns hold
+                      |<--->| 40 ns setup (CE 100 ns), 0 ns hold
 WL        ___________________________________/~~~~~~~~~~\_____________________________________
 SO        _________________________________________/~~~~\_____________________________________  stored 0
 Q         ===================================================X================================
@@ -69,12 +82,19 @@ wakes the macro and that cycle performs no access.
 | parameter | value | condition |
 |---|---|---|
 | clock period | 200 ns | 5 MHz |
-| setup, CE, WE, A, D to CLK rise | 40 ns | every corner |
+| setup, WE, A, D to CLK rise | 40 ns | every corner; macro_corners moves them exactly at it |
+| setup, CE to CLK rise | 100 ns | every corner; ctrl_timing raises CE 100 ns before the rise that wakes the macro. 40 ns fails: see below |
 | hold, CE, WE, A, D after CLK rise | 0 ns | every corner |
 | Q valid after the CLK rise that ends the read, 20 fF load | 54.8 ns | ss, 0.75 V, 0 C, latest of 200 mismatch samples of the schematic ctrl (48.5 ns at fs, 71.6 ns at sf; `make ctrl-mismatch` on commit ace3b26) |
 
-The setup and hold figures are checked by the ctrl_timing and macro_corners testbenches, which
-move the inputs at those limits (rows pin_hold and wake_cycle).
+The setup and hold figures are checked by the ctrl_timing and macro_corners testbenches
+(rows pin_hold and wake_cycle). macro_corners moves WE, A and D at their limits and holds CE
+high; ctrl_timing raises CE 100 ns before the wake rise and drops it exactly at a rise. 40 ns
+is not enough for CE: at ss, 0.75 V, 0 C a CE that was low at the previous rise and rises 40
+or 60 ns before the next one starts no access in the whole macro, and raised 80 ns ahead it
+does. ctrl_timing with CE raised 40 ns ahead (bench/ctrl_timing.sp run on its own on commit
+b4a9d4d) gives 22 setup errors at sf, 0.75 V, 0 C, with WEQ a cycle late, where ss and fs give
+none. The 100 ns of the table is what every corner's ctrl_timing run supports.
 
 ## Trim
 
@@ -108,6 +128,14 @@ another supply. Where every run of a row gives the same figure, the table names 
 corner with the number of runs. The read SNM over mismatch, mean minus 4 sigma at the worst
 corner, is 136.8 mV against at least 30 mV (sf, mean 174.2 mV and sigma 9.4 mV). The bist rows
 judge the self-test controller (README, section Self-test controller).
+
+read_access and read_access_065 come from bench/read_access.sp: one column with the decoder,
+WLEN from an ideal 2 ns edge, and a stored 0 read from a bitline precharged by initial
+condition, with no write before. In the whole macro at ss, 0.75 V, 0 C the same wordline 50 %
+to SO 50 % is 15 to 18 % longer, most after a write in the same column. At tt, 0.65 V, 27 C
+the whole macro fails the read that read_access_065 times: a read of 0xFFFF right after a
+write of 0x0000 returns 0x0000, so that stretch row is unmet and on the pending list, though
+its testbench passes.
 
 <!-- electrical table: typed out by tools/datasheet_table.py -->
 | row | limit | figure | at | source | status |
@@ -221,8 +249,9 @@ only the column is drawn.
 
 ## Not met
 
-Both current rows are missed, and they stay on the pending list with three recorded attempts
-each (doc/failures.md).
+Both current rows and read_mismatch are missed, and they stay on the pending list with three
+recorded attempts each (doc/failures.md). The stretch row read_access_065 is not met by the
+whole macro (section Electrical characteristics) and is on the pending list too.
 
 - Standby current is 5.76 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
   that rest off take 3.32 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA.

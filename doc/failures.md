@@ -255,7 +255,7 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 ## CI ran past 120 minutes
 
 - Seen: the landing run of commit f1dad47 was stopped at 7200 s in the spec check. On this machine its clean-clone run ci-0c9f5da took 101.5 minutes and 494 core-minutes at `signoff run -j 5`.
-- Cause: every whole-macro deck held q and qb of all 256 cells with .ic and left ctrl's registers to the operating point. Newton's method failed there, and dynamic gmin stepping took about 460 s of the 615 s run of macro_corners at ss, at about 1 s an iteration, because ngspice works on every held node in every iteration. Five whole-macro runs of 3.9 GB at once set -j 5 for all of CI's simulations, and the column write testbenches spent a third of their Newton iterations at a 4 ns step in the quiet microsecond after each write.
+- Cause: every whole-macro deck held q and qb of all 256 cells with .ic and left ctrl's registers to the operating point. Newton's method failed there, and dynamic gmin stepping took about 460 s of the 615 s run of macro_corners at ss, at about 1 s an iteration, because ngspice works on every held node in every iteration. Five whole-macro runs of 3.9 GB at once set -j 5 for all of CI's simulations.
 - Attempt: the operating point from ngspice's transient one (optran, with no first iteration and no gmin or source stepping) took 40 s, but at tt the 1s of word 15 were lost while the periphery came up from 0 V (8 bit errors at the operating point). Cells must be held through it.
-- Fix: each cell holds q alone and ctrl starts in standby, as in bench/ctrl_timing.sp; at tt the operating point converges in 88 iterations and 46 s. Each cell's value at the operating point counts among the bit errors. Whole-macro runs wait for one of four slots (tools/macroslot.py), so `signoff run -j 8` stays within the memory budget. The column write testbenches take a 20 ns longest step and one WP buffer of 15 times the width in place of 15 copies.
-- Figures that moved (signoff sim on commit 3f1ec2e): the first write after the wake at fs kicks to -126.5 mV against -137.6 mV when ctrl started wherever gmin stepping left it; standby 5.82 against 5.76 uA. The weakest write_trimmed sample at ss, a cell still resolving 1 us after its write, moves by 5 to 10 mV of margin with the step alone.
+- Fix: each cell holds q alone and ctrl starts in standby, as in bench/ctrl_timing.sp; at tt the operating point converges in 88 iterations and 46 s. Each cell's value at the operating point counts among the bit errors. Whole-macro runs wait for one of four slots (tools/macroslot.py), so `signoff run -j 8` stays within the memory budget. The column write testbenches take one WP buffer of 15 times the width in place of 15 copies. A 20 ns longest step there was tried and dropped: CI run ci-3f1ec2e (57.8 minutes) failed write_trimmed at fs, 0 C, sample 89, whose cell stands at 0.54 V 90 ns after its write and reaches 0.75 V with steps of 1, 4 and 10 ns but fell to 0 V with 20 ns.
+- Figures that moved (signoff sim on the decks of commit 3f1ec2e): the first write after the wake at fs kicks to -126.5 mV against -137.6 mV when ctrl started wherever gmin stepping left it; standby 5.82 against 5.76 uA. The weakest write_trimmed sample at ss, a cell still resolving 1 us after its write, moves by 5 to 10 mV of margin with the step alone.
