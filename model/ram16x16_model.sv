@@ -371,6 +371,7 @@ module ram16x16_model (
   logic [2:0] pulse_code;
   logic [1:0] assist_code;
   logic read_pending = 0;    // a read whose SO the next rise takes
+  logic read_unknown = 0;    // this cycle's read missed its setup
   logic [15:0] read_data;
   realtime read_so;          // ns, predicted SO 50 % of that read
   realtime last_rise = -1e9;
@@ -408,18 +409,28 @@ module ram16x16_model (
     access_known = (access === 1'b0) || (access === 1'b1);
     awake = enable;
 
+    // An access that may or may not run, or whose write enable is unknown, may write its word
+    // and may read: Q is unknown from the rise that would end its read, and the read that ends
+    // at this rise keeps its data. A known read whose inputs missed their setup reads unknown.
+    read_unknown = 0;
     if (!access_known) begin
       if (write_cycle !== 1'b0) corrupt(address);
-      Q <= #(t_clk_q * 1e9) 'x;
+      unknown_read();
       access = 0;
     end else if (access && write_cycle !== 1'b0 && write_cycle !== 1'b1) begin
       corrupt(address);
-      Q <= #(t_clk_q * 1e9) 'x;
+      unknown_read();
       access = 0;
     end else if (access && violation) begin
-      Q <= #(t_clk_q * 1e9) 'x;
+      read_unknown = 1;
     end
   end
+
+  task automatic unknown_read();
+    read_data = 'x;
+    read_so = $realtime;
+    read_pending = 1;
+  endtask
 
   task automatic corrupt(input logic [3:0] word);
     if ($isunknown(word)) for (int i = 0; i < 16; i++) memory[i] = 'x;
@@ -430,7 +441,7 @@ module ram16x16_model (
   always @(negedge CLK) if (access === 1'b1) begin
     if (write_cycle) write_word();
     else begin
-      read_data = $isunknown(address) ? 16'hxxxx : memory[address];
+      read_data = (read_unknown || $isunknown(address)) ? 16'hxxxx : memory[address];
       read_so = $realtime + t_clk_so * 1e9;
       read_pending = 1;
     end

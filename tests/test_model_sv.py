@@ -56,7 +56,7 @@ class Pins(unittest.TestCase):
 
     def test_pin_rules(self):
         found = self.checks(run(self.binary, f"+params={PARAMETERS}"))
-        self.assertEqual(len(found), 14)
+        self.assertEqual(len(found), 15)
         self.assertEqual([name for name, outcome in found.items() if outcome != "pass"], [])
         self.assertIn("errors = 0", run(self.binary, f"+params={PARAMETERS}").stdout)
 

@@ -144,6 +144,7 @@ module model_pins_tb;
       CE = 1;
       @(posedge CLK);
       cycle(1, 0, 2, 0);
+      cycle(1, 0, 2, 0);
       settle();
       check("ce_setup_violation_unknown_q", Q === 16'hxxxx);
       cycle(0, 0, 0, 0);
@@ -152,6 +153,15 @@ module model_pins_tb;
       cycle(1, 0, 2, 0);
       settle();
       check("ce_setup_100ns_wakes", Q === 16'hbeef);
+
+      // a read that ends at a rise where CE misses its setup keeps its data
+      cycle(1, 0, 1, 0);
+      @(negedge CLK);
+      #40;
+      CE = 0;
+      @(posedge CLK);
+      settle();
+      check("read_kept_at_unknown_access", Q === 16'h1234);
 
       // the predicted read timing is positive and ordered
       check("timing_ordered", dut.t_wl_so > 0 && dut.t_clk_so > dut.t_wl_so);
