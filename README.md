@@ -19,7 +19,7 @@ CLK --------------> ctrl   |                                                    
 
 Every block is in its schematic except the column, which is drawn (layout/column.py) and
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
-included. The figures below come from the clean-clone CI run ci-b4a9d4d unless a row names
+included. The figures below come from the clean-clone CI run ci-935abce unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
 model. doc/datasheet.md has the same rows in one table, typed out from that run's report.
 
@@ -33,12 +33,12 @@ model. doc/datasheet.md has the same rows in one table, typed out from that run'
 | write_default (stretch) | 0 of 200 | 0 of 200 | ss | write_default, extracted column | met |
 | half_select | 0 of 200 | 0 of 2000 | every corner, 0 and 70 C | half_select, extracted column | met |
 | read SNM, mean - 4 sigma | at least 30 mV | 136.8 mV (sf: mean 174.2, sigma 9.4) | worst corner | read_snm, schematic cell | met |
-| standby_current | at most 2 uA | 5.76 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
-| active_current | at most 10 uA | 60.8 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
+| standby_current | at most 2 uA | 5.82 uA | ff, 0.85 V, 70 C | standby, extracted column | unmet |
+| active_current | at most 10 uA | 60.6 uA writing 0xFFFF | tt, 0.8 V | power, extracted column | unmet |
 | assist_floor | at least -350 mV | -316.5 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.003 % | fs | startup, with the 16 local WP buffers on WP | met |
 | model_access | at most 15 % | 2.00 % at ss (0.70 to 2.00 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
-| bist_bench | 0 failures | 0 of 23 cases | | Icarus, controller around the model | met |
+| bist_bench | 0 failures | 0 of 23 cases (signoff sim on commit 33075c5; ci-935abce gave 1, from the model then, see the datasheet) | | Icarus, controller around the model | met |
 | bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
 | bist_route | 0 violations | 0 | | OpenROAD, sky130hd | met |
 | bist setup and hold, slow and fast | at least 0 ns | setup 49.56 and 49.76 ns, hold 0.557 and 0.099 ns | slow and fast Liberty, 5 % derate | OpenROAD, sky130hd | met |
@@ -54,14 +54,14 @@ Rows of our own:
 | clk_to_wlen | at most 15 ns | 13.02 ns at ss, 12.60 ns at sf, 0.75 V, 0 C | ctrl_timing |
 | trim_table | trim agrees with trim/codes.toml | agrees at every corner | trim |
 | cell_write1_cold, cell_write0_cold | 0 fails | 0 at tt, ss, sf, fs, 0 C | cell_write1, cell_write0 |
-| assist_macro | 0 kicks lost | 0 of 64 at ss, sf and fs, 0.75 V, 0 C, at PW 1 and AS 1; the shallowest kick while a driver's buffered WP is high is -144.0, -136.8 and -137.6 mV, extracted column | macro_assist |
+| assist_macro | 0 kicks lost | 0 of 64 at ss, sf and fs, 0.75 V, 0 C, at PW 1 and AS 1; the shallowest kick while a driver's buffered WP is high is -142.3, -137.2 and -126.5 mV (at fs the first write after the wake), extracted column | macro_assist |
 | assist_macro_errors, assist_macro_reads | 0 bit errors, at least 64 bits compared | 0 of 64 at ss, sf and fs | macro_assist |
 | pulse_range_slow | at most 55 ns | 52.9 ns at ss (28.6 to 52.9 at ss, sf, fs), with the 16 local WP buffers on WP | dline_range |
 | boost_cold | at least 450 mV | 482.5 mV at sf (up to 532.3 at ss), with 16 pass gates and the drawn wordline wire | rowdec_boost |
 | wordline_release | at most 30 ns | 25.7 ns at ss (16.4 at fs) | rowdec_boost |
 | unselected_wordlines | at most 50 mV | 10.2 mV at ff | rowdec_boost |
 | read_recovery | 0 wrong reads, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with SO at most 215 mV at the end of a read of 1 (fs), extracted column and schematic write driver | read_recovery |
-| row_select | 0 wordlines, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with every other wordline at most 4.5 mV in an access phase (fs) | rowdec_select |
+| row_select | 0 wordlines, each of 200 samples | 0 at ss, sf and fs, 0.75 V, 0 C, with every other wordline at most 3.7 mV in an access phase (fs) | rowdec_select |
 | ctrl_mismatch | 0 wrong levels, each sample | 0 at ss, sf and fs, 0.75 V, 0 C, schematic ctrl. CI runs 4 samples a corner. 200 a corner ran with the command of `make ctrl-mismatch` on commit ace3b26; at sf that run was stopped after 89 samples and samples 90 to 200 ran on its deck with their own seeds | ctrl_mismatch |
 
 read_mismatch is unmet at fs, 0 C: 57.5 ns, with 3 of 200 samples above 55 ns (mean 44.0 ns,
@@ -103,17 +103,17 @@ Planted faults:
 ## Power by block
 
 The standby and power testbenches feed each block from its own source. These figures are
-from their runs in ci-b4a9d4d (extracted column, the rest schematic), beside the budgets of the
+from their runs in ci-935abce (extracted column, the rest schematic), beside the budgets of the
 plan.
 
 | block | standby, ff, 0.85 V, 70 C, CLK running | budget |
 |---|---|---|
 | column x16 | 0.85 uA | 0.75 uA |
 | rowdec | 0.42 uA | 0.15 uA |
-| wdrv x16 | 3.32 uA | 0.30 uA |
+| wdrv x16 | 3.37 uA | 0.30 uA |
 | dline | 0.06 uA | 0.05 uA |
 | ctrl | 1.12 uA | 0.25 uA |
-| total | 5.76 uA | 1.5 uA (limit 2 uA) |
+| total | 5.82 uA | 1.5 uA (limit 2 uA) |
 
 | block | 0xFFFF | 0x0000 | checkerboard | budget (0xFFFF, 0x0000) |
 |---|---|---|---|---|
@@ -121,11 +121,11 @@ plan.
 | rowdec | 0.55 pC | 0.56 pC | 0.55 pC | 0.45 pC |
 | wdrv x16 | 18.80 pC | 1.16 pC | 9.98 pC | 2.5, 0.6 pC |
 | dline | 0.26 pC | 0.26 pC | 0.26 pC | 0.1 pC |
-| ctrl | 4.63 pC | 3.85 pC | 4.20 pC | 0.45 pC |
-| total | 24.34 pC (60.8 uA) | 7.90 pC (19.7 uA) | 16.05 pC (40.1 uA) | 3.6, 3.0 pC |
+| ctrl | 4.52 pC | 3.85 pC | 4.20 pC | 0.45 pC |
+| total | 24.22 pC (60.6 uA) | 7.90 pC (19.7 uA) | 16.05 pC (40.1 uA) | 3.6, 3.0 pC |
 
 Charge is per write-and-read pair at tt, 0.8 V, 27 C, PW 7 and AS 3, and 10 uA is 4.0 pC
-per pair. The write drivers dominate both rows: each write-1 costs about 1.18 pC in the
+per pair. The write drivers dominate both rows: each write-1 costs about 1.17 pC in the
 grounded MIM on WWLB and in the overlaps of its ground switch and pull-up, and about 86 um
 of short PMOS per driver rests off in standby. The delay line's 16 um output PMOS, which
 rests off, puts its standby 0.01 uA over its budget. Three attempts on each row are recorded in
@@ -168,41 +168,32 @@ instance costs about 1 MB with the kit's models). `make test` runs `signoff run 
 whole-macro run waits for one of four slots (tools/macroslot.py, a lock file each under
 build/slots), so that at most four of them run beside four smaller simulations.
 
-CI run ci-b4a9d4d was made on a clean clone of commit b4a9d4d with an empty HOME on this
-8-core, 24 GB machine: `bash .ci/run` returned 0 and took 96.0 minutes and 471 core-minutes
-(26,675 s user and 1,572 s system CPU). That is within the 120 minutes after which a run does
-not land, and past the aim of 30 minutes and the budget of 60 minutes. The peak memory,
-sampled from MemAvailable every 5 s, was 20.3 GiB (21.8 GB) in use at minute 2.6, while five
-whole-macro runs were running, of which 0.5 GiB was in use before the run: 1.8 GB over the 20
-GB budget. From minute 2 to minute 9 single ngspice runs of ctrl_timing ran beside it on the
-same machine, one at a time, and part of that peak is theirs; ci-ace3b26 peaked at 19.3 GiB
-with the same five runs. From the files' times, the eleven whole-macro runs took 107
-core-minutes (macro_assist's three 34), half_select 132, write_trimmed 108, row_select 45,
-the model testbench 16, read_recovery 15, write_default 12 and ctrl_mismatch's 12 runs 3. The
-column write testbenches now run 2.4 us per sample, a write judged 1 us after it, at about
-3.5 s a sample. The rows gave the figures of ci-ace3b26 except those that the delay line and
-the write driver of this build move: the current rows and their blocks' shares,
-pulse_range_slow, pulse_startup and assist_floor (-316.5 against -316.0 mV), and the new rows
-of macro_assist. The planted wordline fault reads in 76.0 ns; the 75.4 ns that this README
-gave before is from an earlier run, since read_access holds neither block.
+CI run ci-935abce was made on a clean clone of commit 935abce with an empty HOME on this
+8-core, 24 GB machine, with nothing else running: `bash .ci/run` took 58.8 minutes and 443
+core-minutes (25,051 s user and 1,535 s system CPU), within the 60 minute budget and past the
+aim of 30. Its peak memory, sampled from MemAvailable every 5 s, was 18.2 GiB (19.5 GB) in
+use at minute 48.9, of which 0.6 GiB was in use before the run. It returned 2: besides the
+three pending rows, bist_bench failed with one unknown read, which commit 33075c5 mends in
+the model (section Model); with it bist_bench and bist_reset pass in signoff sim, and the
+planted controller fault is still caught (run through Icarus on a copy of the tree). The
+whole clean-clone CI was not run again on 33075c5. The other rows gave the figures of the
+tables above.
 
-CI run ci-0c9f5da, a clean clone of commit 0c9f5da (one ngspice runner shared by the column
-write testbench and macro_assist) with an empty HOME, returned 0 in 101.5 minutes and 494
-core-minutes (28,070 s user and 1,593 s system CPU), with nothing else running on the
-machine. Its peak memory was 19.3 GiB (20.7 GB) in use at minute 5.6, with five whole-macro
-runs, 0.7 GB over the 20 GB budget, of which 0.5 GiB was in use before the run. It was 5.5
-minutes slower than ci-b4a9d4d. The same three pending rows failed with the same figures.
+Where the time goes: the 4,000 column samples of write_trimmed and half_select took the first
+41 minutes beside the first whole-macro runs, at 3 to 4.5 s of ngspice each (about 1 s of it
+loading the models for 347 MOS) and 94 to 119 samples a minute with eight simulations at
+once. The eleven whole-macro runs took 4 to 18 minutes each, waits for a slot included, most
+of it the transient: macro_pattern's 8.7 us is the longest, and four at most run at once. The remaining 17
+minutes go to the other rows, of which row_select's 600 samples, macro_assist and the power
+run last longest.
 
-In ci-91ea61b most of the CPU time went into the 5,600 mismatch samples that the rows then
-asked for (6,200 with row_select): write_trimmed and half_select take 129 and 124
-core-minutes (3.9 and 3.7 s per sample), write_default 10 and read_mismatch 5. The eight
-whole-macro runs take 138 core-minutes (9 to 28 minutes each), the model testbench 14 and
-the controller's flow about 5. One half_select sample, run alone with signoff's start-up
-file, spends 0.9 s loading the kit's models and 1.8 s in its 415 ns transient (1,557 Newton
-iterations over 317 time points on about 310 MOS). Looser tolerances or trapezoidal
-integration save 10 to 15 % and were not taken, so the 60 minute budget cannot be met with
-the rows' sample counts on this machine. On a 2-core machine the run would take about four
-hours.
+Before: the landing run of commit f1dad47 was stopped at 7200 s, and on this machine its
+clean clone (ci-0c9f5da) took 101.5 minutes and 494 core-minutes at `signoff run -j 5`,
+peaking at 19.3 GiB. Each whole-macro operating point then needed gmin stepping, about 460 s
+at ss (doc/failures.md, CI ran past 120 minutes). CI run ci-3f1ec2e, with a 20 ns longest step
+in the column write testbenches, took 57.8 minutes and failed write_trimmed on a step error at
+fs, 0 C, sample 89 (commit dd7bece returned to 4 ns); its core-minutes and memory were not
+kept.
 
 `signoff` is the project's sign-off tool and is needed to run anything here (`signoff help`).
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows are listed in
@@ -303,8 +294,9 @@ shallowest kicks at AS 1 are in the rows above:
 
 model/ram16x16_model.sv is a real-number SystemVerilog model of the macro's pins, storage and
 timing, with the pin rules of the section Pins: the wake cycle, 40 ns setup for WE, A and D
-and 100 ns for CE, 0 ns hold (a violation makes Q unknown, or the written word for a write),
-unknown contents at power-up and data held through standby.
+and 100 ns for CE, 0 ns hold (a violation makes Q unknown from the rise that ends the read
+it may be, and the word unknown that it may write; the read that ends at that rise keeps its
+data), unknown contents at power-up and data held through standby.
 
 - A read starts at the wordline's 50 % point. The wordline follows its 50 to 80 % slope and
   then settles. The cell's read current (an EKV form in the wordline, with an Early voltage

@@ -116,8 +116,8 @@ self-test (rtl/bist.sv) as the pass criterion, and then holds the chosen codes o
 These depths come from the assist testbench on the extracted column, whose write driver takes
 an ideal 50 ns pulse on WP (signoff sim on commit b4a9d4d). In the whole macro at PW 1 and
 AS 1, with WP from the delay line and mixed data in the columns, the shallowest kick of 64 is
--144.0, -136.8 and -137.6 mV at ss, sf and fs, 0.75 V, 0 C (macro_assist in CI run
-ci-b4a9d4d). There the kick lands after the delay line's WP has fallen, at ss 12 to 16 ns
+-142.3, -137.2 and -126.5 mV at ss, sf and fs, 0.75 V, 0 C (macro_assist in CI run
+ci-935abce); at fs it is the first write after the wake, from standby. There the kick lands after the delay line's WP has fallen, at ss 12 to 16 ns
 after the CLK rise that ends the write.
 
 ## Electrical characteristics
@@ -147,8 +147,8 @@ its testbench passes.
 | read_access | at most 60 ns | 41.54 ns | ss temp=0 vdd=0.75 | extracted column, schematic decoder | met |
 | write_trimmed | at most 0 fails, each of 200 samples | 0 fails | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
 | half_select | at most 0 flips, each of 200 samples | 0 flips | tt temp=0 vdd=0.75 sample 1, worst of 2000 runs | extracted column, schematic write path | met |
-| standby_current | at most 2 uA | 5.763 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
-| active_current | at most 10 uA | 60.85 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
+| standby_current | at most 2 uA | 5.817 uA | ff temp=70 vdd=0.85 | extracted column, schematic periphery | unmet, pending |
+| active_current | at most 10 uA | 60.56 uA | tt temp=27 vdd=0.8 | extracted column, schematic periphery | unmet, pending |
 | model_access | at most 15 % | 2 % | ss vdd=0.75, worst of 5 runs | model against the extracted column | met |
 | assist_floor | at least -350 mV | -316.5 mV | fs temp=70 vdd=0.85, worst of 10 runs | extracted column, schematic write driver | met |
 | pulse_startup | at most 5 % | 0.002793 % | fs, worst of 5 runs | schematic | met |
@@ -162,9 +162,9 @@ its testbench passes.
 | read_snm_sigma_sf | at most 86 mV (sigma of 200) | 9.353 mV | sf vdd=0.75 | schematic cell | met |
 | read_snm_mean_fs | at least 30 mV (mean of 200) | 243.4 mV | fs vdd=0.75 | schematic cell | met |
 | read_snm_sigma_fs | at most 86 mV (sigma of 200) | 7.253 mV | fs vdd=0.75 | schematic cell | met |
-| read_access_065 | at most 150 ns | 62.61 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | met (stretch) |
+| read_access_065 | at most 150 ns | 62.61 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | unmet, pending (stretch) |
 | write_default | at most 0 fails, each of 200 samples | 0 fails | ss vdd=0.75 sample 1, worst of 200 runs | extracted column, schematic write path | met (stretch) |
-| bist_bench | at most 0 failures | 0 failures | tt | logic, Icarus around the model | met |
+| bist_bench | at most 0 failures | 1 failures | tt | logic, Icarus around the model | unmet |
 | bist_reset | at most 0 outputs | 0 outputs | tt | logic, Icarus | met |
 | bist_route | at most 0 violations | 0 violations | tt | OpenROAD, sky130hd | met |
 | bist_setup_slow | at least 0 ns | 49.56 ns | tt | OpenROAD, sky130hd | met |
@@ -190,8 +190,14 @@ its testbench passes.
 | read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
 | ctrl_mismatch | at most 0 events, each of 4 samples | 0 events | ss temp=0 vdd=0.75 sample 1, worst of 12 runs | schematic | met |
 
-Figures from CI run ci-b4a9d4d, a clean clone of commit b4a9d4d.
+Figures from CI run ci-935abce, a clean clone of commit 935abce.
 <!-- end of electrical table -->
+
+bist_bench failed in that run with one unknown read: resetting the controller in the middle
+of a run drops ram_ce 99 ns before a rise, short of CE's 100 ns setup, and the model of that
+commit then set Q unknown over the read that ended at that rise. With the model of commit
+33075c5, which makes only the next read unknown, bist_bench gives 0 failures of 23 cases and
+bist_reset 0 unknown outputs (signoff sim on that commit).
 
 ## Curves
 
@@ -229,10 +235,10 @@ under the electrical table (extracted column, the rest schematic).
 |---|---|---|---|
 | column x16 | 0.11 pC | 2.07 pC | 0.85 uA |
 | rowdec | 0.55 pC | 0.56 pC | 0.42 uA |
-| wdrv x16 | 18.80 pC | 1.16 pC | 3.32 uA |
+| wdrv x16 | 18.80 pC | 1.16 pC | 3.37 uA |
 | dline | 0.26 pC | 0.26 pC | 0.06 uA |
-| ctrl | 4.63 pC | 3.85 pC | 1.12 uA |
-| total | 24.34 pC (60.8 uA) | 7.90 pC (19.7 uA) | 5.76 uA |
+| ctrl | 4.52 pC | 3.85 pC | 1.12 uA |
+| total | 24.22 pC (60.6 uA) | 7.90 pC (19.7 uA) | 5.82 uA |
 
 Charge is at tt, 0.8 V, 27 C, PW 7 and AS 3, alternating a write and a read at 5 MHz, where
 4.0 pC per pair is 10 uA. Standby is at ff, 0.85 V, 70 C with CLK running and CE low.
@@ -253,12 +259,13 @@ Both current rows and read_mismatch are missed, and they stay on the pending lis
 recorded attempts each (doc/failures.md). The stretch row read_access_065 is not met by the
 whole macro (section Electrical characteristics) and is on the pending list too.
 
-- Standby current is 5.76 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
-  that rest off take 3.32 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA.
-- Average current is 60.8 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
-  costs about 1.18 pC in the write driver's grounded MIM on WWLB and in the overlap of its
-  ground switch and pull-up, so 16 of them take 18.8 pC of the 24.3 pC per write-and-read
-  pair. ctrl takes 4.6 pC.
+- Standby current is 5.82 uA at ff, 0.85 V, 70 C against 2 uA. The write drivers' short PMOS
+  that rest off take 3.37 uA of it, ctrl 1.12 uA, the columns 0.85 uA and the decoder 0.42 uA
+  (CI run ci-935abce).
+- Average current is 60.6 uA at tt, 0.8 V, 27 C writing 0xFFFF against 10 uA. Each write of 1
+  costs about 1.17 pC in the write driver's grounded MIM on WWLB and in the overlap of its
+  ground switch and pull-up, so 16 of them take 18.8 pC of the 24.2 pC per write-and-read
+  pair. ctrl takes 4.5 pC (CI run ci-935abce).
 
 Below the specified supply the cold corners stop working within the 200 ns cycle. At 0.70 V
 and 0 C no PW and AS code writes at ss, sf or fs (the write shmoo above), and at 0.65 V and
