@@ -266,12 +266,12 @@ Faults found in the second build
      - 16 um WP driver, 4 um buffer inputs, re-arm from WLEN
      - assist_macro, write_trimmed
    * - D5
-     - The datasheet claimed 40 ns setup for CE, which fails at ss and sf; read_access_065 passed on a column that the macro does not match
+     - A 40 ns CE setup, as documented, fails at ss and sf; read_access_065 passed on a column the macro does not match
      - costs margin
-     - CE setup 100 ns in the model, flow and pins; stretch row pending
+     - CE setup 100 ns; stretch row pending
      - ctrl_timing, model pin test
    * - D6
-     - CI ran past 120 minutes: every whole-macro operating point took about 460 s
+     - CI ran past 120 minutes: whole-macro operating points took up to about 460 s of gmin stepping
      - blocks
      - q and ctrl held at power-up, four whole-macro slots, -j 8
      - CI time in the README

@@ -1,9 +1,9 @@
 """Holds a whole-macro simulation back until fewer than SLOTS of them run on this machine.
 
 A whole-macro ngspice run holds about 3.9 GB (the kit's model cards are copied for each of its
-3,800 MOS), and the first rows of the locked limits start six of them together. Four at once,
-with four column samples beside them, hold about 17 GB of the 20 GB that CI's overlapping runs
-may hold, so that `signoff run -j 8` keeps its other cores on the sampled testbenches.
+3,800 MOS), and the first rows of the locked limits start six of them together. With four at
+once and `signoff run -j 8`, the other cores stay on the sampled testbenches, and CI run
+ci-935abce held at most 19.5 GB in use, within the 20 GB that CI's overlapping runs may hold.
 
 Each slot is a lock file under build/slots, taken with flock, so a slot is freed when the
 process that holds it ends, however it ends.

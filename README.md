@@ -189,8 +189,8 @@ run last longest.
 
 Before: the landing run of commit f1dad47 was stopped at 7200 s, and on this machine its
 clean clone (ci-0c9f5da) took 101.5 minutes and 494 core-minutes at `signoff run -j 5`,
-peaking at 19.3 GiB. Each whole-macro operating point then needed gmin stepping, about 460 s
-at ss (doc/failures.md, CI ran past 120 minutes). CI run ci-3f1ec2e, with a 20 ns longest step
+peaking at 19.3 GiB. The operating point of macro_corners at ss then took about 460 s of gmin
+stepping (doc/failures.md, CI ran past 120 minutes). CI run ci-3f1ec2e, with a 20 ns longest step
 in the column write testbenches, took 57.8 minutes and failed write_trimmed on a step error at
 fs, 0 C, sample 89 (commit dd7bece returned to 4 ns); its core-minutes and memory were not
 kept.
