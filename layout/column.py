@@ -368,7 +368,7 @@ def foot(cell):
 
 def reset(cell):
     # TAP AND IMPLANTS
-    box(cell, TAP, X["ptap"][0], BAND_EDGE, X["ptap"][1], FOOT_EDGE)
+    box(cell, TAP, X["ptap"][0], BAND_EDGE + 0.125, X["ptap"][1], FOOT_EDGE)     # 0.125 inside its implant (psd.5a)
     box(cell, PSDM, X["ptap"][0] - 0.125, BAND_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, FOOT_EDGE)
     box(cell, NSDM, RESET_N - 0.125, R_LOW - 0.125, RESET_N + 0.855, R_TOP + 0.125)
     box(cell, NSDM, RESET_P - 0.125, R_LOW - 0.125, RESET_P + 0.855, R_TOP + 0.125)
@@ -418,6 +418,12 @@ def column(path):
         label(top, MET3, f"WL{word}", WIDTH / 2, word * HEIGHT + GATE_B)
     foot(top)
     box(top, NWELL, X["pul"][0] - 0.18, WORDS * HEIGHT, WELL_RIGHT, WORDS * HEIGHT + 0.20)
+    # The taps run to the cell's edges, so their implants go on 0.125 um past the top word
+    # (psd.5a, nsd.5a); the ntap's also below word 0, where the foot has no ntap.
+    box(top, PSDM, X["ptap"][0] - 0.125, WORDS * HEIGHT, (X["ptap"][1] + X["nf"][0]) / 2, WORDS * HEIGHT + 0.125)
+    ntap_implant = ((X["pur"][1] + X["ntap"][0]) / 2, X["ntap"][1] + 0.125)
+    box(top, NSDM, ntap_implant[0], WORDS * HEIGHT, ntap_implant[1], WORDS * HEIGHT + 0.125)
+    box(top, NSDM, ntap_implant[0], -0.125, ntap_implant[1], 0)
     box(top, MET2, RAILS["WWLB"] - RAIL / 2, WORDS * HEIGHT, WWLB_INNER + RAIL / 2, WORDS * HEIGHT + RAIL)
     for name, x in RAILS.items():
         label(top, MET2, name, x, FOOT_EDGE + 0.3)

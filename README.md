@@ -89,7 +89,9 @@ and doc/failures.md keeps this open.
 The drawn column also has its own configuration, signoff/column.toml (kind analog). It
 passes DRC in the kit's KLayout deck and Magic's full rules, LVS (151 devices, 23 ports) and
 its row column_read, wordline to SO on the extracted column with an ideal wordline edge, at
-most 34 ns (5.8 ns at tt, 29.4 ns at ss and 31.1 ns at fs in the same CI run). That limit is the drawn column's read at fs plus about 10 %.
+most 34 ns (5.8 ns at tt, 29.4 ns at ss and 31.1 ns at fs in the same CI run). That limit is the drawn column's read at fs plus about 10 %. Neither DRC reports the
+implant's enclosure of a tap's end (nsd.5a, psd.5a: 0.125 um); a KLayout enclosing check of
+NSDM and PSDM around TAP and DIFF on the flattened column, run by hand, finds 0 of each.
 
 Planted faults:
 

@@ -224,7 +224,7 @@ source in the power and standby testbenches of CI run ci-b4a9d4d.
 
 ![drawn column](../layout/column.png)
 
-The drawn column, 15.55 x 41.31 um.
+The drawn column, 15.55 x 43.46 um.
 
 ## Current by block
 

@@ -266,3 +266,9 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - Seen in CI run ci-935abce: bist_bench gave one unknown read in the case that resets the controller in the middle of a run. rst_n falls at a CLK fall, and ram_ce reaches the macro 99 ns before the next rise, short of CE's 100 ns setup.
 - Cause: the model took the access at that rise as unknown and set Q unknown at the same rise, over the read that ended there, although the output latch takes that read before any new access.
 - Fix (commit 33075c5): an access of unknown enable or unknown write enable makes Q unknown from the rise that would end its read, and a read whose inputs missed setup reads unknown; the read that ends at the rise keeps its data. The pin test read_kept_at_unknown_access fails on the old model and passes now; bist_bench gives 0 failures in signoff sim.
+
+## The column's tap ends lacked their implant enclosure
+
+- Seen in a KLayout run of rules nsd.5a and psd.5a (0.125 um enclosure of diffusion or tap by NSDM or PSDM) on the column of commit 7dbd82d: the n-tap's ends at y = 0 and 38.56 um and the p-tap's ends at y = 38.56 and -4.6 um were enclosed by 0 um. The kit's KLayout deck and Magic's full rules, as signoff runs them, report neither rule.
+- Cause: both taps run to the bit cell's edges, so the stacked cells make one tap each, and the implants stopped at the same edges; below word 0 the foot has no n-tap, and the p-tap of the reset band ended at the band's edge with its implant.
+- Fix: above word 15 both implants go on 0.125 um, and below word 0 the n-tap's; the reset band's p-tap ends 0.125 um inside its implant. The outline (15.55 x 43.46 um) and the extracted netlist are unchanged, the latter byte for byte.
