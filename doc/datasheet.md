@@ -164,7 +164,7 @@ its testbench passes.
 | read_snm_sigma_fs | at most 86 mV (sigma of 200) | 7.253 mV | fs vdd=0.75 | schematic cell | met |
 | read_access_065 | at most 150 ns | 62.61 ns | tt temp=27 vdd=0.65 | extracted column, schematic decoder | unmet, pending (stretch) |
 | write_default | at most 0 fails, each of 200 samples | 0 fails | ss vdd=0.75 sample 1, worst of 200 runs | extracted column, schematic write path | met (stretch) |
-| bist_bench | at most 0 failures | 1 failures | tt | logic, Icarus around the model | unmet |
+| bist_bench | at most 0 failures | 0 failures | tt | logic, Icarus around the model | met |
 | bist_reset | at most 0 outputs | 0 outputs | tt | logic, Icarus | met |
 | bist_route | at most 0 violations | 0 violations | tt | OpenROAD, sky130hd | met |
 | bist_setup_slow | at least 0 ns | 49.56 ns | tt | OpenROAD, sky130hd | met |
@@ -190,14 +190,8 @@ its testbench passes.
 | read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
 | ctrl_mismatch | at most 0 events, each of 4 samples | 0 events | ss temp=0 vdd=0.75 sample 1, worst of 12 runs | schematic | met |
 
-Figures from CI run ci-935abce, a clean clone of commit 935abce.
+Figures from CI run ci-886fefd, a clean clone of commit 886fefd.
 <!-- end of electrical table -->
-
-bist_bench failed in that run with one unknown read: resetting the controller in the middle
-of a run drops ram_ce 99 ns before a rise, short of CE's 100 ns setup, and the model of that
-commit then set Q unknown over the read that ended at that rise. With the model of commit
-33075c5, which makes only the next read unknown, bist_bench gives 0 failures of 23 cases and
-bist_reset 0 unknown outputs (signoff sim on that commit).
 
 ## Curves
 
