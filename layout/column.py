@@ -54,6 +54,9 @@ for name, width, gap in STRIPS:
     edge += gap + width
 WELL_RIGHT = X["ntap"][1] + 0.18
 WIDTH = WELL_RIGHT + 0.40
+# Each tap's implant, from 0.125 um outside the tap to halfway to the next diffusion.
+PTAP_IMPLANT = (X["ptap"][0] - 0.125, (X["ptap"][1] + X["nf"][0]) / 2)
+NTAP_IMPLANT = ((X["pur"][1] + X["ntap"][0]) / 2, X["ntap"][1] + 0.125)
 WORDS = 16
 
 layout = db.Layout()
@@ -152,10 +155,10 @@ def bit(cell):
     box(cell, NWELL, pul[0] - 0.18, 0, WELL_RIGHT, HEIGHT)
     box(cell, TAP, ptap[0], 0, ptap[1], HEIGHT)
     box(cell, TAP, ntap[0], 0, ntap[1], HEIGHT)
-    box(cell, PSDM, ptap[0] - 0.125, 0, (ptap[1] + nf[0]) / 2, HEIGHT)
+    box(cell, PSDM, PTAP_IMPLANT[0], 0, PTAP_IMPLANT[1], HEIGHT)
     box(cell, NSDM, (ptap[1] + nf[0]) / 2, 0, pg[1] + 0.125, HEIGHT)
     box(cell, PSDM, pul[0] - 0.125, 0, (pur[1] + ntap[0]) / 2, HEIGHT)
-    box(cell, NSDM, (pur[1] + ntap[0]) / 2, 0, ntap[1] + 0.125, HEIGHT)
+    box(cell, NSDM, NTAP_IMPLANT[0], 0, NTAP_IMPLANT[1], HEIGHT)
 
     # DIFFUSION
     low, high = EDGE, HEIGHT - EDGE
@@ -293,7 +296,7 @@ def foot(cell):
     box(cell, NWELL, well_left, F_LOW - 0.18, WELL_RIGHT, -0.20)
     box(cell, NWELL, X["pul"][0] - 0.18, -0.20, WELL_RIGHT, 0)
     box(cell, TAP, X["ptap"][0], FOOT_EDGE, X["ptap"][1], 0)
-    box(cell, PSDM, X["ptap"][0] - 0.125, FOOT_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, 0)
+    box(cell, PSDM, PTAP_IMPLANT[0], FOOT_EDGE, PTAP_IMPLANT[1], 0)
     box(cell, NSDM, (X["ptap"][1] + X["nf"][0]) / 2, narrow_low - 0.125, SENSE_N + 0.73 + 0.125, 0)
     end = SHARED + 2 * FINGERS * PITCH + 0.29
     box(cell, PSDM, KEEPER - 0.125, F_LOW - 0.125, end + 0.125, F_TOP + 0.125)
@@ -369,7 +372,7 @@ def foot(cell):
 def reset(cell):
     # TAP AND IMPLANTS
     box(cell, TAP, X["ptap"][0], BAND_EDGE + 0.125, X["ptap"][1], FOOT_EDGE)     # 0.125 inside its implant (psd.5a)
-    box(cell, PSDM, X["ptap"][0] - 0.125, BAND_EDGE, (X["ptap"][1] + X["nf"][0]) / 2, FOOT_EDGE)
+    box(cell, PSDM, PTAP_IMPLANT[0], BAND_EDGE, PTAP_IMPLANT[1], FOOT_EDGE)
     box(cell, NSDM, RESET_N - 0.125, R_LOW - 0.125, RESET_N + 0.855, R_TOP + 0.125)
     box(cell, NSDM, RESET_P - 0.125, R_LOW - 0.125, RESET_P + 0.855, R_TOP + 0.125)
     box(cell, PSDM, SHARED + 2 * FINGERS * PITCH + 0.29, F_LOW - 0.125, RESET_P + 1.295, F_TOP + 0.125)
@@ -420,10 +423,9 @@ def column(path):
     box(top, NWELL, X["pul"][0] - 0.18, WORDS * HEIGHT, WELL_RIGHT, WORDS * HEIGHT + 0.20)
     # The taps run to the cell's edges, so their implants go on 0.125 um past the top word
     # (psd.5a, nsd.5a); the ntap's also below word 0, where the foot has no ntap.
-    box(top, PSDM, X["ptap"][0] - 0.125, WORDS * HEIGHT, (X["ptap"][1] + X["nf"][0]) / 2, WORDS * HEIGHT + 0.125)
-    ntap_implant = ((X["pur"][1] + X["ntap"][0]) / 2, X["ntap"][1] + 0.125)
-    box(top, NSDM, ntap_implant[0], WORDS * HEIGHT, ntap_implant[1], WORDS * HEIGHT + 0.125)
-    box(top, NSDM, ntap_implant[0], -0.125, ntap_implant[1], 0)
+    box(top, PSDM, PTAP_IMPLANT[0], WORDS * HEIGHT, PTAP_IMPLANT[1], WORDS * HEIGHT + 0.125)
+    box(top, NSDM, NTAP_IMPLANT[0], WORDS * HEIGHT, NTAP_IMPLANT[1], WORDS * HEIGHT + 0.125)
+    box(top, NSDM, NTAP_IMPLANT[0], -0.125, NTAP_IMPLANT[1], 0)
     box(top, MET2, RAILS["WWLB"] - RAIL / 2, WORDS * HEIGHT, WWLB_INNER + RAIL / 2, WORDS * HEIGHT + RAIL)
     for name, x in RAILS.items():
         label(top, MET2, name, x, FOOT_EDGE + 0.3)
