@@ -21,9 +21,9 @@ Every block is in its schematic except the column, which is drawn (layout/column
 simulated from its Magic extraction in every testbench that uses it, the whole-macro ones
 included. The figures below come from the clean-clone CI run ci-935abce unless a row names
 another run, and each says whether it comes from the schematic, the extracted column or the
-model. The later clean-clone run ci-886fefd, whose circuits and extracted netlists are those
-of ci-935abce, gave the same figure in every row but bist_bench. doc/datasheet.md has the
-same rows in one table, typed out from ci-886fefd's report.
+model. The later clean-clone runs ci-886fefd and ci-d38392b, whose circuits and extracted
+netlists are those of ci-935abce, gave the same figure in every row but bist_bench.
+doc/datasheet.md has the same rows in one table, typed out from ci-d38392b's report.
 
 | row | limit | result | where | source | status |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ same rows in one table, typed out from ci-886fefd's report.
 | assist_floor | at least -350 mV | -316.5 mV | fs, 0.85 V, 70 C | assist, extracted column | met |
 | pulse_startup | at most 5 % | 0.003 % | fs | startup, with the 16 local WP buffers on WP | met |
 | model_access | at most 15 % | 2.00 % at ss (0.70 to 2.00 % over the five corners) | every corner, 0.75 V | model, against the extracted column | met |
-| bist_bench | 0 failures | 0 of 23 cases (ci-886fefd) | | Icarus, controller around the model | met |
+| bist_bench | 0 failures | 0 of 23 cases (ci-d38392b) | | Icarus, controller around the model | met |
 | bist_reset | 0 unknown outputs | 0 of 32 output bits | | Icarus | met |
 | bist_route | 0 violations | 0 | | OpenROAD, sky130hd | met |
 | bist setup and hold, slow and fast | at least 0 ns | setup 49.56 and 49.76 ns, hold 0.557 and 0.099 ns | slow and fast Liberty, 5 % derate | OpenROAD, sky130hd | met |
@@ -172,17 +172,19 @@ instance costs about 1 MB with the kit's models). `make test` runs `signoff run 
 whole-macro run waits for one of four slots (tools/macroslot.py, a lock file each under
 build/slots), so that at most four of them run beside four smaller simulations.
 
-CI run ci-886fefd was made on a clean clone of commit 886fefd with an empty HOME on this
-8-core, 24 GB machine, with nothing else running: `bash .ci/run` took 56.9 minutes (3,412 s)
-and 431 core-minutes (24,364 s user and 1,492 s system CPU), within the 60 minute budget and
-past the aim of 30. Its peak memory, sampled from MemAvailable every 5 s, was 16.6 GiB
-(17.8 GB) in use at minute 6.1, of which 0.3 GiB was in use before the run. It returned 0
+CI run ci-d38392b was made on a clean clone of commit d38392b with an empty HOME on this
+8-core, 24 GB machine, with nothing else running: `bash .ci/run` took 52.5 minutes (3,148 s)
+and 394 core-minutes (22,255 s user and 1,393 s system CPU), within the 60 minute budget and
+past the aim of 30. Its peak memory, sampled from MemAvailable every 5 s, was 18.2 GiB
+(19.5 GB) in use at minute 42.3, of which 0.4 GiB was in use before the run. It returned 0
 with SIGNOFF OPEN: the three spec rows that fail are on the pending list, and the drawn
 column signed off (SIGNOFF PASS column). The landing run of commit 7dbd82d passed in 3,962 s.
 
-The run before, ci-935abce on commit 935abce, took 58.8 minutes and 443 core-minutes and
-peaked at 18.2 GiB (19.5 GB) at minute 48.9; it returned 2, as bist_bench failed with one
-unknown read from the model of that commit (doc/failures.md).
+The runs before: ci-886fefd on commit 886fefd (the same layout, drawn with the implant spans
+written out) took 56.9 minutes and 431 core-minutes and peaked at 16.6 GiB (17.8 GB) at
+minute 6.1. ci-935abce on commit 935abce took 58.8 minutes and 443 core-minutes and peaked at
+18.2 GiB (19.5 GB) at minute 48.9; it returned 2, as bist_bench failed with one unknown read
+from the model of that commit (doc/failures.md).
 
 Where the time goes, in ci-935abce: the 4,000 column samples of write_trimmed and half_select took the first
 41 minutes beside the first whole-macro runs, at 3 to 4.5 s of ngspice each (about 1 s of it

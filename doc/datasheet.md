@@ -190,7 +190,7 @@ its testbench passes.
 | read_recovery | at most 0 reads, each of 200 samples | 0 reads | ss temp=0 vdd=0.75 sample 1, worst of 600 runs | extracted column, schematic write driver | met |
 | ctrl_mismatch | at most 0 events, each of 4 samples | 0 events | ss temp=0 vdd=0.75 sample 1, worst of 12 runs | schematic | met |
 
-Figures from CI run ci-886fefd, a clean clone of commit 886fefd.
+Figures from CI run ci-d38392b, a clean clone of commit d38392b.
 <!-- end of electrical table -->
 
 ## Curves

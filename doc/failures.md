@@ -259,7 +259,7 @@ Both rows stay unmet and listed in signoff/pending. Each attempt, its per-block 
 - Attempt: the operating point from ngspice's transient one (optran, with no first iteration and no gmin or source stepping) took 40 s, but at tt the 1s of word 15 were lost while the periphery came up from 0 V (8 bit errors at the operating point). Cells must be held through it.
 - Fix: each cell holds q alone and ctrl starts in standby, as in bench/ctrl_timing.sp; at tt the operating point converges in 88 iterations and 46 s. Each cell's value at the operating point counts among the bit errors. Whole-macro runs wait for one of four slots (tools/macroslot.py), so `signoff run -j 8` stays within the memory budget. The column write testbenches take one WP buffer of 15 times the width in place of 15 copies. A 20 ns longest step there was tried and dropped: CI run ci-3f1ec2e (57.8 minutes) failed write_trimmed at fs, 0 C, sample 89, whose cell stands at 0.54 V 90 ns after its write and reaches 0.75 V with steps of 1, 4 and 10 ns but fell to 0 V with 20 ns.
 - Figures that moved (signoff sim on the decks of commit 3f1ec2e): the first write after the wake at fs kicks to -126.5 mV against -137.6 mV when ctrl started wherever gmin stepping left it; standby 5.82 against 5.76 uA. The weakest write_trimmed sample at ss, a cell still resolving 1 us after its write, moves by 5 to 10 mV of margin with the step alone.
-- Now: CI run ci-886fefd, a clean clone of commit 886fefd, took 56.9 minutes and 431 core-minutes at `signoff run -j 8`, with 16.6 GiB (17.8 GB) in use at its peak (ci-935abce: 58.8 minutes, 19.5 GB); the landing run of commit 7dbd82d took 3,962 s. The first 41 minutes go to the 4,000 column write samples.
+- Now: CI run ci-d38392b, a clean clone of commit d38392b, took 52.5 minutes and 394 core-minutes at `signoff run -j 8`, with 18.2 GiB (19.5 GB) in use at its peak (ci-886fefd: 56.9 minutes, 17.8 GB; ci-935abce: 58.8 minutes, 19.5 GB); the landing run of commit 7dbd82d took 3,962 s. The first 41 minutes go to the 4,000 column write samples.
 
 ## The model's CE setup clobbered the read that had just ended
 
